@@ -1,0 +1,67 @@
+"""Drift bench: box-method temperature coefficient of the trimmed VREF, -20 to 85 C."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.bench_deck import (
+    TESTER_SUPPLY,
+    TESTER_TEMP,
+    BenchSetup,
+    box_drift_ppm,
+    check_temperatures,
+    simulate,
+    trim_on_tester,
+)
+from tools.trim_procedure import SimulationError, TrimError, parse_vref
+
+TEMPERATURES = list(range(-20, 86, 5))
+
+
+def sweep_temperature(setup, name, code):
+    # Each temperature gets its own operating point, solved from scratch in one run.
+    # A .dc temp sweep starts each point from its neighbour's solution and stops within
+    # the default reltol, which moved VREF by up to 70 uV and made it depend on the
+    # sweep direction.
+    control = []
+    for index, temperature in enumerate(TEMPERATURES):
+        control += [f"option temp={temperature}", "op", f"let vref_{index} = v(vref)", f"print vref_{index}"]
+    log = simulate(setup, name, code, setup.supply, control)
+    check_temperatures(log, TEMPERATURES)
+    return [parse_vref(log, f"vref_{index}") for index in range(len(TEMPERATURES))]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, choices=range(64), metavar="N", help="skip the trim and use code N")
+    arguments = parser.parse_args()
+
+    try:
+        setup = BenchSetup.from_environment()
+        print(setup.describe())
+
+        if arguments.code is None:
+            result = trim_on_tester(setup)
+            code = result.code
+            figure = "tc_ppm"
+            print(f"trimmed to code {code}, verified {result.vref:.6f} V at {TESTER_TEMP} C and {TESTER_SUPPLY:g} V")
+        else:
+            code = arguments.code
+            figure = f"tc_ppm_code_{code}"
+            print(f"fixed code {code}, no trim")
+
+        values = sweep_temperature(setup, f"drift_code{code}", code)
+    except (SimulationError, TrimError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for temperature, vref in zip(TEMPERATURES, values):
+        print(f"{temperature:4d} C  {vref:.6f} V")
+    print(f"{figure} = {box_drift_ppm(values, TEMPERATURES):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* lizard_vref: I_b over I_C at both ends of the temperature range
+.include cells/lizard_vref.spice
+.include benches/fixture.spice
+
+vsupply supply 0 {vdd}
+xbench supply vref vref_fixture code=32
+
+.control
+foreach temperature -20 27 85
+  set temp = $temperature
+  op
+  let ib1 = @n.xbench.xdut.xamp.xmb1.nsg13_hv_pmos[ids]
+  let ib2 = @n.xbench.xdut.xamp.xmb2.nsg13_hv_pmos[ids]
+  let imc1 = @n.xbench.xdut.xamp.xmc1.nsg13_hv_pmos[ids]
+  let imc2 = @n.xbench.xdut.xamp.xmc2.nsg13_hv_pmos[ids]
+  let ratio1 = ib1/(ib1 - imc1)
+  let ratio2 = ib2/(ib2 - imc2)
+  echo "temperature $temperature C: I_b1 $&ib1 A, I_b/I_C side 1 $&ratio1, side 2 $&ratio2"
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+* lizard_vref: start-up on a 10 us AVDD ramp
+.include cells/lizard_vref.spice
+* KLU solves the whole macro about five times faster than the default sparse solver.
+.option klu
+.include benches/fixture.spice
+.option method=gear reltol=1e-4
+
+* ramp from 1 us to 11 us
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
+xbench supply vref vref_fixture code=32
+
+.control
+save v(vref) i(vsupply) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)
++ v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
+tran 10n 121u 0 100n uic
+
+* every npn13G2 group: Q1, Q2 and the bias replica Q3 (the dummies sit at 0 V)
+let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
+let vce_q2 = v(xbench.xdut.f2) - v(xbench.xdut.xcore.e2)
+let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+meas tran vce_q1_max max vce_q1
+meas tran vce_q2_max max vce_q2
+meas tran vce_q3_max max vce_q3
+let vce_max_v = vce_q1_max
+if vce_q2_max > vce_max_v
+  let vce_max_v = vce_q2_max
+end
+if vce_q3_max > vce_max_v
+  let vce_max_v = vce_q3_max
+end
+print vce_max_v
+
+* settling against 1.200 V, not against the final value, so a stuck state fails
+let error = abs(v(vref) - 1.2)
+meas tran error_end avg error from=111u to=121u
+if error_end < 0.012
+  meas tran settle_end when error=0.012 cross=last
+  let settle_us = 1e6*(settle_end - 1u)
+  print settle_us
+else
+  echo "VREF misses 1 % of 1.200 V at the end of the run"
+end
+
+* settled supply current
+meas tran iavdd_end avg i(vsupply) from=111u to=121u
+let iavdd_ua = -1e6*iavdd_end
+print iavdd_ua
+.endc
+.end

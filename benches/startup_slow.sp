@@ -1,0 +1,37 @@
+* lizard_vref: start-up on a 1 ms AVDD ramp
+.include cells/lizard_vref.spice
+* KLU solves the whole macro about five times faster than the default sparse solver.
+.option klu
+.include benches/fixture.spice
+.option method=gear reltol=1e-4
+
+* ramp from 1 us to 1001 us
+vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})
+xbench supply vref vref_fixture code=32
+
+.control
+save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)
++ v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
+tran 100n 1101u 0 1u uic
+
+let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
+let vce_q2 = v(xbench.xdut.f2) - v(xbench.xdut.xcore.e2)
+let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+meas tran vce_q1_max max vce_q1
+meas tran vce_q2_max max vce_q2
+meas tran vce_q3_max max vce_q3
+let vce_max_v = vce_q1_max
+if vce_q2_max > vce_max_v
+  let vce_max_v = vce_q2_max
+end
+if vce_q3_max > vce_max_v
+  let vce_max_v = vce_q3_max
+end
+print vce_max_v
+
+* 100 us after the end of the ramp
+meas tran vref_end find v(vref) at=1101u
+let err_pct = 100*(vref_end - 1.2)/1.2
+print err_pct
+.endc
+.end

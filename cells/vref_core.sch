@@ -1,0 +1,63 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Brokaw core: Q1 and Q2 at 1:8 emitter ratio, R1 in the Q2 emitter, R2a the fixed part of R_PTAT} 0 -260 0 0 0.3 0.3 {}
+T {Every unit is its own instance, so each gets its own area draw.
+Self-heating is off (selft=0): a unit dissipates under 1 uW, and the
+thermal node stalls the operating point at zero current and in the cold.} 0 -220 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=VBG}
+C {iopin.sym} -300 -70 0 0 {name=p2 lab=C1}
+C {iopin.sym} -300 -40 0 0 {name=p3 lab=C2}
+C {iopin.sym} -300 -10 0 0 {name=p4 lab=E}
+C {iopin.sym} -300 20 0 0 {name=p5 lab=PT}
+C {iopin.sym} -300 50 0 0 {name=p6 lab=AVSS}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[31:0] model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=C1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBG}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=E}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
+T {32 units: the unit count sets the npn area term,
+16 mV (3 sigma) at VREF from the pair bench's 10 % Is spread} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2[255:0] model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=C2}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VBG}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=E2}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=AVSS}
+T {256 units: eight times Q1, so dVBE = Vt ln 8} 460 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QD[71:0] model=npn13G2 spiceprefix=X Nx=1 spice_ignore=true
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=AVSS}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=AVSS}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=AVSS}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=AVSS}
+T {72 dummies: one ring around the 16 x 18 array.
+Left out of simulation (spice_ignore): with every terminal on AVSS their
+internal base nodes make the operating point singular, and they carry no current} 860 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=R1[0:8] w=2e-6 l=2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 220 0 0 {name=l13 lab=E2,r1n[1:8]}
+C {lab_pin.sym} 400 280 0 0 {name=l14 lab=r1n[1:8],E}
+T {9 units of 2 x 2 um, 2.65 kohm: 20 uA a side at 27 C.
+Every core and ladder resistor is 2 um long, so all share one head fraction} 460 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R2A[0:24] w=2e-6 l=2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 220 0 0 {name=l15 lab=E,r2n[1:24]}
+C {lab_pin.sym} 0 280 0 0 {name=l16 lab=r2n[1:24],PT}
+T {25 units, 7.35 kohm: with the ladder at code 32 it puts the
+zero-TC point near 27 C (R_PTAT about 8.4 kohm)} 60 210 0 0 0.2 0.2 {}
+C {capa.sym} 1200 250 0 0 {name=CW1 value=60f}
+C {lab_pin.sym} 1200 220 0 0 {name=l17 lab=VBG}
+C {lab_pin.sym} 1200 280 0 0 {name=l18 lab=AVSS}
+C {capa.sym} 1300 250 0 0 {name=CW2 value=40f}
+C {lab_pin.sym} 1300 220 0 0 {name=l19 lab=E}
+C {lab_pin.sym} 1300 280 0 0 {name=l20 lab=AVSS}
+C {capa.sym} 1400 250 0 0 {name=CW3 value=30f}
+C {lab_pin.sym} 1400 220 0 0 {name=l21 lab=C1}
+C {lab_pin.sym} 1400 280 0 0 {name=l22 lab=AVSS}
+C {capa.sym} 1500 250 0 0 {name=CW4 value=30f}
+C {lab_pin.sym} 1500 220 0 0 {name=l23 lab=C2}
+C {lab_pin.sym} 1500 280 0 0 {name=l24 lab=AVSS}
+T {Estimated wire loads: base, emitter and collector nets run across the array} 1200 180 0 0 0.2 0.2 {}
