@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics setup test signoff records clean
+.PHONY: all netlist schematics guess setup test signoff records clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -27,6 +27,7 @@ test: setup
 
 signoff: setup netlist
 	signoff run signoff/lizard_vref.toml
+	$(PYTHON) scripts/untrimmed_spread.py
 
 # own records, outside sign-off: loop with 0, 0.5 and 1 pF, bias ratio,
 # recovery from the high stuck state, drift at codes 0 and 63
@@ -40,6 +41,10 @@ records: setup netlist
 # the regular trim schematics come from their generator
 schematics:
 	$(PYTHON) scripts/make_trim_schematics.py
+
+# so do the benches' operating-point start guesses
+guess:
+	$(PYTHON) scripts/make_start_guess.py
 
 clean:
 	rm -rf build

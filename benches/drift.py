@@ -21,13 +21,20 @@ TEMPERATURES = list(range(-20, 86, 5))
 
 
 def sweep_temperature(setup, name, code):
-    # Each temperature gets its own operating point, solved from scratch in one run.
-    # A .dc temp sweep starts each point from its neighbour's solution and stops within
-    # the default reltol, which moved VREF by up to 70 uV and made it depend on the
-    # sweep direction.
+    # Each temperature gets its own operating point, solved from the start guess
+    # at that temperature in one run. A .dc temp sweep starts each point from its
+    # neighbour's solution and stops within the default reltol, which moved VREF
+    # by up to 70 uV and made it depend on the sweep direction.
     control = []
     for index, temperature in enumerate(TEMPERATURES):
-        control += [f"option temp={temperature}", "op", f"let vref_{index} = v(vref)", f"print vref_{index}"]
+        control += [
+            f"alterparam guess_temp={temperature}",
+            "reset",
+            f"option temp={temperature}",
+            "op",
+            f"let vref_{index} = v(vref)",
+            f"print vref_{index}",
+        ]
     log = simulate(setup, name, code, setup.supply, control)
     check_temperatures(log, TEMPERATURES)
     return [parse_vref(log, f"vref_{index}") for index in range(len(TEMPERATURES))]

@@ -1,18 +1,19 @@
 * lizard_vref bench fixture: supply network, trim drive and the reference buffer's gate load
+* code is the TRIM code; supply is the AVDD level that the trim bits swing to.
 
-.subckt vref_fixture SUPPLY VREF params: code=32
+.subckt vref_fixture SUPPLY VREF params: code=32 supply=3.3
 
 * supply pin
 rsupply SUPPLY AVDD 1
 csupply AVDD 0 1n
 
 * trim bits from the tester through 1 kohm, held at full swing
-vbit5 bit5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-vbit4 bit4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vbit3 bit3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vbit2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vbit1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vbit0 bit0 0 {vdd*(code - 2*floor(code/2))}
+vbit5 bit5 0 {supply*(floor(code/32) - 2*floor(code/64))}
+vbit4 bit4 0 {supply*(floor(code/16) - 2*floor(code/32))}
+vbit3 bit3 0 {supply*(floor(code/8) - 2*floor(code/16))}
+vbit2 bit2 0 {supply*(floor(code/4) - 2*floor(code/8))}
+vbit1 bit1 0 {supply*(floor(code/2) - 2*floor(code/4))}
+vbit0 bit0 0 {supply*(code - 2*floor(code/2))}
 rbit5 bit5 TRIM5 1k
 rbit4 bit4 TRIM4 1k
 rbit3 bit3 TRIM3 1k

@@ -5,22 +5,26 @@
 
 vsupply AVDD 0 {vdd}
 
+* start guess of the operating point at mid-code; its temperature is the run's own, below
+.param guess_code=32 guess_supply={vdd} guess_temp=27
+.include benches/loop_guess.spice
+
 xcore VBG F1 F2 E PT 0 vref_core
 xbias AVDD 0 VBG E IBP VCP vref_bias
 xamp AVDD 0 IBP VCP F1 F2 EAO vref_amp
 xout AVDD 0 EAOB PG VREF VBG vref_out
 xstart AVDD 0 PG VBG vref_startup
 xtrim PT
-+ SEL63 SEL62 SEL61 SEL60 SEL59 SEL58 SEL57 SEL56 SEL55 SEL54 SEL53 SEL52 SEL51 SEL50 SEL49 SEL48
-+ SEL47 SEL46 SEL45 SEL44 SEL43 SEL42 SEL41 SEL40 SEL39 SEL38 SEL37 SEL36 SEL35 SEL34 SEL33 SEL32
-+ SEL31 SEL30 SEL29 SEL28 SEL27 SEL26 SEL25 SEL24 SEL23 SEL22 SEL21 SEL20 SEL19 SEL18 SEL17 SEL16
-+ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ SEL[63] SEL[62] SEL[61] SEL[60] SEL[59] SEL[58] SEL[57] SEL[56] SEL[55] SEL[54] SEL[53] SEL[52] SEL[51] SEL[50] SEL[49] SEL[48]
++ SEL[47] SEL[46] SEL[45] SEL[44] SEL[43] SEL[42] SEL[41] SEL[40] SEL[39] SEL[38] SEL[37] SEL[36] SEL[35] SEL[34] SEL[33] SEL[32]
++ SEL[31] SEL[30] SEL[29] SEL[28] SEL[27] SEL[26] SEL[25] SEL[24] SEL[23] SEL[22] SEL[21] SEL[20] SEL[19] SEL[18] SEL[17] SEL[16]
++ SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
 + 0 vref_trim
 xdecode AVDD 0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ SEL63 SEL62 SEL61 SEL60 SEL59 SEL58 SEL57 SEL56 SEL55 SEL54 SEL53 SEL52 SEL51 SEL50 SEL49 SEL48
-+ SEL47 SEL46 SEL45 SEL44 SEL43 SEL42 SEL41 SEL40 SEL39 SEL38 SEL37 SEL36 SEL35 SEL34 SEL33 SEL32
-+ SEL31 SEL30 SEL29 SEL28 SEL27 SEL26 SEL25 SEL24 SEL23 SEL22 SEL21 SEL20 SEL19 SEL18 SEL17 SEL16
-+ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8 SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0
++ SEL[63] SEL[62] SEL[61] SEL[60] SEL[59] SEL[58] SEL[57] SEL[56] SEL[55] SEL[54] SEL[53] SEL[52] SEL[51] SEL[50] SEL[49] SEL[48]
++ SEL[47] SEL[46] SEL[45] SEL[44] SEL[43] SEL[42] SEL[41] SEL[40] SEL[39] SEL[38] SEL[37] SEL[36] SEL[35] SEL[34] SEL[33] SEL[32]
++ SEL[31] SEL[30] SEL[29] SEL[28] SEL[27] SEL[26] SEL[25] SEL[24] SEL[23] SEL[22] SEL[21] SEL[20] SEL[19] SEL[18] SEL[17] SEL[16]
++ SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
 + vref_trimdec
 vtrim5 TRIM5 0 {vdd}
 vtrim4 TRIM4 0 0
@@ -39,7 +43,12 @@ xload1 0 VREF 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=
 xload2 0 VREF 0 0 sg13_hv_nmos w=10u l=5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .control
+alterparam guess_temp=$temp
+reset
 op
+* DC point of the closed loop, for the record
+let vref_mv = 1000*v(VREF)
+print vref_mv
 ac dec 40 10 1g
 let gain = -v(EAO)/v(EAOB)
 let gain_db = db(gain)

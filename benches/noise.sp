@@ -1,11 +1,18 @@
 * lizard_vref: output noise density at 1 kHz
 .include cells/lizard_vref.spice
+* no KLU here: it breaks .noise
 .include benches/fixture.spice
 
+* start guess of the operating point at mid-code; its temperature is the run's own, below
+.param guess_code=32 guess_supply={vdd} guess_temp=27
+.include benches/start_guess.spice
+
 vsupply supply 0 dc {vdd} ac 1
-xbench supply vref vref_fixture code=32
+xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
+alterparam guess_temp=$temp
+reset
 op
 noise v(vref) vsupply lin 1 1k 1k
 setplot noise1

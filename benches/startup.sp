@@ -7,7 +7,7 @@
 
 * ramp from 1 us to 11 us
 vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
-xbench supply vref vref_fixture code=32
+xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
 save v(vref) i(vsupply) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)

@@ -7,7 +7,7 @@
 
 * ramp from 1 us to 1001 us
 vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})
-xbench supply vref vref_fixture code=32
+xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
 save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)

@@ -257,7 +257,7 @@ def test_box_drift_bad_input_fails():
         box_drift_ppm([1.2, 1.201], [27, 27])
 
 
-# retry with a nodeset
+# decks of the trim and drift benches
 
 def fake_setup(directory):
     return BenchSetup(
@@ -270,24 +270,32 @@ def fake_setup(directory):
     )
 
 
-def test_nodeset_deck_follows_failed_plain_deck(tmp_path, monkeypatch):
+def test_deck_reads_code_supply_and_temperature(tmp_path, monkeypatch):
     good = read_case("trim_vref_good.txt")
+    decks = []
 
     def simulator(deck, cwd):
-        if ".nodeset v(vref)=1.2" not in deck.read_text():
-            raise SimulationError("operating point failed")
+        decks.append(deck.read_text())
         return good
 
     monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
-    assert read_vref(fake_setup(tmp_path), "read", 16, 3.3) == 1.19949999
-    assert (tmp_path / "read.spice").is_file()
-    assert (tmp_path / "read_nodeset.spice").is_file()
+    assert read_vref(fake_setup(tmp_path), "read", 16, 3.0) == 1.19949999
+    deck = decks[0]
+    assert "vsupply supply 0 3.0" in deck
+    assert "vref_fixture code=16 supply=3.0" in deck
+    assert ".param guess_code=16 guess_supply=3.0 guess_temp=27" in deck
+    assert ".temp 27" in deck
 
 
-def test_both_decks_failing_fails(tmp_path, monkeypatch):
+def test_code_out_of_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bench_deck.write_deck(fake_setup(tmp_path), "read", 64, 3.3, ["op"])
+
+
+def test_failed_read_fails(tmp_path, monkeypatch):
     def simulator(deck, cwd):
         raise SimulationError("operating point failed")
 
     monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
-    with pytest.raises(SimulationError, match="read_nodeset.spice"):
+    with pytest.raises(SimulationError, match="operating point failed"):
         read_vref(fake_setup(tmp_path), "read", 16, 3.3)

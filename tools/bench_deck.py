@@ -9,6 +9,8 @@ from tools.trim_procedure import SimulationError, parse_vref, run_ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "cells" / "lizard_vref.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+START_GUESS = ROOT / "benches" / "start_guess.spice"
 
 TESTER_TEMP = 27
 TESTER_SUPPLY = 3.3
@@ -16,10 +18,6 @@ NOMINAL_VREF = 1.200
 TRIM_BITS = 6
 
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-
-# drain and source 0.34 um long, as the kit's own default
-LOAD_DEVICE = "sg13_hv_nmos w=10u l=5u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u"
-
 
 @dataclass
 class BenchSetup:
@@ -49,7 +47,7 @@ class BenchSetup:
             supply=supply,
             seed=os.environ.get("SIGNOFF_SEED", ""),
         )
-        for path in (setup.header, setup.netlist, TOP_LEVEL):
+        for path in (setup.header, setup.netlist, TOP_LEVEL, FIXTURE, START_GUESS):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
         setup.directory.mkdir(parents=True, exist_ok=True)
@@ -68,36 +66,12 @@ def write_spiceinit(directory):
     Path(directory, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def fixture(code, supply):
-    if not 0 <= code < 2**TRIM_BITS:
-        raise ValueError(f"trim code {code} out of range")
-    lines = [
-        "* supply",
-        f"Vsupply supply 0 {supply}",
-        "Rsupply supply avdd 1",
-        "Csupply avdd 0 1n",
-        "",
-        f"* trim code {code}",
-    ]
-    for bit in reversed(range(TRIM_BITS)):
-        level = supply if code >> bit & 1 else 0
-        lines.append(f"Vtrim{bit} trim_source{bit} 0 {level}")
-        lines.append(f"Rtrim{bit} trim_source{bit} trim{bit} 1k")
-    lines += [
-        "",
-        "* ADC reference buffer input pair",
-        f"XLOAD1 0 vref 0 0 {LOAD_DEVICE}",
-        f"XLOAD2 0 vref 0 0 {LOAD_DEVICE}",
-        "",
-        "XDUT avdd 0 trim5 trim4 trim3 trim2 trim1 trim0 vref lizard_vref",
-    ]
-    return lines
-
-
-def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, nodeset=()):
+def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP):
     # The header carries the corner's .temp and vdd. A later .temp wins in ngspice
     # (.options temp does not), and the supply and trim levels are written as numbers
     # rather than {vdd}, so the tester's 27 C and 3.3 V hold at every corner.
+    if not 0 <= code < 2**TRIM_BITS:
+        raise ValueError(f"trim code {code} out of range")
     lines = [
         f"* lizard-vref {name}",
         f".include {setup.header}",
@@ -106,9 +80,16 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, node
         f".include {TOP_LEVEL}",
         "* KLU solves the whole macro about five times faster than the default sparse solver.",
         ".option klu",
+        "* VREF is judged to 0.1 mV, so Newton must settle well below the default 1e-3.",
+        ".option reltol=1e-5",
+        f".include {FIXTURE}",
         "",
-        *fixture(code, supply),
-        *nodeset,
+        "* start guess of the operating point; a sweep sets its temperature with alterparam and reset",
+        f".param guess_code={code} guess_supply={supply} guess_temp={temperature}",
+        f".include {START_GUESS}",
+        "",
+        f"vsupply supply 0 {supply}",
+        f"xbench supply vref vref_fixture code={code} supply={supply}",
         "",
         ".control",
         *control,
@@ -127,18 +108,7 @@ def check_temperatures(log, expected):
 
 
 def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP):
-    # The whole macro's operating point does not always converge from ngspice's own
-    # start. Over 40 mismatch seeds one failed without a nodeset at VREF and another
-    # failed with it, so the nodeset deck is tried when the plain one fails. Where
-    # both converge they agree to within 1 nV.
-    failures = []
-    for suffix, nodeset in (("", ()), ("_nodeset", (f".nodeset v(vref)={NOMINAL_VREF}",))):
-        deck = write_deck(setup, name + suffix, code, supply, control, temperature, nodeset)
-        try:
-            return run_ngspice(deck, setup.directory)
-        except SimulationError as error:
-            failures.append(f"{deck.name}: {error}")
-    raise SimulationError("; ".join(failures))
+    return run_ngspice(write_deck(setup, name, code, supply, control, temperature), setup.directory)
 
 
 def read_vref(setup, name, code, supply, temperature=TESTER_TEMP):

@@ -2,12 +2,18 @@
 .include cells/lizard_vref.spice
 .include benches/fixture.spice
 
+* start guess of the operating point at mid-code; its temperature is set in the loop below
+.param guess_code=32 guess_supply={vdd} guess_temp=27
+.include benches/start_guess.spice
+
 vsupply supply 0 {vdd}
-xbench supply vref vref_fixture code=32
+xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
 foreach temperature -20 27 85
-  set temp = $temperature
+  alterparam guess_temp = $temperature
+  reset
+  option temp = $temperature
   op
   let ib1 = @n.xbench.xdut.xamp.xmb1.nsg13_hv_pmos[ids]
   let ib2 = @n.xbench.xdut.xamp.xmb2.nsg13_hv_pmos[ids]

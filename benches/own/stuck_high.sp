@@ -3,13 +3,19 @@
 .include benches/fixture.spice
 .option method=gear reltol=1e-4
 
+* start guess of the operating point at mid-code; its temperature is the run's own, below
+.param guess_code=32 guess_supply={vdd} guess_temp=27
+.include benches/start_guess.spice
+
 vsupply supply 0 {vdd}
-xbench supply vref vref_fixture code=32
+xbench supply vref vref_fixture code=32 supply={vdd}
 
 * VREF held at 1.9 V through 1 kohm until 20 us and let go over 1 us
 bforce vref 0 i = (v(vref) - 1.9)/1k * max(0, min(1, (21u - time)/1u))
 
 .control
+alterparam guess_temp=$temp
+reset
 save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e) v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
 tran 10n 120u 0 100n
 let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)

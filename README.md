@@ -41,20 +41,20 @@ trims the PTAT term.
 ## Results
 
 All figures are from `signoff run signoff/lizard_vref.toml` on the schematic netlists, at
-the corner named, in the CI run of the first circuit (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −20 °C; fast: ff, 3.6 V, 85 °C). None is
+the corner named (tt: 3.3 V, 27 °C; slow: ss, 3.0 V, −20 °C; fast: ff, 3.6 V, 85 °C). None is
 from an extracted layout yet. A row marked open is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | VREF at mid-code (vref_mid_tt) | 1197 to 1203 mV | 1198.6 mV | | | met |
-| Untrimmed VREF, 3σ of 40 seeds | ≤ 25 mV | 17.7 mV (38 seeds) | | | open: sign-off tool reads the statistic as mean ± 3σ |
+| Untrimmed VREF, 3σ of 40 seeds | ≤ 25 mV | 18.0 mV | | | open: sign-off tool reads the statistic as mean ± 3σ; own check `scripts/untrimmed_spread.py` met |
 | VREF after trim at 3.3 V, read at the corner's supply | ±1.0 mV | +0.16 mV | −0.52 mV | +0.29 mV | met |
-| VREF after trim, 40 seeds | ±1.0 mV | −0.76 to +0.74 mV | | | met |
-| Smallest trim step | ≥ 0.1 mV | 1.514 mV | no figure | 1.784 mV | open: operating point fails at the slow corner |
+| VREF after trim, 40 seeds | ±1.0 mV | −0.74 to +0.71 mV | | | met |
+| Smallest trim step | ≥ 0.1 mV | 1.514 mV | 1.266 mV | 1.823 mV | met |
 | Drift, box method, −20 to 85 °C, after trim | ≤ 50 ppm/°C (stretch 25) | 11.3 | 10.8 | 11.2 | met, stretch met |
 | Output noise at 1 kHz | ≤ 200 nV/√Hz (stretch 100) | 134.5 | 123.3 | 147.6 | met, stretch missed |
 | Supply rejection at 10 kHz | ≥ 40 dB | 68.3 dB | 67.0 dB | 68.4 dB | met |
-| Phase margin, 0.5 pF | ≥ 45° | 61.3° | voided run | 58.9° | open: operating point fails at the slow corner now and then |
+| Phase margin, 0.5 pF | ≥ 45° | 61.3° | 63.2° | 58.9° | met |
 | Settling after a 10 µs ramp, to 1 % of 1.200 V | ≤ 100 µs | 27.9 µs | 39.0 µs | 19.6 µs | met |
 | VREF error 100 µs after a 1 ms ramp | ±1 % | −0.11 % | +0.28 % | −0.57 % | met |
 | Largest Vce of any npn13G2, 10 µs ramp | ≤ 1.5 V | 0.99 V | 0.99 V | 0.97 V | met |
@@ -62,7 +62,10 @@ from an extracted layout yet. A row marked open is listed in `signoff/pending` w
 | Supply current | ≤ 200 µA | 88.0 µA | (72.2 µA) | (108.9 µA) | met |
 | Model against transistors | ≤ 1.5 mV | | | | open: no model yet |
 
-The benches start up and trim at mid-code (TRIM = 32). The largest Vce is taken over Q1, Q2
+The benches start up and trim at mid-code (TRIM = 32). Every DC bench starts its operating
+point from a generated guess (`scripts/make_start_guess.py`, `make guess`) at its own code,
+supply and temperature; in the runs above every operating point converged by direct Newton (see the design
+notes). The largest Vce is taken over Q1, Q2
 and the bias replica Q3; in every run above it is the replica's. The loop's own records
 (`make records`, `scripts/loop_loads.py`) give 69°, 61° and 54° with 0, 0.5 and 1 pF at tt,
 and at least 51° with 1 pF at the slow and fast corners.
@@ -86,14 +89,15 @@ make signoff     # netlists from xschem, then signoff run signoff/lizard_vref.to
 make test        # the tests of the trim procedure (pytest)
 ```
 
-CI runs `bash .ci/run`, which builds the netlists, runs `make test` and then `signoff run`
-on each configuration in `signoff/`.
+CI runs `bash .ci/run`, which builds the netlists, runs `make test`, then `signoff run`
+on each configuration in `signoff/`, and last the own check `scripts/untrimmed_spread.py`
+that stands in for the untrimmed 3σ row while it is pending.
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem) and the hand-written top level `lizard_vref.spice` |
 | benches/ | sign-off benches; `benches/own/` holds the project's own checks |
 | tools/ | the production trim procedure and the decks it simulates |
-| scripts/ | the trim schematic generator, the pair-mismatch runner, own-check runners |
+| scripts/ | generators of the trim schematics and the benches' start guesses, the pair-mismatch runner, own checks |
 | signoff/ | configuration, the locked rows and the pending list |
 | doc/ | design notes and the plan review |
