@@ -53,13 +53,13 @@ from an extracted layout yet. A row marked open is listed in `signoff/pending` w
 | Smallest trim step | ≥ 0.1 mV | 1.514 mV | 1.266 mV | 1.823 mV | met |
 | Drift, box method, −20 to 85 °C, after trim | ≤ 50 ppm/°C (stretch 25) | 11.3 | 10.8 | 11.2 | met, stretch met |
 | Output noise at 1 kHz | ≤ 200 nV/√Hz (stretch 100) | 134.5 | 123.3 | 147.6 | met, stretch missed |
-| Supply rejection at 10 kHz | ≥ 40 dB | 68.3 dB | 67.0 dB | 68.4 dB | met |
+| Supply rejection at 10 kHz | ≥ 40 dB | 68.3 dB | 67.0 dB | 68.3 dB | met |
 | Phase margin, 0.5 pF | ≥ 45° | 61.3° | 63.2° | 58.9° | met |
 | Settling after a 10 µs ramp, to 1 % of 1.200 V | ≤ 100 µs | 27.9 µs | 39.0 µs | 19.6 µs | met |
 | VREF error 100 µs after a 1 ms ramp | ±1 % | −0.11 % | +0.28 % | −0.57 % | met |
 | Largest Vce of any npn13G2, 10 µs ramp | ≤ 1.5 V | 0.99 V | 0.99 V | 0.97 V | met |
 | Largest Vce of any npn13G2, 1 ms ramp | ≤ 1.5 V | 0.89 V | 0.90 V | 0.86 V | met |
-| Supply current | ≤ 200 µA | 88.0 µA | (72.2 µA) | (108.9 µA) | met |
+| Supply current | ≤ 200 µA | 87.9 µA | (72.2 µA) | (108.9 µA) | met |
 | Model against transistors | ≤ 1.5 mV | | | | open: no model yet |
 
 The benches start up and trim at mid-code (TRIM = 32). Every DC bench starts its operating
