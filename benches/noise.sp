@@ -14,9 +14,12 @@ xbench supply vref vref_fixture code=32 supply={vdd}
 alterparam guess_temp=$temp
 reset
 op
-noise v(vref) vsupply lin 1 1k 1k
+* the last argument keeps each device's contribution, for the shares by block
+noise v(vref) vsupply lin 1 1k 1k 1
 setplot noise1
 let vn_1k_nv = 1e9*onoise_spectrum
 print vn_1k_nv
+set filetype=ascii
+write noise_contributions.raw
 .endc
 .end
