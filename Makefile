@@ -29,14 +29,17 @@ signoff: setup netlist
 	signoff run signoff/lizard_vref.toml
 	$(PYTHON) scripts/untrimmed_spread.py
 
-# own records, outside sign-off: loop with 0, 0.5 and 1 pF, bias ratio,
-# recovery from the high stuck state, drift at codes 0 and 63
+# own records, outside sign-off: loop with 0, 0.5 and 1 pF, bias ratio and
+# replica headroom, recovery from the high stuck state, drift at codes 0, 32 and 63
 records: setup netlist
 	$(PYTHON) scripts/loop_loads.py tt slow fast
-	$(PYTHON) scripts/run_own.py benches/own/bias_ratio.sp --corner tt
-	$(PYTHON) scripts/run_own.py benches/own/stuck_high.sp --corner tt
-	$(PYTHON) scripts/run_own.py drift_code0 --corner tt --command "$(PYTHON) benches/drift.py --code 0"
-	$(PYTHON) scripts/run_own.py drift_code63 --corner tt --command "$(PYTHON) benches/drift.py --code 63"
+	for corner in tt slow fast; do \
+	  $(PYTHON) scripts/run_own.py benches/own/bias_ratio.sp --corner $$corner || exit 1; \
+	  $(PYTHON) scripts/run_own.py benches/own/stuck_high.sp --corner $$corner || exit 1; \
+	done
+	for code in 0 32 63; do \
+	  $(PYTHON) scripts/run_own.py drift_code$$code --corner tt --command "$(PYTHON) benches/drift.py --code $$code" || exit 1; \
+	done
 
 # the regular trim schematics come from their generator
 schematics:

@@ -1,4 +1,4 @@
-* lizard_vref: I_b over I_C at both ends of the temperature range
+* lizard_vref: I_b over I_C and the replica's Vce at both ends of the temperature range
 .include cells/lizard_vref.spice
 .include benches/fixture.spice
 
@@ -22,6 +22,10 @@ foreach temperature -20 27 85
   let ratio1 = ib1/(ib1 - imc1)
   let ratio2 = ib2/(ib2 - imc2)
   echo "temperature $temperature C: I_b1 $&ib1 A, I_b/I_C side 1 $&ratio1, side 2 $&ratio2"
+  * headroom of the replica against the core's collectors
+  let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
+  let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+  echo "temperature $temperature C: Vce Q1 $&vce_q1 V, Vce Q3 $&vce_q3 V"
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 # lizard-vref
 
 lizard-vref is a trimmed 1.200 V bandgap reference hard macro on IHP SG13G2 for the column
-ADCs of image sensors. It runs from AVDD of 3.0 to 3.6 V, draws about 90 µA, and after one
+ADCs of image sensors. It runs from AVDD of 3.0 to 3.6 V, draws 88 µA at the typical corner, and after one
 trim of its six-bit TRIM[5:0] code at 27 °C holds VREF within ±1.0 mV of 1.200 V. It drives
 the gate capacitance of the ADC reference buffer and nothing else.
 
@@ -68,11 +68,14 @@ supply and temperature; in the runs above every operating point converged by dir
 notes). The largest Vce is taken over Q1, Q2
 and the bias replica Q3; in every run above it is the replica's. The loop's own records
 (`make records`, `scripts/loop_loads.py`) give 69°, 61° and 54° with 0, 0.5 and 1 pF at tt,
-and at least 51° with 1 pF at the slow and fast corners.
+and at least 51° with 1 pF at the slow and fast corners. The noise bench also prints
+each block's share (`benches/noise_shares.py`): at tt the amplifier gives 60 % of the
+noise power and the core 38 %.
 
 Not built yet: the Verilog-A model and its agreement row, the Python error budget, the core
-layout in Magic with its DRC, LVS and extracted rows, the crossings run, and the planted
-faults of the model and the layout. The one planted fault so far swaps two decoder outputs
+layout in Magic with its DRC, LVS and extracted rows, the own scripts for two of the kit's
+layout rules, the crossings run, the planted faults of the model and the layout, and the
+datasheet. Each stands in `signoff/pending`. The one planted fault so far swaps two decoder outputs
 (`tests/faults/swap_select.patch`) and must fail the trim step row.
 
 ## Using it
@@ -86,7 +89,7 @@ On a fresh machine these two commands do all the set-up:
 
 ```
 make signoff     # netlists from xschem, then signoff run signoff/lizard_vref.toml
-make test        # the tests of the trim procedure (pytest)
+make test        # the tests of the trim procedure and the own measurements (pytest)
 ```
 
 CI runs `bash .ci/run`, which builds the netlists, runs `make test`, then `signoff run`
