@@ -136,14 +136,17 @@ def lines(where, inside, outside):
     return "\n".join(out) + "\n"
 
 
-def write(path, text):
-    path.write_text(text)
-    print(f"wrote {path.relative_to(ROOT)}")
+def outputs():
+    """{path: text} of every file this script writes."""
+    return {
+        ROOT / "benches" / "start_guess.spice": lines(
+            "in vref_fixture as xbench", "xbench.xdut.", {"AVDD": "xbench.avdd", "VREF": "vref"}
+        ),
+        ROOT / "benches" / "loop_guess.spice": lines("in the loop bench", "", {"AVDD": "avdd", "VREF": "vref"}),
+    }
 
 
 if __name__ == "__main__":
-    write(
-        ROOT / "benches" / "start_guess.spice",
-        lines("in vref_fixture as xbench", "xbench.xdut.", {"AVDD": "xbench.avdd", "VREF": "vref"}),
-    )
-    write(ROOT / "benches" / "loop_guess.spice", lines("in the loop bench", "", {"AVDD": "avdd", "VREF": "vref"}))
+    for path, text in outputs().items():
+        path.write_text(text)
+        print(f"wrote {path.relative_to(ROOT)}")

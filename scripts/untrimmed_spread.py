@@ -32,6 +32,11 @@ def read_samples(folder):
     return values
 
 
+def spread_mv(values):
+    """3 sigma about the mean, sample deviation."""
+    return 3 * statistics.stdev(values)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=ROOT / "build/signoff/lizard_vref/spec/vref", type=Path)
@@ -41,11 +46,10 @@ def main():
     except ValueError as error:
         print(f"untrimmed spread: {error}", file=sys.stderr)
         return 1
-    mean = statistics.mean(values)
-    sigma = statistics.stdev(values)
-    verdict = "met" if 3 * sigma <= LIMIT_MV else "missed"
-    print(f"untrimmed VREF over {len(values)} seeds at tt: mean {mean:.2f} mV, sigma {sigma:.2f} mV")
-    print(f"untrimmed_3sigma_mv = {3 * sigma:.2f}  ({verdict}, at most {LIMIT_MV:g})")
+    spread = spread_mv(values)
+    verdict = "met" if spread <= LIMIT_MV else "missed"
+    print(f"untrimmed VREF over {len(values)} seeds at tt: mean {statistics.mean(values):.2f} mV, sigma {spread / 3:.2f} mV")
+    print(f"untrimmed_3sigma_mv = {spread:.2f}  ({verdict}, at most {LIMIT_MV:g})")
     return 0 if verdict == "met" else 1
 
 

@@ -34,3 +34,15 @@ def test_garbled_sample_fails(tmp_path):
     (tmp_path / "tt_sample_7" / "run.log").write_text("Error: no convergence\n")
     with pytest.raises(ValueError, match="tt_sample_7"):
         untrimmed_spread.read_samples(tmp_path)
+
+
+def test_spread_known_answer():
+    # 20 seeds at 1190 mV and 20 at 1210 mV: sample sigma 10 * sqrt(40/39)
+    values = [1190.0, 1210.0] * 20
+    assert untrimmed_spread.spread_mv(values) == pytest.approx(30.38, abs=0.01)
+
+
+def test_spread_ignores_the_mean():
+    values = [1190.0, 1210.0] * 20
+    shifted = [value - 1200.0 for value in values]
+    assert untrimmed_spread.spread_mv(shifted) == pytest.approx(untrimmed_spread.spread_mv(values))
