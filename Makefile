@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics guess setup test signoff records clean
+.PHONY: all netlist schematics guess setup test signoff readme records crossings layout_rules clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -25,21 +25,42 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist layout own_extract
 	signoff run signoff/lizard_vref.toml
-	$(PYTHON) scripts/untrimmed_spread.py
+
+# the README's results table from the last sign-off run
+readme:
+	$(PYTHON) scripts/results_table.py
 
 # own records, outside sign-off: loop with 0, 0.5 and 1 pF, bias ratio and
 # replica headroom, recovery from the high stuck state, drift at codes 0, 32 and 63
-records: setup netlist
+records: setup netlist layout own_extract
 	$(PYTHON) scripts/loop_loads.py tt slow fast
-	for corner in tt slow fast; do \
-	  $(PYTHON) scripts/run_own.py benches/own/bias_ratio.sp --corner $$corner || exit 1; \
-	  $(PYTHON) scripts/run_own.py benches/own/stuck_high.sp --corner $$corner || exit 1; \
-	done
+	signoff sim benches/crossings.toml stuck_high --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	    --out build/records/stuck_high
+	# device currents are probed by schematic name, which the extracted leaves do not keep
+	signoff sim benches/crossings.toml bias_ratio --schematic --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	    --out build/records/bias_ratio
 	for code in 0 32 63; do \
 	  $(PYTHON) scripts/run_own.py drift_code$$code --corner tt --command "$(PYTHON) benches/drift.py --code $$code" || exit 1; \
 	done
+
+# Crossings of the specification's ranges, outside sign-off: each block's
+# shortest bench once at each crossing of benches/crossings.toml. Every run goes on
+# after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
+CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
+CROSSING_BENCHES := vref trim drift noise psrr loop startup startup_slow stuck_high
+JOBS ?= 2
+# bias_ratio probes device currents by schematic name, so it runs on the schematics
+crossings: setup netlist layout own_extract
+	@mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
+	  signoff sim benches/crossings.toml bias_ratio --schematic --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$${corner}_bias >> build/crossings/$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$corner.txt; \
+	done; exit $$status
 
 # the regular trim schematics come from their generator
 schematics:
@@ -51,3 +72,10 @@ guess:
 
 clean:
 	rm -rf build
+
+# the drawn leaves: layout, extraction, plot
+include layout/vref_core.mk layout/vref_amp.mk
+
+# LU.b and the wide-metal spacing, measured apart from the kit's deck
+layout_rules: build/layout/vref_core.gds build/layout/vref_amp.gds
+	$(PYTHON) scripts/kit_rules.py $^

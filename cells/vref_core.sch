@@ -48,16 +48,3 @@ C {lab_pin.sym} 0 220 0 0 {name=l15 lab=E,r2n[1:24]}
 C {lab_pin.sym} 0 280 0 0 {name=l16 lab=r2n[1:24],PT}
 T {25 units, 7.35 kohm: with the ladder at code 32 it puts the
 zero-TC point near 27 C (R_PTAT about 8.4 kohm)} 60 210 0 0 0.2 0.2 {}
-C {capa.sym} 1200 250 0 0 {name=CW1 value=60f}
-C {lab_pin.sym} 1200 220 0 0 {name=l17 lab=VBG}
-C {lab_pin.sym} 1200 280 0 0 {name=l18 lab=AVSS}
-C {capa.sym} 1300 250 0 0 {name=CW2 value=40f}
-C {lab_pin.sym} 1300 220 0 0 {name=l19 lab=E}
-C {lab_pin.sym} 1300 280 0 0 {name=l20 lab=AVSS}
-C {capa.sym} 1400 250 0 0 {name=CW3 value=30f}
-C {lab_pin.sym} 1400 220 0 0 {name=l21 lab=C1}
-C {lab_pin.sym} 1400 280 0 0 {name=l22 lab=AVSS}
-C {capa.sym} 1500 250 0 0 {name=CW4 value=30f}
-C {lab_pin.sym} 1500 220 0 0 {name=l23 lab=C2}
-C {lab_pin.sym} 1500 280 0 0 {name=l24 lab=AVSS}
-T {Estimated wire loads: base, emitter and collector nets run across the array} 1200 180 0 0 0.2 0.2 {}

@@ -40,7 +40,7 @@ C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=RSN w=0.5e-6 l=90e-6 model=rppd body=AVSS
 C {lab_pin.sym} 0 120 0 0 {name=l13 lab=SN}
 C {lab_pin.sym} 0 180 0 0 {name=l14 lab=AVSS}
 T {47 kohm degeneration: the stage gain falls to about VREF over the 0.23 V drop,
-so C_comp of 16 pF sets a 1.2 MHz unity gain. Without it C_comp would be 70 pF} 60 130 0 0 0.2 0.2 {}
+so C_comp of 21.6 pF sets a unity gain near 0.7 MHz. Without it C_comp would be near 100 pF} 60 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RT[0:2] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 20 0 0 {name=l15 lab=VREF,rtn[1:2]}
 C {lab_pin.sym} 400 80 0 0 {name=l16 lab=rtn[1:2],VBG}

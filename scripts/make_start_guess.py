@@ -30,22 +30,23 @@ ANALOG_NODES = (
     ("xcore.e2", 0.443, 1.55e-3, False),
     ("f1", 1.19, 0, False),
     ("f2", 1.19, 0, False),
-    ("eao", 0.867, -1.88e-3, False),
-    ("xamp.dm", 0.796, -0.90e-3, False),
+    ("eao", 0.867, -0.90e-3, False),
+    ("xamp.dm", 0.789, -0.92e-3, False),
     # The replica's collector follows the NMOS threshold more than the
-    # temperature (1.10 V at ss and 85 C, 1.32 V at ff and 85 C); Newton
-    # fails from 0.2 V away, so it takes the middle of its range.
+    # temperature (1.20 V at the slow corner, 1.32 V at the fast one, 0.88 V
+    # at ss, 3.0 V and 85 C); Newton fails from 0.2 V away, so it takes the
+    # middle of the sign-off corners' range.
     ("xbias.c3", 1.21, 0, False),
     ("xout.sn", 0.22, 0, False),
     ("xstart.x", 0.01, 0, False),
     ("AVDD", 0, 0, True),
     ("pg", 0.80, -1.77e-3, True),
-    ("ibp", 1.68, 1.58e-3, True),
-    ("xamp.s1", 0.51, 1.75e-3, True),
-    ("xamp.s2", 0.51, 1.75e-3, True),
-    ("xbias.sd", 0.51, 1.75e-3, True),
+    ("ibp", 1.87, 3.30e-3, True),
+    ("xamp.s1", 0.637, 2.31e-3, True),
+    ("xamp.s2", 0.637, 2.31e-3, True),
+    ("xbias.sd", 0.635, 2.30e-3, True),
     # VBG plus the follower's gate-source drop, whatever the supply
-    ("xbias.vg", 2.205, -0.36e-3, False),
+    ("xbias.vg", 2.205, -0.79e-3, False),
 )
 
 # A stack node between off devices floats on leakage; at -20 C that

@@ -10,6 +10,10 @@ vsupply supply 0 {vdd}
 xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
+let ratio_min = 100
+let ratio_max = 0
+let vce_q3_min = 100
+let vce_q1_min = 100
 foreach temperature -20 27 85
   alterparam guess_temp = $temperature
   reset
@@ -26,6 +30,12 @@ foreach temperature -20 27 85
   let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
   let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
   echo "temperature $temperature C: Vce Q1 $&vce_q1 V, Vce Q3 $&vce_q3 V"
+  let ratio_min = min(ratio_min, min(ratio1, ratio2))
+  let ratio_max = max(ratio_max, max(ratio1, ratio2))
+  let vce_q1_min = min(vce_q1_min, vce_q1)
+  let vce_q3_min = min(vce_q3_min, vce_q3)
 end
+* extremes over the three temperatures
+print ratio_min ratio_max vce_q1_min vce_q3_min
 .endc
 .end

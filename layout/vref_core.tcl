@@ -1,0 +1,293 @@
+# vref_core layout: npn13G2 array and the R1/R2a resistor row
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vref_core.tcl
+# Writes build/layout/vref_core_magic.gds; layout/extblock.py adds EXTBlock after it.
+# Units: um. Origin: emitter of the array's bottom-left dummy.
+
+drc off
+# Keep the kit's npn13G2 layers as drawn: Magic's own npn cell fails the kit's deck.
+gds readonly true
+gds rescale false
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+load vref_core -silent
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# one cut of via1, via2 or via3 (0.19 um) centred on x y
+proc cut {type x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint $type
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------------------
+# Bipolar array: 18 columns x 20 rows of npn13G2, rings abutted
+# ---------------------------------------------------------------------------
+set pitch_x 6.3 ;# ring outer width, so neighbouring rings touch
+set pitch_y 6.71
+set columns 18
+set rows 20
+
+# Q1 rows by active column (0 to 7, mirrored for 8 to 15): each column holds
+# two Q1 units at rows j and 17 - j, so Q1 is symmetric about both axes.
+set q1_row {1 4 7 2 5 8 3 6}
+
+proc is_dummy {c r} {
+    global columns rows
+    return [expr {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $rows - 1}]
+}
+
+proc is_q1 {c r} {
+    global q1_row
+    set i [expr {$c - 1}]
+    set j [expr {$r - 1}]
+    set k [expr {$i < 8 ? $i : 15 - $i}]
+    set low [lindex $q1_row $k]
+    return [expr {$j == $low || $j == 17 - $low}]
+}
+
+# M3 column lines, offsets from the unit's centre
+set line_x [dict create VBG -1.9 E -0.5 E2 0.5 C1 1.4 C2 2.2]
+set line_w 0.3
+
+for {set c 0} {$c < $columns} {incr c} {
+    for {set r 0} {$r < $rows} {incr r} {
+        set x [expr {$c * $pitch_x}]
+        set y [expr {$r * $pitch_y}]
+        box values $x $y $x $y
+        getcell npn13G2 child 0 0 parent $x $y
+        identify Q_${c}_${r}
+
+        if {[is_dummy $c $r]} {
+            # dummy: base, collector and emitter to the substrate ring on Metal1
+            rect m1 [expr {$x + 0.975}] [expr {$y - 1.26}] [expr {$x + 3.05}] [expr {$y - 1.02}]
+            rect m1 [expr {$x + 0.925}] [expr {$y + 1.01}] [expr {$x + 3.05}] [expr {$y + 1.25}]
+            rect m1 [expr {$x + 0.35}] [expr {$y - 0.2}] [expr {$x + 3.05}] [expr {$y + 0.2}]
+            continue
+        }
+        if {[is_q1 $c $r]} {
+            set collector C1
+            set emitter E
+        } else {
+            set collector C2
+            set emitter E2
+        }
+        # base: via1 on the bar, Metal2 stub out to the VBG line
+        cut via1 [expr {$x - 0.805}] [expr {$y - 1.155}]
+        set xb [expr {$x + [dict get $line_x VBG]}]
+        rect m2 [expr {$xb - 0.15}] [expr {$y - 1.26}] [expr {$x - 0.655}] [expr {$y - 1.05}]
+        cut via2 $xb [expr {$y - 1.155}]
+        # collector: via1 on the bar, Metal2 stub out to its line
+        cut via1 [expr {$x + 0.78}] [expr {$y + 1.13}]
+        set xc [expr {$x + [dict get $line_x $collector]}]
+        rect m2 [expr {$x + 0.635}] [expr {$y + 1.025}] [expr {$xc + 0.15}] [expr {$y + 1.235}]
+        cut via2 $xc [expr {$y + 1.13}]
+        # emitter: via2 on the kit cell's Metal2 plate
+        cut via2 [expr {$x + [dict get $line_x $emitter]}] [expr {$y - 0.01}]
+    }
+}
+
+# Substrate ties on every ring: contacts down the middle of each shared band
+set x_left -2.9
+set x_right [expr {($columns - 1) * $pitch_x + 2.9}]
+set y_bottom -2.88
+set y_top [expr {($rows - 1) * $pitch_y + 3.33}]
+set tie_x [list $x_left $x_right]
+for {set c 0} {$c < $columns - 1} {incr c} {
+    lappend tie_x [expr {$c * $pitch_x + 3.15}]
+}
+set tie_y [list $y_bottom $y_top]
+for {set r 0} {$r < $rows - 1} {incr r} {
+    lappend tie_y [expr {$r * $pitch_y + 3.58}]
+}
+foreach xt $tie_x {
+    rect psc [expr {$xt - 0.15}] [expr {$y_bottom - 0.15}] [expr {$xt + 0.15}] [expr {$y_top + 0.15}]
+}
+foreach yt $tie_y {
+    rect psc [expr {$x_left - 0.15}] [expr {$yt - 0.15}] [expr {$x_right + 0.15}] [expr {$yt + 0.15}]
+}
+
+# Column lines on Metal3: VBG, C1 and C2 up to the top trunks, E and E2 down
+# to the bottom trunks. Trunks on Metal4.
+set trunk_top [dict create VBG 133.0 C1 135.0 C2 137.0]
+set trunk_bottom [dict create E -8.0 E2 -6.0]
+set trunk_h 1.0
+set row1_y $pitch_y
+set row18_y [expr {($rows - 2) * $pitch_y}]
+for {set c 1} {$c < $columns - 1} {incr c} {
+    set x [expr {$c * $pitch_x}]
+    foreach net {VBG C1 C2} {
+        set xl [expr {$x + [dict get $line_x $net]}]
+        set yt [dict get $trunk_top $net]
+        rect m3 [expr {$xl - $line_w / 2}] [expr {$row1_y - 1.3}] [expr {$xl + $line_w / 2}] [expr {$yt + $trunk_h}]
+        cut via3 $xl [expr {$yt + $trunk_h / 2}]
+    }
+    foreach net {E E2} {
+        set xl [expr {$x + [dict get $line_x $net]}]
+        set yb [dict get $trunk_bottom $net]
+        rect m3 [expr {$xl - $line_w / 2}] $yb [expr {$xl + $line_w / 2}] [expr {$row18_y + 0.3}]
+        cut via3 $xl [expr {$yb + $trunk_h / 2}]
+    }
+}
+set first_x $pitch_x
+set last_x [expr {($columns - 2) * $pitch_x}]
+foreach net {VBG C1 C2} {
+    set yt [dict get $trunk_top $net]
+    rect m4 [expr {$first_x - 2.25}] $yt [expr {$last_x + 2.55}] [expr {$yt + $trunk_h}]
+}
+
+# ---------------------------------------------------------------------------
+# Resistor row: 37 rppd units of 2 x 2 um at positions -18 to 18.
+# R1 (9) and R2a (25) both have their centroid at position 0; the middle
+# (0) and the two ends are dummies.
+# ---------------------------------------------------------------------------
+set r_pitch 2.9
+set r_centre [expr {($columns - 1) * $pitch_x / 2}]
+set r_y -14.0
+set r1_positions {-16 -12 -8 -4 1 4 7 12 16}
+set dummy_positions {-18 0 18}
+
+box values 0 0 0 0
+magic::gencell sg13g2::rppd runit w 2 l 2 m 1 nx 1 guard 0 bar 0
+set rdef [instance list celldef runit]
+select cell runit
+delete
+
+proc r_x {k} {
+    global r_centre r_pitch
+    return [expr {$r_centre + $k * $r_pitch}]
+}
+
+set r1 {}
+set r2a {}
+for {set k -18} {$k <= 18} {incr k} {
+    set x [r_x $k]
+    box values $x $r_y $x $r_y
+    getcell $rdef child 0 0 parent $x $r_y
+    identify R_[expr {$k + 18}]
+    if {[lsearch $dummy_positions $k] >= 0} {
+        # dummy: both heads to the guard ring
+        rect m1 [expr {$x - 0.3}] [expr {$r_y + 1.3}] [expr {$x + 0.3}] [expr {$r_y + 2.4}]
+        rect m1 [expr {$x - 0.3}] [expr {$r_y - 2.4}] [expr {$x + 0.3}] [expr {$r_y - 1.3}]
+    } elseif {[lsearch $r1_positions $k] >= 0} {
+        lappend r1 $k
+    } else {
+        lappend r2a $k
+    }
+}
+
+# Guard ring: substrate ties around the row
+set g_left [expr {[r_x -18] - 2.1}]
+set g_right [expr {[r_x 18] + 2.1}]
+set g_low [expr {$r_y - 2.4}]
+set g_high [expr {$r_y + 2.4}]
+foreach {x1 y1 x2 y2} [list \
+        $g_left $g_low $g_right [expr {$g_low + 0.3}] \
+        $g_left [expr {$g_high - 0.3}] $g_right $g_high \
+        $g_left $g_low [expr {$g_left + 0.3}] $g_high \
+        [expr {$g_right - 0.3}] $g_low $g_right $g_high] {
+    rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    rect psc $x1 $y1 $x2 $y2
+}
+
+# Series chains, zig-zag: units n and n+1 join at the bottom for odd n and
+# at the top for even n. Tracks on Metal3, stubs from the heads on Metal2.
+set track [dict create R2a_top [expr {$r_y + 3.25}] R1_top [expr {$r_y + 4.25}] \
+        R2a_bottom [expr {$r_y - 3.25}] R1_bottom [expr {$r_y - 4.25}]]
+set track_h 0.5
+
+proc stub {k side track_y} {
+    global r_y
+    set x [r_x $k]
+    if {$side eq "top"} {
+        rect m2 [expr {$x - 0.2}] [expr {$r_y + 1.2}] [expr {$x + 0.2}] [expr {$track_y + 0.25}]
+    } else {
+        rect m2 [expr {$x - 0.2}] [expr {$track_y - 0.25}] [expr {$x + 0.2}] [expr {$r_y - 1.2}]
+    }
+    cut via2 $x $track_y
+}
+
+proc segment {x1 x2 track_y} {
+    rect m3 [expr {$x1 - 0.25}] [expr {$track_y - 0.25}] [expr {$x2 + 0.25}] [expr {$track_y + 0.25}]
+}
+
+proc chain {units name} {
+    global track
+    set top [dict get $track ${name}_top]
+    set bottom [dict get $track ${name}_bottom]
+    for {set n 0} {$n < [llength $units] - 1} {incr n} {
+        set a [lindex $units $n]
+        set b [lindex $units [expr {$n + 1}]]
+        if {$n % 2 == 0} {
+            set side bottom
+            set y $bottom
+        } else {
+            set side top
+            set y $top
+        }
+        stub $a $side $y
+        stub $b $side $y
+        segment [r_x $a] [r_x $b] $y
+    }
+    # free ends: the first unit's top head and the last one's bottom head
+    stub [lindex $units 0] top $top
+    stub [lindex $units end] bottom $bottom
+}
+
+chain $r1 R1
+chain $r2a R2a
+
+# E2: R1's first unit, left along its top track and up to the E2 trunk
+set e2_x 2.0
+set y [dict get $track R1_top]
+segment $e2_x [r_x [lindex $r1 0]] $y
+set yb [dict get $trunk_bottom E2]
+rect m3 [expr {$e2_x - 0.2}] $y [expr {$e2_x + 0.2}] [expr {$yb + $trunk_h}]
+cut via3 $e2_x [expr {$yb + $trunk_h / 2}]
+
+# E: both chains' last units, right along the bottom tracks and up to the E trunk
+set e_x [expr {$g_right + 0.8}]
+segment [r_x [lindex $r1 end]] $e_x [dict get $track R1_bottom]
+segment [r_x [lindex $r2a end]] $e_x [dict get $track R2a_bottom]
+set yb [dict get $trunk_bottom E]
+rect m3 [expr {$e_x - 0.2}] [expr {[dict get $track R1_bottom] - 0.25}] [expr {$e_x + 0.2}] [expr {$yb + $trunk_h}]
+cut via3 $e_x [expr {$yb + $trunk_h / 2}]
+
+# PT: R2a's first unit, left along its top track
+set pt_x [expr {$g_left + 0.5}]
+segment $pt_x [r_x [lindex $r2a 0]] [dict get $track R2a_top]
+
+# bottom trunks
+rect m4 [expr {$e2_x - 0.2}] [dict get $trunk_bottom E2] [expr {$last_x + 0.5 + 0.2}] [expr {[dict get $trunk_bottom E2] + $trunk_h}]
+rect m4 [expr {$first_x - 0.5 - 0.2}] [dict get $trunk_bottom E] [expr {$e_x + 0.2}] [expr {[dict get $trunk_bottom E] + $trunk_h}]
+
+# AVSS: guard ring to the array's bottom ring on Metal1, at both ends
+foreach xs [list [expr {$g_left + 0.15}] [expr {$g_right - 0.15}]] {
+    rect m1 [expr {$xs - 0.25}] [expr {$g_high - 0.3}] [expr {$xs + 0.25}] [expr {$y_bottom + 0.15}]
+}
+
+# ---------------------------------------------------------------------------
+# Ports and the probed inner net
+# ---------------------------------------------------------------------------
+pin VBG m4 [expr {$first_x - 2.25}] [dict get $trunk_top VBG] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top VBG] + $trunk_h}]
+pin C1 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C1] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C1] + $trunk_h}]
+pin C2 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C2] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C2] + $trunk_h}]
+pin E m4 [expr {$e_x - 0.2}] [dict get $trunk_bottom E] [expr {$e_x + 0.2}] [expr {[dict get $trunk_bottom E] + $trunk_h}]
+pin PT m3 [expr {$pt_x - 0.25}] [expr {[dict get $track R2a_top] - 0.25}] [expr {$pt_x + 0.75}] [expr {[dict get $track R2a_top] + 0.25}]
+pin AVSS m1 $g_left [expr {$g_high - 0.3}] [expr {$g_left + 0.3}] $g_high
+# E2 is inner, but the benches probe xcore.e2: a label keeps its name
+box values [expr {$e2_x - 0.2}] [dict get $trunk_bottom E2] [expr {$e2_x + 0.2}] [expr {[dict get $trunk_bottom E2] + $trunk_h}]
+label E2 c m4
+
+select top cell
+file mkdir build/layout
+gds write build/layout/vref_core_magic.gds
+quit -noprompt
