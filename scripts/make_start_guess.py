@@ -32,11 +32,6 @@ ANALOG_NODES = (
     ("f2", 1.19, 0, False),
     ("eao", 0.867, -0.90e-3, False),
     ("xamp.dm", 0.789, -0.92e-3, False),
-    # The replica's collector follows the NMOS threshold more than the
-    # temperature (1.20 V at the slow corner, 1.32 V at the fast one, 0.88 V
-    # at ss, 3.0 V and 85 C); Newton fails from 0.2 V away, so it takes the
-    # middle of the sign-off corners' range.
-    ("xbias.c3", 1.21, 0, False),
     ("xout.sn", 0.22, 0, False),
     ("xstart.x", 0.01, 0, False),
     ("AVDD", 0, 0, True),
@@ -47,6 +42,18 @@ ANALOG_NODES = (
     ("xbias.sd", 0.635, 2.30e-3, True),
     # VBG plus the follower's gate-source drop, whatever the supply
     ("xbias.vg", 2.205, -0.79e-3, False),
+)
+
+# The replica's collector has two regimes (vref bench at tt, ss and ff, 3.0 to
+# 3.6 V, -20 to 85 C): a plateau that rises 0.18 V per volt of supply, and,
+# at low supply or heat, a fall of 3.2 mV/K that tracks the supply. The guess
+# is the lower of the two, within 60 mV of every such point; a fixed 1.21 V
+# was 0.27 V off at ss, 3.0 V and 65 C, where Newton failed and the operating
+# point fell back to gmin stepping.
+REPLICA_COLLECTOR = (
+    "xbias.c3",
+    "{min(1.286 + 0.183*(guess_supply - 3.3) - 0.3e-3*(guess_temp - 27),"
+    " guess_supply - 2.064 - 3.2e-3*(guess_temp - 85))}",
 )
 
 # A stack node between off devices floats on leakage; at -20 C that
@@ -134,6 +141,8 @@ def lines(where, inside, outside):
     out += ["", "* analog nodes"]
     for name, typical, slope, from_supply in ANALOG_NODES:
         out.append(f".nodeset v({node(name)})={analog_level(typical, slope, from_supply)}")
+    name, level_expression = REPLICA_COLLECTOR
+    out.append(f".nodeset v({node(name)})={level_expression}")
     return "\n".join(out) + "\n"
 
 
