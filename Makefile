@@ -6,8 +6,8 @@ PYTHON ?= python3
 CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics guess setup test signoff readme records crossings layout_rules clean
-all: netlist
+.PHONY: all netlist model model_records schematics guess setup test signoff readme records crossings layout_rules clean
+all: netlist model
 
 netlist: $(NETLISTS)
 
@@ -18,6 +18,21 @@ build/netlist/%.spice: cells/%.sch
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/lizard_vref.osdi
+
+build/model/lizard_vref.osdi: model/lizard_vref.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# records of the model, outside sign-off: trim yield over virtual parts and the
+# 0.1 to 10 Hz noise, from model cards fitted at each corner by the model bench
+model_records: setup netlist model layout own_extract build/budget/budget.csv
+	signoff sim signoff/lizard_vref.toml model --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	    --out build/model_records/runs
+	$(PYTHON) scripts/model_records.py --run build/model_records/runs --budget build/budget/budget.csv \
+	    --out build/model_records
+
 # Python packages that the benches and tests import
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,7 +40,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist layout own_extract
+signoff: setup netlist model layout own_extract
 	signoff run signoff/lizard_vref.toml
 
 # the README's results table from the last sign-off run
@@ -75,6 +90,13 @@ clean:
 
 # the drawn leaves: layout, extraction, plot
 include layout/vref_core.mk layout/vref_amp.mk
+
+# the error budget and the K_I study; the datasheet and its plots
+include budget/budget.mk doc/datasheet.mk
+
+# the model's records and the datasheet read the budget's last run
+build/budget/budget.csv:
+	$(MAKE) budget
 
 # LU.b and the wide-metal spacing, measured apart from the kit's deck
 layout_rules: build/layout/vref_core.gds build/layout/vref_amp.gds

@@ -11,33 +11,12 @@ from tools.bench_deck import (
     TESTER_TEMP,
     BenchSetup,
     box_drift_ppm,
-    check_temperatures,
-    simulate,
+    sweep_temperature,
     trim_on_tester,
 )
-from tools.trim_procedure import SimulationError, TrimError, parse_vref
+from tools.trim_procedure import SimulationError, TrimError
 
 TEMPERATURES = list(range(-20, 86, 5))
-
-
-def sweep_temperature(setup, name, code):
-    # Each temperature gets its own operating point, solved from the start guess
-    # at that temperature in one run. A .dc temp sweep starts each point from its
-    # neighbour's solution and stops within the default reltol, which moved VREF
-    # by up to 70 uV and made it depend on the sweep direction.
-    control = []
-    for index, temperature in enumerate(TEMPERATURES):
-        control += [
-            f"alterparam guess_temp={temperature}",
-            "reset",
-            f"option temp={temperature}",
-            "op",
-            f"let vref_{index} = v(vref)",
-            f"print vref_{index}",
-        ]
-    log = simulate(setup, name, code, setup.supply, control)
-    check_temperatures(log, TEMPERATURES)
-    return [parse_vref(log, f"vref_{index}") for index in range(len(TEMPERATURES))]
 
 
 def main():
@@ -59,7 +38,7 @@ def main():
             figure = f"tc_ppm_code_{code}"
             print(f"fixed code {code}, no trim")
 
-        values = sweep_temperature(setup, f"drift_code{code}", code)
+        values = sweep_temperature(setup, f"drift_code{code}", code, setup.supply, TEMPERATURES)["vref"]
     except (SimulationError, TrimError) as error:
         print(f"drift bench failed: {error}", file=sys.stderr)
         return 1

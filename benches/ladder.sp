@@ -44,6 +44,7 @@ if failures = 0
   let steps = vref_all[1,63] - vref_all[0,62]
   let min_step_mv = 1000 * vecmin(steps)
   print min_step_mv
+  write ladder_vref.raw vref_all
 else
   echo "no step figure: $&failures codes failed"
 end

@@ -53,6 +53,7 @@ ac dec 40 10 1g
 let gain = -v(EAO)/v(EAOB)
 let gain_db = db(gain)
 let phase = 180*cph(gain)/pi
+wrdata loop_curve.txt gain_db phase
 meas ac ugf_hz when gain_db=0
 meas ac phase_ugf find phase when gain_db=0
 let pm_deg = 180 + phase_ugf

@@ -16,6 +16,7 @@ alterparam guess_temp=$temp
 reset
 op
 ac dec 20 10 10meg
+wrdata psrr_curve.txt vdb(vref)
 meas ac gain_10k_db find vdb(vref) at=10k
 let psrr_10k_db = -gain_10k_db
 print psrr_10k_db

@@ -13,6 +13,7 @@ xbench supply vref vref_fixture code=32 supply={vdd}
 save v(vref) i(vsupply) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)
 + v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
 tran 10n 121u 0 100n uic
+wrdata startup_curve.txt v(vref)
 
 * every npn13G2 group: Q1, Q2 and the bias replica Q3 (the dummies sit at 0 V)
 let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)

@@ -13,6 +13,7 @@ xbench supply vref vref_fixture code=32 supply={vdd}
 save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)
 + v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
 tran 100n 1101u 0 1u uic
+wrdata startup_curve.txt v(vref)
 
 let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
 let vce_q2 = v(xbench.xdut.f2) - v(xbench.xdut.xcore.e2)

@@ -35,3 +35,13 @@ C {lab_pin.sym} 420 80 0 1 {name=l11 lab=AVSS}
 C {lab_pin.sym} 420 50 0 1 {name=l12 lab=AVSS}
 T {Acts on PG only, never on EAO or a cascode drain.
 Small, so the overshoot of VREF stays short} 460 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=RZ w=0.5e-6 l=40e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 20 0 0 {name=l13 lab=X}
+C {lab_pin.sym} 800 80 0 0 {name=l14 lab=COMP}
+C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=CC model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 20 0 0 {name=l15 lab=COMP}
+C {lab_pin.sym} 1000 80 0 0 {name=l16 lab=AVDD}
+T {Compensation of the start-up loop (VBG, X, PG, VREF): with X bare,
+the loop has 50 dB and three poles and rings at about 17 MHz while EAO is low.
+CC (5 pF) puts the dominant pole on X, RZ (21 kohm) a zero near the VREF pole.
+CC goes to AVDD so that X rises with the supply ramp} 800 110 0 0 0.2 0.2 {}

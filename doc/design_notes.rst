@@ -49,6 +49,14 @@ With G = 2 R_PTAT/R1 the npn term of VREF is 22.7, 16.0 and 11.3 mV (3σ) for 16
 ``signoff run signoff/lizard_vref.toml`` give 18.0 mV (3σ) in all, under the 25 mV row. A larger array (64 and 512) is the
 remedy if the error budget needs the margin.
 
+The pair decks were then changed for the error budget (``make budget``): the MOS pairs, the
+ladder unit and the degeneration now have the schematics' sizes, junction areas and
+currents, the npn units carry ``selft=0``, and a pair of 8 against 32 units gives the
+replica Q3's term. The table above is of the earlier decks. With 20 seeds the mirror pair's
+spread came out at 0.198 % against 0.290 % over 200, and the mirror and I_b terms missed
+their measured shares by 1.4 and 0.82 times; the budget therefore takes 200 seeds, and its
+terms then lie within 0.86 to 1.06 of the measured shares (datasheet, "Error budget").
+
 Note that the kit's rppd mismatch draws have a mean of one sigma, not zero, so every rppd
 in a mismatch run sits about 1σ high (+0.63 % for the 2 × 2 µm unit over 100 seeds). R1,
 R2a and the ladder use one length and one head share, and the mismatch rows are judged on
@@ -446,3 +454,70 @@ as before, with no gmin stepping in any log. Two points off the sign-off corners
 and converge: ss at 3.6 V from 5 to 20 °C (and −10 °C) and tt at 3.0 V at 70 °C, where the
 analog nodes are within 0.11 V of their guesses; no sign-off bench runs there. A Newton limit
 of 500 iterations (``itl1``) did not change them, so it was not kept.
+
+Supply term of the model
+------------------------
+
+The first model bench took the model's line gain from two operating points, at 3.0 and 3.6 V
+(27 °C, mid-code, tt): 6.2 µV/V, a quarter of the 25.6 µV/V (−91.8 dB) that the AC run gives
+at 0.1 Hz and 3.3 V. VREF does not move linearly with the supply, and the model's zero, put
+where its gain meets the measured gain at 10 kHz, landed at 157 Hz instead of about 650 Hz.
+The line gain now comes from the AC run at 0.1 Hz, signed, and the two runs at 3.0 and 3.6 V
+are gone. A part trimmed at 3.3 V and used at 3.0 or 3.6 V differs from the model by the
+difference of the two gains times 0.3 V, about 6 µV.
+
+ngspice commands that fail quietly
+----------------------------------
+
+Three commands of the model's runs printed an error and still let ngspice exit with 0:
+a second ``noise`` analysis with one point (``lin 1``) makes no second pair of plots, so
+``setplot noise3`` failed; ``meas`` prints its own result, so a ``print`` of the same name
+gave it twice and the parser refused it; and ``write`` with four thousand vectors by name
+stops with "too many args" and writes nothing. The model bench now runs one ``noise`` over
+decades and reads its points by index, prints a copy of each measure under another name,
+and the records write every vector and pick the parts'. The trim procedure's log check fails
+a run on an error line, and the records fail on a missing rawfile, so none of the three
+passed unseen.
+
+Model agreement printed without its prefix
+------------------------------------------
+
+The model and the transistors agree to about 20 µV over temperature at every corner, so the
+first run printed ``agree_mv = 0.019`` and signoff took the figure for one printed in volts
+("seems not to be printed in mV"). The figure is in mV, and the bench says so to signoff with
+``as_printed = ["agree_mv"]``.
+
+Start-up loop ringing
+---------------------
+
+In ``signoff sim signoff/lizard_vref.toml startup --corner slow``, VREF rang between 0.70
+and 1.40 V with a period of about 59 ns from 5 µs to 25 µs of the 10 µs ramp. The main
+loop took no part: EAO was still climbing on the surplus of I_b towards the driver's
+threshold, which it reached near 0.9 V at 25 µs. The start-up block regulated VBG by
+itself, through MSS, X, MSP, PG, MP and VREF: X swung from 0.01 to 1.62 V each cycle and
+PG from 1.90 to 2.27 V. Broken at MSP's gate with EAO held at 0.3 V (a scratch deck),
+that loop has 50 to 53 dB of gain and poles near 2 MHz (VREF), 9 MHz (X) and 25 MHz
+(PG); it crosses unity gain at 62 to 70 MHz with −90° to −98° of phase margin at tt,
+slow and fast. At tt and fast the bench's 100 ns time step damped the ringing out of
+sight; with a 2 ns step VREF rang there too (0.64 to 1.29 V at tt, 0.56 to 1.14 V at
+fast).
+
+CC (5 pF, cap_cmim to AVDD) and RZ (21 kΩ) on X put the dominant pole on X and a zero
+near the VREF pole. The same deck then gives 82° to 91° of phase margin and at least
+28 dB of gain margin with 0.5 and 1 pF on VREF, at every corner. CC goes to AVDD so that
+X rises with the supply. The start-up benches show no reversal of VREF by more than
+20 mV at any corner, with the bench's step or a 2 ns step; one overshoot of 149 to
+158 mV at the main loop's take-over remains. The slow corner settles later (35.3 µs
+against 27.6 µs): the ringing had lifted VBG to the running state for part of each
+cycle and charged C_comp faster.
+
+Noise from 0.1 to 10 Hz
+-----------------------
+
+The model's noise is fitted from two densities, at 1 Hz and 10 kHz (its white and 1/f
+parts). Against the transistors' ``.noise`` at each decade from 0.1 Hz to 10 kHz, printed by
+the model bench, the fit is within −10 % (0.1 Hz) to +14 % (100 Hz). Integrated from 0.1 to
+10 Hz at mid-code, the plot runs of ``make datasheet`` give 4.74, 4.18 and 5.43 µV rms for the
+transistors (plot bench noise_spectrum, ``benches/plots.toml``) against 4.71, 4.16 and
+5.40 µV rms for the model (``scripts/model_records.py``), at tt, slow and fast. The 1/f part
+dominates the band; about 31 µV peak to peak at tt.

@@ -66,7 +66,7 @@ def write_spiceinit(directory):
     Path(directory, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP):
+def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False):
     # The header carries the corner's .temp and vdd. A later .temp wins in ngspice
     # (.options temp does not), and the supply and trim levels are written as numbers
     # rather than {vdd}, so the tester's 27 C and 3.3 V hold at every corner.
@@ -78,8 +78,8 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP):
         f".temp {temperature}",
         f".include {setup.netlist}",
         f".include {TOP_LEVEL}",
-        "* KLU solves the whole macro about five times faster than the default sparse solver.",
-        ".option klu",
+        *(["* KLU solves the whole macro about five times faster than the default sparse solver.",
+           ".option klu"] if klu else ["* no KLU: it breaks .noise"]),
         "* VREF is judged to 0.1 mV, so Newton must settle well below the default 1e-3.",
         ".option reltol=1e-5",
         f".include {FIXTURE}",
@@ -88,7 +88,7 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP):
         f".param guess_code={code} guess_supply={supply} guess_temp={temperature}",
         f".include {START_GUESS}",
         "",
-        f"vsupply supply 0 {supply}",
+        f"vsupply supply 0 dc {supply} ac 1" if supply_ac else f"vsupply supply 0 {supply}",
         f"xbench supply vref vref_fixture code={code} supply={supply}",
         "",
         ".control",
@@ -107,14 +107,37 @@ def check_temperatures(log, expected):
         raise SimulationError(f"analyses ran at {found} C, expected {list(expected)} C")
 
 
-def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP):
-    return run_ngspice(write_deck(setup, name, code, supply, control, temperature), setup.directory)
+def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False):
+    deck = write_deck(setup, name, code, supply, control, temperature, klu, supply_ac)
+    return run_ngspice(deck, setup.directory)
 
 
 def read_vref(setup, name, code, supply, temperature=TESTER_TEMP):
     log = simulate(setup, name, code, supply, ["op", "let vref_v = v(vref)", "print vref_v"], temperature)
     check_temperatures(log, [temperature])
     return parse_vref(log)
+
+
+def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",)):
+    """{node: [V at each temperature]} of nodes of the macro (vref, or xbench.xdut.NAME)."""
+    # Each temperature gets its own operating point, solved from the start guess
+    # at that temperature in one run. A .dc temp sweep starts each point from its
+    # neighbour's solution and stops within the default reltol, which moved VREF
+    # by up to 70 uV and made it depend on the sweep direction.
+    control = []
+    for index, temperature in enumerate(temperatures):
+        control += [
+            f"alterparam guess_temp={temperature}",
+            "reset",
+            f"option temp={temperature}",
+            "op",
+        ]
+        for position, node in enumerate(nodes):
+            control += [f"let node{position}_{index} = v({node})", f"print node{position}_{index}"]
+    log = simulate(setup, name, code, supply, control)
+    check_temperatures(log, temperatures)
+    return {node: [parse_vref(log, f"node{position}_{index}") for index in range(len(temperatures))]
+            for position, node in enumerate(nodes)}
 
 
 def trim_on_tester(setup):

@@ -1,84 +1,109 @@
-* sg13_hv MOS pairs: V_G difference at equal current, I_D difference at equal V_G
+* sg13_hv MOS pairs of vref_amp and vref_out: V_G difference at equal current, I_D difference at equal V_G
 * header.spice (run folder): mismatch libraries, seed, temperature
 .include header.spice
 
 .param avdd=3.3
-.param ipmos=25u inmos=5u
-.param wp1=4u lp1=4u wp2=10u lp2=10u
-.param wn1=20u ln1=10u wn2=10u ln2=20u
+* I_b source, folded branch (cascode and mirror), driver and output diode
+.param i_source=25u i_fold=5u i_driver=5u
 
-* kit devices with junction areas
-.subckt pmos_device d g s w=1u l=1u
-XM d g s s sg13_hv_pmos w={w} l={l} ng=1 m=1 as={w*0.5e-6} ad={w*0.5e-6} ps={2*(w+0.5e-6)} pd={2*(w+0.5e-6)}
+* kit devices with the schematics' junction areas
+.subckt pmos_device d g s b w=1u l=1u mismatch=1
+XM d g s b sg13_hv_pmos w={w} l={l} ng=1 m=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)} mm_ok={mismatch}
 .ends pmos_device
 .subckt nmos_device d g s w=1u l=1u
-XM d g s s sg13_hv_nmos w={w} l={l} ng=1 m=1 as={w*0.5e-6} ad={w*0.5e-6} ps={2*(w+0.5e-6)} pd={2*(w+0.5e-6)}
+XM d g s s sg13_hv_nmos w={w} l={l} ng=1 m=1 as={w*0.34e-6} ad={w*0.34e-6} ps={2*(w+0.34e-6)} pd={2*(w+0.34e-6)}
 .ends nmos_device
 
-* PMOS pair at equal current: two diodes
-.subckt pmos_gate_pair ga gb s w=1u l=1u
-XA ga ga s pmos_device w={w} l={l}
-XB gb gb s pmos_device w={w} l={l}
-IA ga 0 {ipmos}
-IB gb 0 {ipmos}
+* PMOS pair at equal current: two diodes, source and well on the supply
+.subckt pmos_gate_pair ga gb s w=1u l=1u current=1u
+XA ga ga s s pmos_device w={w} l={l}
+XB gb gb s s pmos_device w={w} l={l}
+IA ga 0 {current}
+IB gb 0 {current}
 .ends pmos_gate_pair
 
-* PMOS pair at equal gate and drain voltage: the copy's drain follows the diode
-.subckt pmos_current_pair g d s w=1u l=1u
-XA g g s pmos_device w={w} l={l}
-XB d g s pmos_device w={w} l={l}
-IA g 0 {ipmos}
-VSENSE d hold 0
-EHOLD hold 0 g 0 1
-.ends pmos_current_pair
-
 * NMOS pair at equal current: two diodes
-.subckt nmos_gate_pair ga gb w=1u l=1u
+.subckt nmos_gate_pair ga gb w=1u l=1u current=1u
 XA ga ga 0 nmos_device w={w} l={l}
 XB gb gb 0 nmos_device w={w} l={l}
-IA 0 ga {inmos}
-IB 0 gb {inmos}
+IA 0 ga {current}
+IB 0 gb {current}
 .ends nmos_gate_pair
 
-* NMOS pair at equal gate and drain voltage
-.subckt nmos_current_pair g d w=1u l=1u
+* NMOS pair at equal gate and drain voltage: the copy's drain follows the diode
+.subckt nmos_current_pair g d w=1u l=1u current=1u
 XA g g 0 nmos_device w={w} l={l}
 XB d g 0 nmos_device w={w} l={l}
-IA 0 g {inmos}
+IA 0 g {current}
 VSENSE hold d 0
 EHOLD hold 0 g 0 1
 .ends nmos_current_pair
 
+* I_b source: MB (80/4, well on AVDD) over RS (six rppd of 2.5u x 40u)
+.subckt source_device d g supply mos=1 res=1
+XRS1 supply n1 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS2 n1 n2 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS3 n2 n3 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS4 n3 n4 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS5 n4 n5 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS6 n5 s 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XMB d g s supply pmos_device w=80u l=4u mismatch={mos}
+.ends source_device
+
+* I_b sources at equal gate and drain voltage; mos and res switch each part's mismatch
+.subckt source_pair g d supply mos=1 res=1
+XA g g supply source_device mos={mos} res={res}
+XB d g supply source_device mos={mos} res={res}
+IA g 0 {i_source}
+VSENSE d hold 0
+EHOLD hold 0 g 0 1
+.ends source_pair
+
 VAVDD avdd 0 {avdd}
+* The sources start at zero current, where the rppd inner nodes leave the matrix singular.
+.nodeset v(sig)=1.5 v(sid)=1.5 v(smg)=1.5 v(smd)=1.5 v(srg)=1.5 v(srd)=1.5
 
-XPG1 pg1a pg1b avdd pmos_gate_pair w={wp1} l={lp1}
-XPG2 pg2a pg2b avdd pmos_gate_pair w={wp2} l={lp2}
-XPI1 pi1g pi1d avdd pmos_current_pair w={wp1} l={lp1}
-XPI2 pi2g pi2d avdd pmos_current_pair w={wp2} l={lp2}
+* MB1/MB2 alone, and the degenerated sources whole, MOS only and rppd only
+XSG sga sgb avdd pmos_gate_pair w=80u l=4u current={i_source}
+XSI sig sid avdd source_pair
+XSM smg smd avdd source_pair res=0
+XSR srg srd avdd source_pair mos=0
 
-XNG1 ng1a ng1b nmos_gate_pair w={wn1} l={ln1}
-XNG2 ng2a ng2b nmos_gate_pair w={wn2} l={ln2}
-XNI1 ni1g ni1d nmos_current_pair w={wn1} l={ln1}
-XNI2 ni2g ni2d nmos_current_pair w={wn2} l={ln2}
+* cascodes MC1/MC2
+XCG cga cgb avdd pmos_gate_pair w=10u l=1u current={i_fold}
+
+* mirror MM1/MM2
+XMG mga mgb nmos_gate_pair w=40u l=20u current={i_fold}
+XMI mig mid nmos_current_pair w=40u l=20u current={i_fold}
+* the same at half the current, as at half of K_I
+XMH mhg mhd nmos_current_pair w=40u l=20u current={i_fold/2}
+
+* driver MN, and the output mirror's devices MPD and MP
+XDG dga dgb nmos_gate_pair w=80u l=1u current={i_driver}
+XOG oga ogb avdd pmos_gate_pair w=10u l=1u current={i_driver}
 
 .control
 op
-let pmos_1_dvg = v(pg1a) - v(pg1b)
-let pmos_2_dvg = v(pg2a) - v(pg2b)
-let pmos_1_di = @v.xpi1.vsense[i] / @i.xpi1.ia[dc] - 1
-let pmos_2_di = @v.xpi2.vsense[i] / @i.xpi2.ia[dc] - 1
-let nmos_1_dvg = v(ng1a) - v(ng1b)
-let nmos_2_dvg = v(ng2a) - v(ng2b)
-let nmos_1_di = @v.xni1.vsense[i] / @i.xni1.ia[dc] - 1
-let nmos_2_di = @v.xni2.vsense[i] / @i.xni2.ia[dc] - 1
-echo pmos_1_dvg = $&pmos_1_dvg
-echo pmos_2_dvg = $&pmos_2_dvg
-echo pmos_1_di_rel = $&pmos_1_di
-echo pmos_2_di_rel = $&pmos_2_di
-echo nmos_1_dvg = $&nmos_1_dvg
-echo nmos_2_dvg = $&nmos_2_dvg
-echo nmos_1_di_rel = $&nmos_1_di
-echo nmos_2_di_rel = $&nmos_2_di
+let source_dvg = v(sga) - v(sgb)
+let source_di = @v.xsi.vsense[i] / @i.xsi.ia[dc] - 1
+let source_mos_di = @v.xsm.vsense[i] / @i.xsm.ia[dc] - 1
+let source_rppd_di = @v.xsr.vsense[i] / @i.xsr.ia[dc] - 1
+let cascode_dvg = v(cga) - v(cgb)
+let mirror_dvg = v(mga) - v(mgb)
+let mirror_di = @v.xmi.vsense[i] / @i.xmi.ia[dc] - 1
+let mirror_half_di = @v.xmh.vsense[i] / @i.xmh.ia[dc] - 1
+let driver_dvg = v(dga) - v(dgb)
+let output_dvg = v(oga) - v(ogb)
+echo source_dvg = $&source_dvg
+echo source_di_rel = $&source_di
+echo source_mos_di_rel = $&source_mos_di
+echo source_rppd_di_rel = $&source_rppd_di
+echo cascode_dvg = $&cascode_dvg
+echo mirror_dvg = $&mirror_dvg
+echo mirror_di_rel = $&mirror_di
+echo mirror_half_di_rel = $&mirror_half_di
+echo driver_dvg = $&driver_dvg
+echo output_dvg = $&output_dvg
 .endc
 
 .end

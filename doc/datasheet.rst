@@ -1,0 +1,1147 @@
+.. Partly generated: the parts between the "generated" marker comments are written by
+.. scripts/datasheet.py (make datasheet); the rest is written by hand.
+
+lizard-vref datasheet
+=====================
+
+lizard-vref is a trimmed 1.200 V bandgap reference hard macro on IHP SG13G2 for the column
+ADCs of image sensors. It runs from AVDD of 3.0 to 3.6 V, and one trim of its six-bit
+TRIM[5:0] code at 27 °C brings VREF within ±1.0 mV of 1.200 V. VREF drives the gate
+capacitance of the ADC reference buffer and nothing else.
+
+A Brokaw core of npn13G2 units (32 against 256) sets the temperature behaviour. A
+folded-cascode error amplifier in sg13_hv devices forces equal collector currents, and only a
+quarter of each collector current folds into its NMOS mirror, so the mirror's mismatch reaches
+the core divided by four. A PMOS output stage drives VREF through a divider that closes the loop
+on the core's bases. A 64-tap rppd ladder in the PTAT resistor, one switch per tap, trims the PTAT
+term, so the one trim at 27 °C sets both the value and, to first order, the slope.
+
+Block diagram
+-------------
+
+::
+
+    AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
+          │                    │                          │                      │
+     vref_bias             vref_amp                   vref_out               vref_startup
+     Q3 replica ─ IBP ──►  MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
+     VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
+     VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
+          │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
+          │                    │ F1 = C1  F2 = C2                                  VBG ─┤─► bases
+     vref_core: Q1 (32), Q2 (256) + R1, R2a from E to PT                             R_bot
+     vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │
+     vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD         AVSS
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - AVDD
+     - supply
+     - 3.0 to 3.6 V
+   * - AVSS
+     - ground
+     - substrate and return
+   * - TRIM[5:0]
+     - input
+     - static CMOS levels referred to AVDD and AVSS, held by fuses outside the macro; code 32
+       is nominal and VREF rises with the code
+   * - VREF
+     - output
+     - 1.200 V after trim, into the gates of the ADC reference buffer, no DC load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Range
+     - Note
+   * - AVDD
+     - 3.0 to 3.6 V
+     - the macro has no other supply
+   * - Junction temperature
+     - −20 to 85 °C
+     -
+   * - VREF load
+     - gate capacitance only
+     - the benches load VREF with two sg13_hv_nmos gates of 10 µm × 5 µm (about 0.5 pF)
+   * - TRIM[5:0]
+     - static, 0 or AVDD
+     - held by the fuses outside the macro
+   * - Trim insertion
+     - 27 °C, AVDD 3.3 V
+     - once, by the procedure below
+
+Every figure below comes from simulations at these corners of process, supply and
+temperature (``signoff/corners.toml``):
+
+.. generated corners: written by scripts/datasheet.py; do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS process
+     - AVDD
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 3 V
+     - -20 °C
+     - res wcs, cap wcs, hbt wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 85 °C
+     - res bcs, cap bcs, hbt bcs
+
+.. end of generated corners
+
+Electrical characteristics
+--------------------------
+
+Each row is a row of the sign-off configuration, judged at every corner that it names. The
+Source column says which netlists the figures were simulated on. vref_core and vref_amp are
+drawn, and their extracted netlists (devices and capacitance, no wire resistance) stand in
+for their schematics. The other leaves are not drawn yet and are simulated from their
+schematics with estimated wire loads. The row of the model compares the Verilog-A model with
+the transistors. Every row without a temperature of its own runs at each corner's temperature
+and supply, the ladder's ``trim_monotonic`` included.
+
+.. generated electrical: written by scripts/datasheet.py; do not edit
+
+From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figure with nominal devices; Min and Max span every corner and seed that the row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 10 7 7 7 6 10 9 14 14
+
+   * - Row
+     - Parameter
+     - At
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Status
+     - Run
+     - Source
+   * - ``vref_mid_tt``
+     - VREF at mid-code (TRIM = 32), no mismatch
+     - tt
+     -
+     - 1198.7
+     -
+     - mV
+     - 1197 to 1203
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench vref
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``vref_trimmed``
+     - VREF - 1.200 V at 27 C and the corner's supply, after the trim procedure at 27 C and 3.3 V, nominal devices
+     - tt, slow, fast
+     - -0.5032
+     - 0.1962
+     - 0.3263
+     - mV
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``untrimmed_3sigma``
+     - sigma of the untrimmed VREF at mid-code over 40 seeds, typical corner, 27 C (3 sigma at most 25 mV)
+     - tt, sigma of 40 samples
+     -
+     - 5.615
+     -
+     - mV
+     - ≤ 8.333
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench vref
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trimmed_seeds``
+     - VREF - 1.200 V after the trim procedure, every one of 40 seeds, typical corner, 27 C, 3.3 V
+     - tt, 40 seeds
+     - -0.7451
+     -
+     - 0.7681
+     - mV
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trim_monotonic``
+     - smallest VREF step between adjacent trim codes over all 63 steps, at 27 C
+     - tt, slow, fast
+     - 1.267
+     - 1.514
+     - 1.823
+     - mV
+     - ≥ 0.1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench ladder
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``drift``
+     - box method, -20 to 85 C, after the trim procedure at 27 C
+     - tt, slow, fast
+     - 10.19
+     - 11.07
+     - 11.07
+     - ppm/C
+     - ≤ 50; stretch ≤ 25
+     - met; stretch met
+     - ``signoff run signoff/lizard_vref.toml``, bench drift
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``noise``
+     - output noise density at 1 kHz from .noise
+     - tt, slow, fast
+     - 95.86
+     - 102.6
+     - 110.3
+     - nV/rtHz
+     - ≤ 200; stretch ≤ 100
+     - met; stretch missed
+     - ``signoff run signoff/lizard_vref.toml``, bench noise
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``psrr``
+     - AVDD to VREF rejection at 10 kHz
+     - tt, slow, fast
+     - 66.72
+     - 68.02
+     - 68.08
+     - dB
+     - ≥ 40
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench psrr
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``loop_phase_margin``
+     - phase margin of the regulation loop with the reference buffer's gate load
+     - tt, slow, fast
+     - 68.61
+     - 68.61
+     - 70.91
+     - deg
+     - ≥ 45
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench loop
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_fast``
+     - from the start of a 10 us AVDD ramp until VREF stays within 1% of 1.200 V
+     - tt, slow, fast
+     - 15.65
+     - 23.87
+     - 35.25
+     - us
+     - ≤ 100
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_slow``
+     - VREF error 100 us after the end of a 1 ms AVDD ramp (no stuck state)
+     - tt, slow, fast
+     - -0.574
+     - -0.1098
+     - 0.289
+     - \%
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_slow
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``vce_fast_ramp``
+     - largest collector-emitter voltage of any npn13G2 during and after the 10 us ramp
+     - tt, slow, fast
+     - 0.9641
+     - 0.9941
+     - 0.9941
+     - V
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``vce_slow_ramp``
+     - largest collector-emitter voltage of any npn13G2 during and after the 1 ms ramp
+     - tt, slow, fast
+     - 0.8542
+     - 0.8868
+     - 0.8868
+     - V
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_slow
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``supply_current``
+     - settled AVDD current, taken from the transient
+     - tt
+     -
+     - 87.73
+     -
+     - uA
+     - ≤ 200
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``model_agreement``
+     - largest difference between the model's and the transistors' trimmed VREF over -20 to 85 C
+     - tt, slow, fast
+     - 0.0188
+     - 0.019
+     - 0.0192
+     - mV
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``vce_replica_fast_ramp``
+     - largest collector-emitter voltage of the bias replica Q3 during and after the 10 us ramp
+     - tt, slow, fast
+     - 0.9641
+     - 0.9941
+     - 0.9941
+     - V
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``vce_replica_slow_ramp``
+     - largest collector-emitter voltage of the bias replica Q3 during and after the 1 ms ramp
+     - tt, slow, fast
+     - 0.8542
+     - 0.8868
+     - 0.8868
+     - V
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_slow
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_final_error``
+     - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at mid-code
+     - tt, slow, fast
+     - 0.001318
+     - 0.001318
+     - 0.006888
+     - V
+     - ≤ 0.012
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trimmed_seeds_corners``
+     - VREF - 1.200 V after the trim procedure, every one of 10 seeds, slow and fast corners
+     - slow, 10 seeds; fast, 10 seeds
+     - -0.7532
+     -
+     - 0.6365
+     - mV
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_trimmed_seeds``
+     - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds
+     - slow, 10 seeds
+     - 28.01
+     -
+     - 60.72
+     - us
+     - ≤ 100
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``vce_trimmed_seeds``
+     - largest Vce of any npn13G2 in the 10 us ramp at the seed's trimmed code, every one of 10 seeds
+     - slow, 10 seeds
+     - 0.9856
+     -
+     - 0.9995
+     - V
+     - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - extracted vref_amp and vref_core, other blocks schematic
+
+.. end of generated electrical
+
+Typical curves
+--------------
+
+The curves come from short plot runs of the sign-off benches at the three corners without
+mismatch (``make datasheet``, which runs ``signoff sim signoff/lizard_vref.toml`` with the
+benches below and ``--corner tt,slow,fast --samples 0`` into ``build/datasheet/runs``). Each
+plot's title names its bench and the netlists that its runs used. CI does not run them, so
+the curves are as new as the last ``make datasheet``.
+
+.. figure:: datasheet/drift.png
+
+   VREF against temperature after the trim procedure at 27 °C and 3.3 V, from −20 to 85 °C
+   at each corner's own supply (bench drift). The legend gives the code that the trim chose.
+
+.. figure:: datasheet/ladder.png
+
+   VREF against the trim code at each corner's own temperature and supply (bench ladder).
+
+.. figure:: datasheet/noise.png
+
+   Output noise density at mid-code from 0.1 Hz to 10 MHz (plot bench noise_spectrum of
+   ``benches/plots.toml``, the noise bench's circuit swept in frequency), with the model's
+   white and 1/f fit dashed (bench model). The grey line marks 1 kHz, where row ``noise``
+   is judged. The peak near 1 MHz is the loop's; the model has none.
+
+.. figure:: datasheet/noise_shares.png
+
+   Output noise at 1 kHz, in all and by block (bench noise).
+
+.. figure:: datasheet/psrr.png
+
+   Rejection from AVDD to VREF from 10 Hz to 10 MHz (bench psrr). The grey line marks
+   10 kHz, where the row is judged.
+
+.. figure:: datasheet/loop.png
+
+   Gain and phase of the regulation loop, opened between the error amplifier and the driver
+   of the output stage, with the buffer's gate load (bench loop).
+
+.. figure:: datasheet/startup.png
+
+   VREF on a 10 µs and a 1 ms AVDD ramp at code 32 (benches startup and startup_slow). AVDD
+   is drawn as the source's ramp in each run's deck. On the fast ramp VREF rises above
+   1.200 V by about 150 mV when the main loop takes over from the start-up block, and
+   settles within about 2 µs; during start-up the buffer's inputs see VREF above its final
+   value.
+
+Trim procedure
+--------------
+
+VREF rises with the code, one ladder unit a code (see the ladder plot and the row
+``trim_monotonic``). The production test trims each part once:
+
+.. generated trim: written by scripts/datasheet.py; do not edit
+
+#. Hold the part at 27 °C with AVDD at 3.3 V.
+#. Set TRIM to 16 and read VREF (V\ :sub:`16`), then set 48 and read V\ :sub:`48`.
+#. The step is (V\ :sub:`48` − V\ :sub:`16`) / 32. It must be positive.
+#. The code is 16 + (1.200 V − V\ :sub:`16`) / step, rounded to the nearest integer and held within 0 to 63.
+#. Set that code and read VREF again. The part passes when VREF lies within ±1.0 mV of 1.200 V.
+#. The fuses outside the macro then hold the code on TRIM[5:0].
+
+.. end of generated trim
+
+The procedure is ``tools/trim_procedure.py``. The sign-off benches trim and drift run it on the
+simulated macro, so rows ``vref_trimmed``, ``trimmed_seeds`` and ``drift`` hold a part trimmed
+exactly this way. A part trimmed at 3.3 V and used at 3.0 or 3.6 V is covered by
+``vref_trimmed``, which reads VREF at each corner's own supply.
+
+Error budget
+------------
+
+The error budget (``budget/``, ``make budget``) predicts the 3σ shift of the untrimmed VREF
+from each source of mismatch and sets it beside the Monte Carlo of bench vref over the 40
+seeds of row ``untrimmed_3sigma``. Device sigmas come from ngspice pair benches
+(``benches/pairs/``, the kit's mismatch libraries, 200 seeds) at the schematics' sizes and
+currents; each term's sensitivity comes from a hand formula or a small simulation, as its
+row says. The resistors' absolute tolerance moves every part alike, so it enters the trim
+range, not the RSS. The budget's last run:
+
+.. generated budget: written by scripts/datasheet.py; do not edit
+
+lizard-vref error budget at tt, 3.3 V, 27 C, mid-code
+
+Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each term's sigma at VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Term
+     - Device sigma
+     - Sensitivity
+     - From
+     - sigma mV
+     - 3 sigma mV
+   * - V\_BE mismatch
+     - Q1 (32) against Q2 (256), npn13G2 area
+     - unit V\_BE 2.73 mV
+     - Q1 11.69, Q2 8.67 V/V
+     - simulation: offset at the bases
+     - 5.830
+     - 17.49
+   * - V\_BE mismatch
+     - bias replica Q3 (8 units)
+     - V\_BE 0.946 mV
+     - 1.875 V/V
+     - simulation: offset at Q3's bases
+     - 1.774
+     - 5.32
+   * - resistor mismatch
+     - R1 against R\_PTAT (R2a and ladder)
+     - R\_PTAT/R1 0.318 %
+     - V\_PTAT 0.388 V x 1.150
+     - hand: V\_PTAT·δ\_RR·VREF/VBG
+     - 1.419
+     - 4.26
+   * - resistor mismatch
+     - divider R\_top/R\_bot (3/20 units)
+     - unit 0.609 %
+     - 0.156 V
+     - hand: VREF·R\_top/(R\_top+R\_bot)
+     - 0.589
+     - 1.77
+   * - resistor mismatch
+     - I\_b degeneration RS1/RS2
+     - I\_b 0.072 %
+     - 0.508 V x I\_b/I\_C 1.225
+     - simulation: current at F1
+     - 0.449
+     - 1.35
+   * - transistor mismatch
+     - I\_b sources MB1/MB2
+     - I\_b 0.032 %
+     - 0.508 V x I\_b/I\_C 1.225
+     - simulation: current at F1
+     - 0.200
+     - 0.60
+   * - transistor mismatch
+     - cascodes MC1/MC2
+     - V\_G 2.224 mV
+     - 0.0017 V/V
+     - simulation: offset at MC1's gate
+     - 0.004
+     - 0.01
+   * - transistor mismatch
+     - driver MN
+     - V\_G 0.748 mV
+     - 0.00065 V/V
+     - simulation: offset at MN's gate
+     - 0.000
+     - 0.00
+   * - transistor mismatch
+     - output mirror MPD against MP (5)
+     - V\_G 1.794 mV
+     - 0.00203 V/V
+     - simulation: offset at MPD's gate
+     - 0.004
+     - 0.01
+   * - folding attenuation
+     - mirror MM1/MM2 after K\_I = 0.225
+     - I\_D 0.290 %
+     - K\_I x 0.508 V
+     - hand: K\_I·δ\_mirror·S\_F, S\_F simulated
+     - 0.331
+     - 0.99
+   * - resistor absolute tolerance
+     - all rppd together (res wcs against bcs)
+     - kit res corners
+     -
+     - simulation: res corners, 27 C, 3.3 V
+     - 0.916
+     - 2.75
+   * - total
+     - RSS of the mismatch terms
+     -
+     -
+     - budget
+     - 6.312
+     - 18.94
+   * - total
+     - Monte Carlo, vref bench, 40 seeds
+     -
+     -
+     - signoff sim, tt
+     - 5.610
+     - 16.83
+
+Measured shares: the vref bench over the same 40 seeds with mismatch on one group of devices only (mm\_ok=0 on every other), all leaves from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Budget sigma mV
+     - Measured sigma mV
+     - Measured/budget
+   * - q1\_q2
+     - 5.830
+     - 5.208
+     - 0.89
+   * - q3
+     - 1.774
+     - 1.872
+     - 1.06
+   * - core\_resistors
+     - 1.419
+     - 1.489
+     - 1.05
+   * - divider
+     - 0.589
+     - 0.505
+     - 0.86
+   * - sources
+     - 0.492
+     - 0.490
+     - 1.00
+   * - cascodes
+     - 0.004
+     - 0.003
+     - 0.86
+   * - mirror
+     - 0.331
+     - 0.322
+     - 0.97
+   * - rest
+     - 0.004
+     - 0.005
+     - 1.23
+   * - all groups, RSS
+     - 6.312
+     - 5.783
+     - 0.92
+
+Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (-1.31 mV); the trim must reach the mismatch 3 sigma of the budget (18.9 mV) and the package offset (±8 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centre - 1.200 V, mV
+     - Need up mV
+     - Ladder up mV
+     - Need down mV
+     - Ladder down mV
+     - Margin mV
+   * - tt
+     - -2.63
+     - 29.6
+     - 46.9
+     - 24.3
+     - 48.5
+     - +17.4
+   * - res\_wcs
+     - -5.26
+     - 32.2
+     - 46.9
+     - 21.7
+     - 48.5
+     - +14.7
+   * - res\_bcs
+     - +0.24
+     - 26.7
+     - 46.9
+     - 27.2
+     - 48.4
+     - +20.2
+   * - hbt\_wcs
+     - +6.87
+     - 20.1
+     - 46.9
+     - 33.8
+     - 48.5
+     - +14.6
+   * - hbt\_bcs
+     - -9.88
+     - 36.8
+     - 46.9
+     - 17.1
+     - 48.4
+     - +10.1
+   * - mos\_ss
+     - -2.61
+     - 29.6
+     - 46.9
+     - 24.3
+     - 48.4
+     - +17.4
+   * - mos\_ff
+     - -2.65
+     - 29.6
+     - 46.9
+     - 24.3
+     - 48.5
+     - +17.3
+   * - slow\_trim
+     - +4.26
+     - 22.7
+     - 46.9
+     - 31.2
+     - 48.5
+     - +17.3
+   * - fast\_trim
+     - -7.04
+     - 34.0
+     - 46.9
+     - 19.9
+     - 48.4
+     - +13.0
+
+Needed: up 36.8 mV (hbt\_bcs), down 33.8 mV (hbt\_wcs); the ladder reaches up 46.9 and down 48.5 mV at tt; least margin +10.1 mV (hbt\_bcs).
+
+Notes
+
+- The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.63 and +2.87 mV).
+- The resistor term is V\_PTAT·δ\_RR alone. R1 also sets I\_C, so Q1's V\_BE falls by n·V\_T·δR1 as well; that adds 5.3 % to the term and is left out.
+- S\_F = 0.508 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1144 V per unit mirror error, against K\_I·S\_F = 0.1143 V.
+- The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.290 % at 4.68 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
+- The bias mirror (MD, RD against MB, RS) and the replica cascode move both I\_b sources alike: they change K\_I, not the balance of the collectors, and have no term; their share is in group rest.
+
+Run: python3 -m budget run, 978 s.
+
+.. end of generated budget
+
+.. figure:: datasheet/budget.png
+
+   Each term's 3σ at VREF, their RSS and the 40-seed Monte Carlo (``make budget``).
+
+The npn area term dominates; the budget's RSS lies 13 % above the Monte Carlo. The folded
+cascode does its work: the mirror's mismatch reaches VREF multiplied by K_I, which the
+circuit confirms (current drawn at EAO against K_I·S_F in the notes above). Its term is about a
+quarter of what an unfolded mirror (K_I = 1) would give by the same formula at the same spread.
+
+K_I, the fraction of the core current that folds into the mirror, was set against noise,
+the cascodes' V_T floor and headroom. ``make ki_study`` runs the budget and a 40-seed Monte
+Carlo on copies of the netlists with the I_b mirror set for K_I = 0.125, 0.25 and 0.5, the
+amplifier unchanged, with the noise and the phase margin at each:
+
+.. generated ki_study: written by scripts/datasheet.py; do not edit
+
+lizard-vref K\_I study at tt, 3.3 V, 27 C, mid-code, every leaf from its schematic (--schematic)
+
+Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mirror (MD width, RD length in vref\_bias) set to (1 + K\_I)·4:1; the amplifier's devices are unchanged. 3 sigma at VREF in mV; the measured columns are the vref bench over 40 seeds with mismatch on that group only. Pair benches at each K\_I's currents, seeds 1 to 200. 'Fixed δ' keeps the mirror spread of K\_I = 0.25 and scales K\_I alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - K\_I set
+     - K\_I at op
+     - I\_MC uA
+     - δ\_mirror %
+     - Mirror fixed δ
+     - Mirror budget
+     - Mirror measured
+     - Cascodes budget
+     - Cascodes measured
+     - I\_b sources budget
+     - I\_b sources measured
+   * - 0.125
+     - 0.103
+     - 2.15
+     - 0.384
+     - 0.455
+     - 0.603
+     - 0.587
+     - 0.0108
+     - 0.0092
+     - 1.337
+     - 1.341
+   * - 0.25
+     - 0.225
+     - 4.68
+     - 0.290
+     - 0.993
+     - 0.993
+     - 0.967
+     - 0.0111
+     - 0.0095
+     - 1.475
+     - 1.470
+   * - 0.5
+     - 0.468
+     - 9.74
+     - 0.219
+     - 2.066
+     - 1.566
+     - 1.524
+     - 0.0119
+     - 0.0104
+     - 1.752
+     - 1.730
+
+.. list-table::
+   :header-rows: 1
+
+   * - K\_I set
+     - I\_b mirror
+     - I\_b uA
+     - Budget RSS 3σ
+     - Monte Carlo 3σ (40)
+     - MC mean mV
+     - Noise 1 kHz nV/rtHz
+     - Phase margin deg
+     - Fold empties at, σ
+   * - 0.125
+     - 4.5:1
+     - 22.95
+     - 18.87
+     - 17.54
+     - 1198.48
+     - 97.8
+     - 70.3
+     - 2.6
+   * - 0.25
+     - 5:1
+     - 25.49
+     - 18.94
+     - 17.52
+     - 1198.46
+     - 102.6
+     - 73.9
+     - 5.2
+   * - 0.5
+     - 6:1
+     - 30.55
+     - 19.01
+     - 17.44
+     - 1198.51
+     - 112.2
+     - 81.0
+     - 9.0
+
+Notes
+
+- From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.61 in the measured shares.
+- 'Fold empties at' is the replica draw, in sigmas of Q3's own V\_BE spread (0.946 mV at K\_I = 0.25), that takes I\_MC to zero: K\_I over dK\_I/dV\_BE3 from the ±1 mV offset runs, a linear estimate. Beyond it the cascodes cut off and the amplifier no longer balances the collectors.
+
+Run: python3 -m budget ki-study (make ki\_study), 1419 s.
+
+.. end of generated ki_study
+
+The mirror term falls with K_I, though by less than K_I itself, since the mirror's own spread
+rises at the lower current; the cascodes' V_T floor stays near 0.01 mV at every K_I; the
+whole spread does not move, because the npn term dominates. Noise falls with K_I. Against
+that, the surplus I_b − I_C that keeps the cascodes on is K_I·I_C itself: at K_I = 0.125 a
+2.6σ draw of the replica Q3 empties the fold and the amplifier stops balancing the
+collectors, against 5.2σ at 0.25. K_I = 0.25 keeps that margin for the cost of about
+5 nV/√Hz; 0.5 buys phase margin that the loop does not need, for 10 nV/√Hz more.
+
+Model
+-----
+
+``model/lizard_vref.va`` is a Verilog-A model of the macro for the chip's own simulations
+(``make model`` compiles it with OpenVAF into ``build/model/lizard_vref.osdi``; load it with
+``pre_osdi`` in ngspice). Its pins are AVDD, AVSS and VREF, and its instance parameters are
+the trim code ``code`` (0 to 63) and ``offset``, a part's own offset at VREF. It gives
+
+.. math::
+
+   V_{REF} = G\,\bigl(V_{BE}(T) + V_T \ln 8\,(r(c) + r_T(c)\,(T - T_0))\bigr)
+             + V_B(T) + H(s)\,(V_{AVDD} - V_{AVDD,0})
+
+with :math:`V_{BE}(T) = V_{G0} - (V_{G0} - V_{BE0})\,T/T_0 - X_{TI} V_T \ln(T/T_0)`, the PTAT
+gain :math:`r(c)` and its slope :math:`r_T(c)` linear in the code, the divider's gain
+:math:`G = 23/20`, the base current of the core in R_top as :math:`V_B(T)`, a quadratic in
+temperature, and the supply term :math:`H(s) = h\,(1 + s/\omega_z)/(1 + s/\omega_p)`. Its
+output noise is white plus 1/f. The model is continuous in time; it holds no start-up, no
+loop dynamics beyond the supply term's pole, and no mismatch other than ``offset``.
+
+The model bench (``benches/model.py``, a bench of ``signoff/lizard_vref.toml``) fits the
+parameters at each corner from runs of the transistors at that corner: V_BE from VBG − E,
+the PTAT gain from the emitter node E and the base current term from VREF − G·VBG, each at
+codes 0 and 63 and at −20, 5, 30, 55 and 85 °C; the supply term from an AC run at mid-code
+(its gain at 0.1 Hz, at 10 kHz and at its peak); the noise from the densities at 1 Hz and
+10 kHz. It then trims the transistors by the production procedure, evaluates the model at
+the same code from −20 to 85 °C in steps of 5 °C, and judges the largest difference
+(row ``model_agreement``, at most 1.5 mV). The parameters that the sign-off run fitted:
+
+.. generated model: written by scripts/datasheet.py; do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Unit
+     - tt
+     - slow
+     - fast
+   * - ``vbe_ref``
+     - V_BE of Q1 at 27 °C
+     - mV
+     - 653.98
+     - 659.68
+     - 650.32
+   * - ``vg0``
+     - V_BE extrapolated to 0 K
+     - mV
+     - 983.8
+     - 983.9
+     - 983.7
+   * - ``xti``
+     - curvature of V_BE (times VT ln T/T0)
+     -
+     - 2.987
+     - 2.975
+     - 2.991
+   * - ``ratio_base``
+     - PTAT gain 2 R_PTAT/R1 at code 0
+     -
+     - 6.4297
+     - 6.4290
+     - 6.4298
+   * - ``ratio_step``
+     - PTAT gain added by one code
+     -
+     - 0.02448
+     - 0.02447
+     - 0.02448
+   * - ``ratio_tc_base``
+     - PTAT gain's slope at code 0
+     - ppm/K of 1
+     - 1107
+     - 1099
+     - 1108
+   * - ``ratio_tc_step``
+     - PTAT gain's slope added by one code
+     - ppm/K of 1
+     - 4.06
+     - 4.03
+     - 4.04
+   * - ``gain``
+     - divider gain (R_top + R_bot)/R_bot
+     -
+     - 1.1500
+     - 1.1500
+     - 1.1500
+   * - ``base_ref``
+     - base current in R_top at 27 °C
+     - mV
+     - 0.480
+     - 0.845
+     - 0.263
+   * - ``base_tc1``
+     - its slope
+     - µV/K
+     - 4.56
+     - 8.08
+     - 2.49
+   * - ``line``
+     - AVDD to VREF at 0.1 Hz
+     - µV/V
+     - -25.57
+     - 58.34
+     - -43.00
+   * - ``zero_hz``
+     - zero of the supply term
+     - Hz
+     - 646
+     - 1275
+     - 1096
+   * - ``pole_hz``
+     - pole of the supply term
+     - MHz
+     - 10.05
+     - 8.87
+     - 10.02
+   * - ``noise_white``
+     - white noise
+     - nV/√Hz
+     - 84.5
+     - 81.0
+     - 88.0
+   * - ``noise_flicker``
+     - 1/f noise at 1 Hz
+     - nV/√Hz
+     - 2192
+     - 1933
+     - 2514
+   * -
+     - trimmed code of the transistors
+     -
+     - 33
+     - 28
+     - 36
+   * -
+     - code of the model's own trim
+     -
+     - 33
+     - 28
+     - 36
+   * - ``agree_mv``
+     - largest difference, −20 to 85 °C
+     - mV
+     - 0.0190
+     - 0.0192
+     - 0.0188
+
+.. end of generated model
+
+.. figure:: datasheet/model.png
+
+   VREF of the trimmed transistors (points) and of the model at the same code (lines), and
+   their difference, from the model bench's plot runs (``make datasheet``).
+
+Records of the model
+~~~~~~~~~~~~~~~~~~~~
+
+Two records are too long for CI and use the model (``scripts/model_records.py``, run by
+``make datasheet`` on the model cards of its plot runs). Trim yield: each virtual part's
+untrimmed VREF is offset by a normal draw with the error budget's sigma (the RSS of its
+mismatch terms) plus a package shift of −8, 0 or +8 mV, and the part is trimmed by the
+production procedure on the model at 27 °C and 3.3 V. The offset moves VREF alone, not the
+trim step. Noise: the model's output noise integrated from 0.1 to 10 Hz at mid-code; the
+plot bench noise_spectrum integrates the transistors' ``.noise`` over the same band, and its
+figures are in the design notes.
+
+.. generated records: written by scripts/datasheet.py; do not edit
+
+Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.312 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Package shift
+     - Parts
+     - Within ±1.0 mV
+     - Codes used
+     - At code 0 or 63
+     - Worst error
+   * - tt
+     - -8 mV
+     - 10000
+     - 100.00 %
+     - 22 to 54
+     - 0
+     - +0.757 mV
+   * - tt
+     - +0 mV
+     - 10000
+     - 100.00 %
+     - 16 to 49
+     - 0
+     - -0.757 mV
+   * - tt
+     - +8 mV
+     - 10000
+     - 100.00 %
+     - 11 to 44
+     - 0
+     - -0.757 mV
+   * - slow
+     - -8 mV
+     - 10000
+     - 100.00 %
+     - 17 to 50
+     - 0
+     - +0.757 mV
+   * - slow
+     - +0 mV
+     - 10000
+     - 100.00 %
+     - 12 to 45
+     - 0
+     - +0.757 mV
+   * - slow
+     - +8 mV
+     - 10000
+     - 100.00 %
+     - 7 to 40
+     - 0
+     - -0.757 mV
+   * - fast
+     - -8 mV
+     - 10000
+     - 100.00 %
+     - 24 to 55
+     - 0
+     - +0.757 mV
+   * - fast
+     - +0 mV
+     - 10000
+     - 100.00 %
+     - 19 to 49
+     - 0
+     - +0.757 mV
+   * - fast
+     - +8 mV
+     - 10000
+     - 100.00 %
+     - 13 to 44
+     - 0
+     - -0.757 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise 0.1 to 10 Hz, rms
+     - Peak to peak (6.6 σ)
+   * - tt
+     - 4.71 µV
+     - 31.1 µV
+   * - slow
+     - 4.16 µV
+     - 27.4 µV
+   * - fast
+     - 5.40 µV
+     - 35.7 µV
+
+.. end of generated records
+
+Layout
+------
+
+Two leaves are drawn in Magic (``make layout``): vref_core (the npn13G2 array in common
+centroid with its ring of dummies, and the interdigitated R1 and R2a) and vref_amp (the matched
+pairs of the error amplifier and C_comp). vref_bias, vref_out, vref_startup, vref_trim and
+vref_trimdec are not drawn, so there is no layout of the whole macro yet and no outline or pin
+placement to give. The size is the bounding box of the top cell in ``build/layout/LEAF.gds``,
+and each leaf's own configuration judges its DRC with the kit's deck and its LVS:
+
+.. generated layout: written by scripts/datasheet.py; do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Width (µm)
+     - Height (µm)
+     - Area (mm²)
+     - DRC, kit deck
+     - LVS
+     - Run
+   * - vref_core
+     - 113.8
+     - 156.5
+     - 0.0178
+     - no violation
+     - 322 devices and 6 ports match
+     - ``signoff run signoff/vref_core.toml``
+   * - vref_amp
+     - 269.0
+     - 125.6
+     - 0.0338
+     - no violation
+     - 22 devices and 7 ports match
+     - ``signoff run signoff/vref_amp.toml``
+
+.. end of generated layout
+
+.. figure:: vref_core_layout.png
+
+   vref_core as drawn (``layout/plot_layout.py`` on ``build/layout/vref_core.gds``).
+
+.. figure:: vref_amp_layout.png
+
+   vref_amp as drawn (``layout/plot_layout.py`` on ``build/layout/vref_amp.gds``).
+
+Logic
+-----
+
+The macro has no synthesised logic. The trim decoder vref_trimdec is static sg13_hv CMOS on
+AVDD, and the kit's standard cells are 1.2 V devices for which the macro has no supply, so there
+is no OpenROAD flow and no timing view. TRIM[5:0] is static, and the decoder is simulated as
+transistors in every bench.
