@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.startup_ringing import CURVE_NAME, RingingReadError, ramp_end, read_curve, turns
 from tools.bench_deck import FIXTURE, ROOT, TOP_LEVEL, BenchSetup, trim_on_tester
 from tools.trim_procedure import SimulationError, TrimError, parse_vref, run_ngspice
 
@@ -52,7 +53,9 @@ def main():
         if "VREF misses 1 % of 1.200 V" in log:
             raise SimulationError(f"VREF misses 1 % of 1.200 V at the end of the ramp at code {result.code}")
         figures = {name: parse_vref(log, name) for name in FIGURES}
-    except (SimulationError, TrimError) as error:
+        times, values = read_curve((setup.directory / CURVE_NAME).read_text())
+        figures["reversals"] = turns(times, values, ramp_end(RAMP_DECK.read_text()))
+    except (SimulationError, TrimError, RingingReadError, OSError) as error:
         print(f"trimmed start-up bench failed: {error}", file=sys.stderr)
         return 1
 

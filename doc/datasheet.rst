@@ -331,6 +331,17 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup_slow
      - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_ringing``
+     - turns of VREF by more than 20 mV after the 10 us ramp ends, at mid-code
+     - tt, slow, fast
+     - 3
+     - 5
+     - 5
+     -
+     - ≤ 10
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
    * - ``startup_final_error``
      - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at mid-code
      - tt, slow, fast
@@ -361,6 +372,17 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - 60.72
      - us
      - ≤ 100
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_trimmed_ringing``
+     - turns of VREF by more than 20 mV after the 10 us ramp ends at the seed's trimmed code, every one of 10 seeds
+     - slow, 10 seeds
+     - 5
+     -
+     - 5
+     -
+     - ≤ 10
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
      - extracted vref_amp and vref_core, other blocks schematic

@@ -459,12 +459,12 @@ Supply term of the model
 ------------------------
 
 The first model bench took the model's line gain from two operating points, at 3.0 and 3.6 V
-(27 °C, mid-code, tt): 6.2 µV/V, a quarter of the 25.6 µV/V (−91.8 dB) that the AC run gives
-at 0.1 Hz and 3.3 V. VREF does not move linearly with the supply, and the model's zero, put
+(27 °C, mid-code, tt): +6.2 µV/V, against −25.6 µV/V (−91.8 dB) that the AC run gives at
+0.1 Hz and 3.3 V. VREF does not move linearly with the supply, and the model's zero, put
 where its gain meets the measured gain at 10 kHz, landed at 157 Hz instead of about 650 Hz.
 The line gain now comes from the AC run at 0.1 Hz, signed, and the two runs at 3.0 and 3.6 V
 are gone. A part trimmed at 3.3 V and used at 3.0 or 3.6 V differs from the model by the
-difference of the two gains times 0.3 V, about 6 µV.
+difference of the two gains times 0.3 V, about 10 µV.
 
 ngspice commands that fail quietly
 ----------------------------------
@@ -510,6 +510,16 @@ X rises with the supply. The start-up benches show no reversal of VREF by more t
 158 mV at the main loop's take-over remains. The slow corner settles later (35.3 µs
 against 27.6 µs): the ringing had lifted VBG to the running state for part of each
 cycle and charged C_comp faster.
+
+The start-up bench now counts the turns of VREF by more than 20 mV after the ramp ends
+(``benches/startup_ringing.py``, run after each start-up run), held by the own rows
+startup_ringing at every corner and startup_trimmed_ringing over the ten trimmed seeds at
+the slow corner, at most 10. Settling gives 3 to 5 turns. The circuit without CC and RZ gave
+387 at the slow corner with the bench's 100 ns step (one ngspice run of the sign-off deck on
+a copy of the netlist without them). At tt and fast that step damps the ringing out of
+sight, and a 20 ns step still gave 4 turns at tt; only a step of about 2 ns resolves it
+there, at some 12 minutes a corner, so the rows catch this fault at the slow corner, where
+it rang the most, and the bench keeps its 100 ns step.
 
 Noise from 0.1 to 10 Hz
 -----------------------

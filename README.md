@@ -64,9 +64,11 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 | model_agreement | ≤ 1.5 | mV | 0.019 | 0.0192 | 0.0188 | vref_amp, vref_core | met |
 | vce_replica_fast_ramp | ≤ 1.5 | V | 0.9941 | 0.994 | 0.9641 | vref_amp, vref_core | met |
 | vce_replica_slow_ramp | ≤ 1.5 | V | 0.8868 | 0.8758 | 0.8542 | vref_amp, vref_core | met |
+| startup_ringing | ≤ 10 |  | 5 | 5 | 3 | vref_amp, vref_core | met |
 | startup_final_error | ≤ 0.012 | V | 0.001318 | 0.003468 | 0.006888 | vref_amp, vref_core | met |
 | trimmed_seeds_corners | -1 to 1 | mV |  | -0.6628 to 0.6365 (10 seeds) | -0.7532 to 0.2712 (10 seeds) | vref_amp, vref_core | met |
 | startup_trimmed_seeds | ≤ 100 | us |  | 28.01 to 60.72 (10 seeds) |  | vref_amp, vref_core | met |
+| startup_trimmed_ringing | ≤ 10 |  |  | 5 to 5 (10 seeds) |  | vref_amp, vref_core | met |
 | vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9856 to 0.9995 (10 seeds) |  | vref_amp, vref_core | met |
 <!-- end of results -->
 
@@ -84,7 +86,9 @@ Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches 
 `startup_trimmed`, which trims each seed first and ramps the supply at its trimmed code. Every DC
 bench starts its operating point from a generated guess (`scripts/make_start_guess.py`,
 `make guess`) at its own code, supply and temperature. The largest Vce is taken over Q1, Q2 and
-the bias replica Q3. The noise bench also prints each block's share (`benches/noise_shares.py`).
+the bias replica Q3. The noise bench also prints each block's share (`benches/noise_shares.py`),
+and the start-up benches count the turns of VREF after the ramp (`benches/startup_ringing.py`),
+so that a start-up loop that rings fails.
 
 Records outside sign-off, with their figures and runs, are in `doc/design_notes.rst`: the
 crossings of the specification's ranges (`make crossings`), the loop with 0 and 1 pF, the bias
