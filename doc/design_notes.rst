@@ -531,3 +531,12 @@ the model bench, the fit is within −10 % (0.1 Hz) to +14 % (100 Hz). Integrate
 transistors (plot bench noise_spectrum, ``benches/plots.toml``) against 4.71, 4.16 and
 5.40 µV rms for the model (``scripts/model_records.py``), at tt, slow and fast. The 1/f part
 dominates the band; about 31 µV peak to peak at tt.
+
+Temperature of the ladder row
+-----------------------------
+
+The locked row trim_monotonic says "at 27 C", but it has no temperature of its own, so signoff
+runs the ladder bench at each corner's temperature: −20 °C at the slow corner and 85 °C at the
+fast one, where the step is 1.267 and 1.823 mV. The specification asks for a VREF monotonic in
+the code at every corner, which those runs show; the bench at 27 °C with each corner's process
+was not run, and the datasheet states the temperatures that were.
