@@ -585,8 +585,8 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      -
      -
      - signoff sim, tt
-     - 5.610
-     - 16.83
+     - 5.615
+     - 16.84
 
 Measured shares: the vref bench over the same 40 seeds with mismatch on one group of devices only (mm\_ok=0 on every other), all leaves from their schematics.
 
@@ -607,7 +607,7 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
      - 1.06
    * - core\_resistors
      - 1.419
-     - 1.489
+     - 1.484
      - 1.05
    * - divider
      - 0.589
@@ -628,10 +628,10 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
    * - rest
      - 0.004
      - 0.005
-     - 1.23
+     - 1.33
    * - all groups, RSS
      - 6.312
-     - 5.783
+     - 5.782
      - 0.92
 
 Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (-1.31 mV); the trim must reach the mismatch 3 sigma of the budget (18.9 mV) and the package offset (±8 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
@@ -647,28 +647,28 @@ Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus
      - Ladder down mV
      - Margin mV
    * - tt
-     - -2.63
+     - -2.62
      - 29.6
      - 46.9
      - 24.3
      - 48.5
      - +17.4
    * - res\_wcs
-     - -5.26
+     - -5.25
      - 32.2
      - 46.9
      - 21.7
      - 48.5
      - +14.7
    * - res\_bcs
-     - +0.24
+     - +0.25
      - 26.7
      - 46.9
      - 27.2
      - 48.4
      - +20.2
    * - hbt\_wcs
-     - +6.87
+     - +6.88
      - 20.1
      - 46.9
      - 33.8
@@ -683,27 +683,27 @@ Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus
      - +10.1
    * - mos\_ss
      - -2.61
-     - 29.6
+     - 29.5
      - 46.9
      - 24.3
      - 48.4
      - +17.4
    * - mos\_ff
-     - -2.65
+     - -2.64
      - 29.6
      - 46.9
      - 24.3
      - 48.5
-     - +17.3
+     - +17.4
    * - slow\_trim
-     - +4.26
+     - +4.27
      - 22.7
      - 46.9
      - 31.2
      - 48.5
-     - +17.3
+     - +17.2
    * - fast\_trim
-     - -7.04
+     - -7.03
      - 34.0
      - 46.9
      - 19.9
@@ -720,7 +720,7 @@ Notes
 - The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.290 % at 4.68 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
 - The bias mirror (MD, RD against MB, RS) and the replica cascode move both I\_b sources alike: they change K\_I, not the balance of the collectors, and have no term; their share is in group rest.
 
-Run: python3 -m budget run, 978 s.
+Run: python3 -m budget run, 865 s.
 
 .. end of generated budget
 
@@ -728,7 +728,7 @@ Run: python3 -m budget run, 978 s.
 
    Each term's 3σ at VREF, their RSS and the 40-seed Monte Carlo (``make budget``).
 
-The npn area term dominates; the budget's RSS lies 13 % above the Monte Carlo. The folded
+The npn area term dominates, and the budget's RSS lies within an eighth of the Monte Carlo. The folded
 cascode does its work: the mirror's mismatch reaches VREF multiplied by K_I, which the
 circuit confirms (current drawn at EAO against K_I·S_F in the notes above). Its term is about a
 quarter of what an unfolded mirror (K_I = 1) would give by the same formula at the same spread.
@@ -809,7 +809,7 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 22.95
      - 18.87
      - 17.54
-     - 1198.48
+     - 1198.49
      - 97.8
      - 70.3
      - 2.6
@@ -818,7 +818,7 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 25.49
      - 18.94
      - 17.52
-     - 1198.46
+     - 1198.47
      - 102.6
      - 73.9
      - 5.2
@@ -827,7 +827,7 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 30.55
      - 19.01
      - 17.44
-     - 1198.51
+     - 1198.52
      - 112.2
      - 81.0
      - 9.0
@@ -837,7 +837,7 @@ Notes
 - From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.61 in the measured shares.
 - 'Fold empties at' is the replica draw, in sigmas of Q3's own V\_BE spread (0.946 mV at K\_I = 0.25), that takes I\_MC to zero: K\_I over dK\_I/dV\_BE3 from the ±1 mV offset runs, a linear estimate. Beyond it the cascodes cut off and the amplifier no longer balances the collectors.
 
-Run: python3 -m budget ki-study (make ki\_study), 1419 s.
+Run: python3 -m budget ki-study (make ki\_study), 1291 s.
 
 .. end of generated ki_study
 
