@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools.bench_deck import (
+    SWEEP_TEMPERATURES,
     TESTER_SUPPLY,
     TESTER_TEMP,
     BenchSetup,
@@ -16,7 +17,7 @@ from tools.bench_deck import (
 )
 from tools.trim_procedure import SimulationError, TrimError
 
-TEMPERATURES = list(range(-20, 86, 5))
+TEMPERATURES = SWEEP_TEMPERATURES
 
 
 def main():

@@ -21,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import model_fit
 from tools.bench_deck import (
     ROOT,
+    SWEEP_TEMPERATURES,
     TESTER_SUPPLY,
     TESTER_TEMP,
     BenchSetup,
@@ -31,7 +32,7 @@ from tools.bench_deck import (
 from tools.trim_procedure import SimulationError, TrimError, parse_vref, run_ngspice, trim
 
 OSDI = ROOT / "build" / "model" / "lizard_vref.osdi"
-COMPARE_TEMPERATURES = list(range(-20, 86, 5))
+COMPARE_TEMPERATURES = SWEEP_TEMPERATURES
 FIT_TEMPERATURES = [-20, 5, 30, 55, 85]
 FIT_CODES = (0, 63)
 MID_CODE = 32

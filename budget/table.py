@@ -148,3 +148,36 @@ def csv_text(rows):
     for row in rows:
         writer.writerow({column: row.get(column, "") for column in columns})
     return buffer.getvalue()
+
+
+def read_csv(path):
+    """The budget's CSV: ([(kind, term, three_sigma_mv)] of the mismatch terms, the RSS total's
+    (sigma_mv, three_sigma_mv), the Monte Carlo's (sigma_mv, three_sigma_mv)).
+
+    The process term (resistor absolute tolerance) is left out, as the RSS leaves it out.
+    """
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise BudgetInputError(f"{path}: {error}") from None
+    terms, totals, monte_carlo = [], [], []
+    for row in rows:
+        try:
+            kind, term = row["kind"], row["term"]
+            sigma, three_sigma = float(row["sigma_mv"]), float(row["three_sigma_mv"])
+        except (KeyError, TypeError, ValueError):
+            raise BudgetInputError(f"{path}: unreadable row {row}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in (sigma, three_sigma)):
+            raise BudgetInputError(f"{path}: {term} is {sigma} mV")
+        if kind == "total" and term.startswith("RSS"):
+            totals.append((sigma, three_sigma))
+        elif kind == "total" and term.startswith("Monte Carlo"):
+            monte_carlo.append((sigma, three_sigma))
+        elif kind != "resistor absolute tolerance":
+            terms.append((kind, term, three_sigma))
+    if len(totals) != 1 or len(monte_carlo) != 1 or not terms:
+        raise BudgetInputError(f"{path}: needs terms, one RSS total and one Monte Carlo row")
+    if not totals[0][0] > 0:
+        raise BudgetInputError(f"{path}: the RSS total is zero")
+    return terms, totals[0], monte_carlo[0]

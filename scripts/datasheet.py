@@ -684,34 +684,14 @@ def read_model_card(path):
 
 def read_budget(path):
     """[(term, three sigma mV)], the RSS total's and the Monte Carlo's three sigma (mV), from the budget's CSV."""
-    import csv
+    from budget.table import read_csv
+    from budget.values import BudgetInputError
 
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    terms, monte_carlo, total = [], [], []
-    for row in rows:
-        try:
-            value = float(row["three_sigma_mv"])
-            kind, term = row["kind"], row["term"]
-        except (KeyError, TypeError, ValueError):
-            raise DatasheetError(f"{path}: unreadable row {row}") from None
-        if not (math.isfinite(value) and value >= 0):
-            raise DatasheetError(f"{path}: {term} is {value}")
-        if kind == "total" and term.startswith("Monte Carlo"):
-            monte_carlo.append(value)
-        elif kind == "total" and term.startswith("RSS"):
-            total.append(value)
-        elif kind == "resistor absolute tolerance":
-            # a process term: it moves every part alike and is not in the RSS
-            continue
-        else:
-            terms.append((term, value))
-    if len(monte_carlo) != 1 or len(total) != 1 or not terms:
-        raise DatasheetError(f"{path}: needs terms, one RSS total and one Monte Carlo row")
-    return terms, total[0], monte_carlo[0]
+        terms, total, monte_carlo = read_csv(path)
+    except BudgetInputError as error:
+        raise DatasheetError(str(error)) from None
+    return [(term, three_sigma) for _, term, three_sigma in terms], total[1], monte_carlo[1]
 
 
 # ---------------------------------------------------------------- plots

@@ -23,6 +23,9 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.noise_shares import NoiseReadError, read_raw  # noqa: E402
+from budget.table import read_csv  # noqa: E402
+from budget.values import BudgetInputError  # noqa: E402
 from tools.trim_procedure import READ_CODES, TARGET, TOLERANCE, TrimError, compute_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -52,51 +55,18 @@ def read_card(path):
 def budget_sigma_mv(path):
     """The sigma (mV) of the error budget's RSS of its mismatch terms, from its CSV."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise RecordError(f"{path}: {error}") from None
-    totals = [row for row in rows if row.get("kind") == "total" and str(row.get("term", "")).startswith("RSS")]
-    if len(totals) != 1:
-        raise RecordError(f"{path}: expected one total row of the RSS, found {len(totals)}")
-    try:
-        sigma = float(totals[0]["sigma_mv"])
-    except (KeyError, TypeError, ValueError):
-        raise RecordError(f"{path}: the total's sigma_mv is not a number") from None
-    if not (math.isfinite(sigma) and sigma > 0):
-        raise RecordError(f"{path}: the total's sigma_mv is {sigma}")
+        _, (sigma, _), _ = read_csv(path)
+    except BudgetInputError as error:
+        raise RecordError(str(error)) from None
     return sigma
 
 
-def read_ascii_raw(path):
-    """{vector: [values]} of an ngspice ASCII rawfile with real values."""
+def read_rawfile(path):
+    """{vector: value} of a one-point ASCII rawfile."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
+        return read_raw(Path(path).read_text())
+    except (OSError, ValueError, NoiseReadError) as error:
         raise RecordError(f"{path}: {error}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise RecordError(f"{path}: not an ngspice ASCII rawfile") from None
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if not fields:
-            continue
-        numbers.append(fields[-1])
-    if len(numbers) != count * points:
-        raise RecordError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
-    try:
-        values = [float(number) for number in numbers]
-    except ValueError:
-        raise RecordError(f"{path}: a value is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise RecordError(f"{path}: a value is not finite")
-    return {name.lower(): values[index::count] for index, name in enumerate(names)}
 
 
 def run_deck(folder, name, card, body):
@@ -120,9 +90,9 @@ def model_reads(folder, name, card, codes, offsets):
     # write takes few vectors by name: write all, and pick the parts' nodes
     body += [".control", "set filetype=ascii", "op", f"write {name}.raw all", ".endc"]
     run_deck(folder, name, card, body)
-    found = read_ascii_raw(folder / f"{name}.raw")
+    found = read_rawfile(folder / f"{name}.raw")
     try:
-        return numpy.array([found[f"v(part{index})"][0] for index in range(len(codes))])
+        return numpy.array([found[f"v(part{index})"] for index in range(len(codes))])
     except KeyError as error:
         raise RecordError(f"{name}.raw lacks {error}") from None
 
@@ -151,10 +121,10 @@ def band_noise(folder, corner, card):
             ".control", "set filetype=ascii", f"noise v(vref) vsupply dec 100 {BAND[0]:g} {BAND[1]:g}",
             "setplot noise2", f"write {corner}_noise.raw onoise_total", ".endc"]
     run_deck(folder, f"{corner}_noise", card, body)
-    found = read_ascii_raw(folder / f"{corner}_noise.raw")
+    found = read_rawfile(folder / f"{corner}_noise.raw")
     if "v(onoise_total)" not in found:
         raise RecordError(f"{corner}_noise.raw lacks onoise_total")
-    return found["v(onoise_total)"][0]
+    return found["v(onoise_total)"]
 
 
 def main():

@@ -375,3 +375,23 @@ def test_r1_vbe_excess_when_r1_alone_spreads():
     # R2a so long that R1 holds the whole spread: the excess is V_T/V_PTAT
     point = dict(point, r2a_units=1e12, ptat_v=0.26)
     assert terms.r1_vbe_excess(sigmas, point, 0.026) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_csv_reads_back_what_the_budget_writes(tmp_path):
+    from budget.table import csv_text, read_csv
+
+    rows = [
+        {"kind": "V_BE mismatch", "term": "Q1 against Q2", "sigma_mv": "5.8", "three_sigma_mv": "17.4"},
+        {"kind": "resistor absolute tolerance", "term": "all rppd", "sigma_mv": "0.9", "three_sigma_mv": "2.7"},
+        {"kind": "total", "term": "RSS of the mismatch terms", "sigma_mv": "6.3", "three_sigma_mv": "18.9"},
+        {"kind": "total", "term": "Monte Carlo, vref bench, 40 seeds", "sigma_mv": "5.6", "three_sigma_mv": "16.8"},
+    ]
+    path = tmp_path / "budget.csv"
+    path.write_text(csv_text(rows))
+    terms, total, monte_carlo = read_csv(path)
+    # the process term stays out, as it does of the RSS
+    assert terms == [("V_BE mismatch", "Q1 against Q2", 17.4)]
+    assert total == (6.3, 18.9) and monte_carlo == (5.6, 16.8)
+    path.write_text(csv_text(rows[:2] + rows[3:]))
+    with pytest.raises(BudgetInputError):
+        read_csv(path)

@@ -31,8 +31,8 @@ Values:
 def test_rawfile_gives_each_vector(tmp_path):
     path = tmp_path / "good.raw"
     path.write_text(RAW)
-    found = model_records.read_ascii_raw(path)
-    assert found["v(part0)"] == [1.1995] and found["v(part1)"] == [1.2007]
+    found = model_records.read_rawfile(path)
+    assert found["v(part0)"] == 1.1995 and found["v(part1)"] == 1.2007
 
 
 @pytest.mark.parametrize("text", [RAW.replace("\t1.200700000000000e+00\n", ""),
@@ -43,7 +43,7 @@ def test_garbled_rawfile_fails(tmp_path, text):
     path = tmp_path / "garbled.raw"
     path.write_text(text)
     with pytest.raises(RecordError):
-        model_records.read_ascii_raw(path)
+        model_records.read_rawfile(path)
 
 
 def test_budget_total(tmp_path):
@@ -53,9 +53,14 @@ def test_budget_total(tmp_path):
     assert model_records.budget_sigma_mv(path) == pytest.approx(6.33)
 
 
-@pytest.mark.parametrize("text", ["kind,term,sigma_mv\nV_BE mismatch,npn,5.2\n", "kind,term,sigma_mv\ntotal,RSS,five\n",
-                                  "kind,term,sigma_mv\ntotal,RSS,-1\n", "kind,term,sigma_mv\ntotal,RSS,1\ntotal,RSS,2\n",
-                                  "kind,term,sigma_mv\ntotal,Monte Carlo,5.6\n"])
+@pytest.mark.parametrize("text", [
+    "kind,term,sigma_mv,three_sigma_mv\nV_BE mismatch,npn,5.2,15.6\ntotal,Monte Carlo,5.6,16.8\n",
+    "kind,term,sigma_mv,three_sigma_mv\nV_BE mismatch,npn,5.2,15.6\ntotal,RSS,five,15\ntotal,Monte Carlo,5.6,16.8\n",
+    "kind,term,sigma_mv,three_sigma_mv\nV_BE mismatch,npn,5.2,15.6\ntotal,RSS,-1,-3\ntotal,Monte Carlo,5.6,16.8\n",
+    "kind,term,sigma_mv,three_sigma_mv\nV_BE mismatch,npn,5.2,15.6\ntotal,RSS,1,3\ntotal,RSS,2,6\n"
+    "total,Monte Carlo,5.6,16.8\n",
+    "kind,term,sigma_mv\nV_BE mismatch,npn,5.2\ntotal,RSS,5.2\ntotal,Monte Carlo,5.6\n",
+])
 def test_garbled_budget_fails(tmp_path, text):
     path = tmp_path / "budget.csv"
     path.write_text(text)

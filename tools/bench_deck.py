@@ -16,6 +16,8 @@ TESTER_TEMP = 27
 TESTER_SUPPLY = 3.3
 NOMINAL_VREF = 1.200
 TRIM_BITS = 6
+# the specification's junction temperatures, in the drift and model benches' steps
+SWEEP_TEMPERATURES = list(range(-20, 86, 5))
 
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
