@@ -3,6 +3,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
+# Python runs from a virtual environment under build/, since a system python3 may refuse
+# pip (PEP 668). Its bin leads PATH here, so every recipe and every bench that signoff
+# starts as `python3 ...` takes the same interpreter.
+VENV := build/venv
+VENV_STAMP := $(VENV)/requirements.txt
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(SYSTEM_PATH)
+
 CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -33,9 +41,16 @@ model_records: setup netlist model layout own_extract build/budget/budget.csv
 	$(PYTHON) scripts/model_records.py --run build/model_records/runs --budget build/budget/budget.csv \
 	    --out build/model_records
 
-# Python packages that the benches and tests import
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# Python packages that the benches and tests import. Debian ships venv apart from
+# python3, so it is installed when the first attempt fails.
+setup: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	@mkdir -p build
+	PATH="$(SYSTEM_PATH)" python3 -m venv $(VENV) || { rm -rf $(VENV); apt-get update -qq \
+	    && apt-get install -y -qq python3-venv && PATH="$(SYSTEM_PATH)" python3 -m venv $(VENV); }
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	cp requirements.txt $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests

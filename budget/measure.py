@@ -1,6 +1,7 @@
 """The budget's simulations: sensitivities, process corners, the Monte Carlo and measured shares."""
 
 import concurrent.futures
+import math
 import statistics
 from pathlib import Path
 
@@ -60,8 +61,18 @@ def _point(out):
     }
 
 
-def sensitivities(netlists, folder, jobs=2):
-    """The nominal operating point and dVREF of every offset and current, by central differences."""
+def simulate_point(folder, case, netlists):
+    """The point bench at tt on one variant: the operating point that _point gives."""
+    config = variants.write_variant(folder / case, netlists, f"sensitivity case {case}")
+    runs.signoff_sim(config, ["point"], folder / case / "out", samples=0, jobs=1, schematic=True)
+    return _point(folder / case / "out")
+
+
+def sensitivities(netlists, folder, jobs=2, simulate=simulate_point):
+    """The nominal operating point and dVREF of every offset and current, by central differences.
+
+    simulate(folder, case, netlists) gives a case's operating point; tests pass their own.
+    """
     folder = Path(folder)
     cases = {"nominal": netlists.copy()}
     for name, (cell, pattern, pin, step) in OFFSETS.items():
@@ -75,14 +86,12 @@ def sensitivities(netlists, folder, jobs=2):
             variant.current_sink(cell, node, name, sign * step)
             cases[f"{name}_{label}"] = variant
 
-    def simulate(case):
-        config = variants.write_variant(folder / case, cases[case], f"sensitivity case {case}")
-        runs.signoff_sim(config, ["point"], folder / case / "out", samples=0, jobs=1, schematic=True)
-        return case, _point(folder / case / "out")
+    def run(case):
+        return case, simulate(folder, case, cases[case])
 
     # two signoff runs of one job each: two ngspice processes at most
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        points = dict(pool.map(simulate, cases))
+        points = dict(pool.map(run, cases))
 
     result = dict(points["nominal"])
     for name, (_, _, _, step) in OFFSETS.items():
@@ -94,6 +103,9 @@ def sensitivities(netlists, folder, jobs=2):
     for name, (_, _, step, reference) in CURRENTS.items():
         change = points[f"{name}_plus"]["vref_v"] - points[f"{name}_minus"]["vref_v"]
         result[f"{name}_gain"] = change / (2 * step / result[reference])
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise BudgetInputError(f"sensitivities: {', '.join(bad)} not finite")
     result.update(structure(netlists))
     return result
 

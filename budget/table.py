@@ -42,15 +42,20 @@ def compose(sigmas, point, process, monte_carlo, shares=None, seeds=20, samples=
     csv_rows = []
     for term in terms + [absolute]:
         three = 3 * term.sigma_v
+        # the process term moves every seed alike, so the Monte Carlo's spread has no part of it
+        ratio = f"{term.sigma_v / mc_sigma:.3f}" if term in terms else ""
         rows.append([term.kind, term.name, term.device_sigma, term.sensitivity, term.source,
-                     f"{term.sigma_v * 1e3:.3f}", f"{three * 1e3:.2f}"])
+                     f"{term.sigma_v * 1e3:.3f}", f"{three * 1e3:.2f}", ratio])
         csv_rows.append({"kind": term.kind, "term": term.name, "sigma_mv": f"{term.sigma_v * 1e3:.4f}",
-                         "three_sigma_mv": f"{three * 1e3:.3f}", "source": term.source, "group": term.group})
-    rows.append(["total", "RSS of the mismatch terms", "", "", "budget", f"{total * 1e3:.3f}", f"{3 * total * 1e3:.2f}"])
+                         "three_sigma_mv": f"{three * 1e3:.3f}", "source": term.source, "group": term.group,
+                         "ratio_to_monte_carlo": ratio})
+    rows.append(["total", "RSS of the mismatch terms", "", "", "budget", f"{total * 1e3:.3f}", f"{3 * total * 1e3:.2f}",
+                 f"{total / mc_sigma:.3f}"])
     rows.append(["total", f"Monte Carlo, vref bench, {samples} seeds", "", "", "signoff sim, tt",
-                 f"{mc_sigma * 1e3:.3f}", f"{3 * mc_sigma * 1e3:.2f}"])
+                 f"{mc_sigma * 1e3:.3f}", f"{3 * mc_sigma * 1e3:.2f}", "1.000"])
     csv_rows.append({"kind": "total", "term": "RSS of the mismatch terms", "sigma_mv": f"{total * 1e3:.4f}",
-                     "three_sigma_mv": f"{3 * total * 1e3:.3f}", "source": "budget"})
+                     "three_sigma_mv": f"{3 * total * 1e3:.3f}", "source": "budget",
+                     "ratio_to_monte_carlo": f"{total / mc_sigma:.3f}"})
     csv_rows.append({"kind": "total", "term": f"Monte Carlo, vref bench, {samples} seeds",
                      "sigma_mv": f"{mc_sigma * 1e3:.4f}", "three_sigma_mv": f"{3 * mc_sigma * 1e3:.3f}",
                      "source": "signoff sim, tt"})
@@ -58,9 +63,10 @@ def compose(sigmas, point, process, monte_carlo, shares=None, seeds=20, samples=
     text = [
         "lizard-vref error budget at tt, 3.3 V, 27 C, mid-code",
         "",
-        f"Device sigmas from the pair benches (seeds 1 to {seeds}, mismatch libraries); each term's sigma at VREF.",
+        f"Device sigmas from the pair benches (seeds 1 to {seeds}, mismatch libraries); each term's sigma at VREF,",
+        f"and its ratio to the sigma of the {samples}-seed Monte Carlo.",
         "",
-        markdown(["Kind", "Term", "Device sigma", "Sensitivity", "From", "sigma mV", "3 sigma mV"], rows),
+        markdown(["Kind", "Term", "Device sigma", "Sensitivity", "From", "sigma mV", "3 sigma mV", "Term/MC"], rows),
     ]
 
     if shares is not None:
@@ -141,7 +147,8 @@ def compose(sigmas, point, process, monte_carlo, shares=None, seeds=20, samples=
 
 def csv_text(rows):
     # a group's measured sigma stands on each of its terms' rows
-    columns = ["kind", "term", "sigma_mv", "three_sigma_mv", "source", "group", "measured_group_sigma_mv"]
+    columns = ["kind", "term", "sigma_mv", "three_sigma_mv", "source", "group", "measured_group_sigma_mv",
+               "ratio_to_monte_carlo"]
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
     writer.writeheader()

@@ -1013,7 +1013,9 @@ Two records are too long for CI and use the model (``scripts/model_records.py``,
 untrimmed VREF is offset by a normal draw with the error budget's sigma (the RSS of its
 mismatch terms) plus a package shift of −8, 0 or +8 mV, and the part is trimmed by the
 production procedure on the model at 27 °C and 3.3 V. The offset moves VREF alone, not the
-trim step. Noise: the model's output noise integrated from 0.1 to 10 Hz at mid-code; the
+trim step, and the model is linear in the code, so a part lands within half a step unless its
+code would leave 0 to 63. The yield therefore tests the trim range alone, not a step error, a
+reading error or a non-linear ladder. Noise: the model's output noise integrated from 0.1 to 10 Hz at mid-code; the
 plot bench noise_spectrum integrates the transistors' ``.noise`` over the same band, and its
 figures are in the design notes.
 

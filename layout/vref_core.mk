@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/vref_core.gds
 
 # Magic draws it; EXTBlock over the rppd units comes after, from KLayout.
-build/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py
+build/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py | $(VENV_STAMP)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl > build/layout/vref_core_magic.log 2>&1 \
 	    || { tail -20 build/layout/vref_core_magic.log; exit 1; }

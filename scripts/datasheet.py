@@ -180,12 +180,16 @@ def electrical_table(config_path, config, values, verdicts, verdict, run):
             least = typical = greatest = None
             over = ""
             source = "model" if bench == "model" else ""
+        typical_text = figure_text(typical)
+        if row.get("statistic") == "sigma" and typical is not None:
+            # the row bounds 3 sigma through sigma, so both are shown
+            typical_text = f"σ = {number(typical)}, 3σ = {number(3 * typical)}"
         rows.append([
             f"``{name}``",
             escape(row.get("about", name)),
             over,
             figure_text(least),
-            figure_text(typical),
+            typical_text,
             figure_text(greatest),
             escape(unit),
             limit,

@@ -36,6 +36,12 @@ OSDI = ROOT / "build" / "model" / "lizard_vref.osdi"
 BAND = (0.1, 10.0)
 # peak to peak of Gaussian noise, taken as 6.6 sigma
 PEAK_TO_PEAK = 6.6
+ASSUMPTIONS = (
+    "Trim yield assumes: a part's mismatch and package shift move its VREF alone, normal with the budget's sigma;",
+    "its trim step, slope and curvature are those of the corner's model card; the tester reads VREF exactly.",
+    "The model is linear in the code, so a part lands within half a step whenever its code stays within 0 to 63:",
+    "the yield tests the trim range alone, not a step error, a reading error or a non-linear ladder.",
+)
 
 
 class RecordError(Exception):
@@ -168,6 +174,8 @@ def main():
     lines = [
         f"Model records from the model cards of {args.run} (spec/model/CORNER), "
         f"mismatch sigma {sigma:.3f} mV from {args.budget}, {args.parts} parts a case, seed {args.seed}",
+        "",
+        *ASSUMPTIONS,
         "",
         "| Corner | Package shift | Parts | Within +-1.0 mV | Codes used | At a range end | Worst error |",
         "|---|---|---|---|---|---|---|",

@@ -130,6 +130,9 @@ def corner_cell(entries):
         where = entries[0][0]
         # a statistic over seeds says so after a comma: "tt, sigma of 40 samples"
         statistic = where.split(",", 1)[1].strip() if "," in where else ""
+        if statistic.startswith("sigma of"):
+            # rows bound 3 sigma through sigma, so both are shown
+            return f"{number(figures[0])} ({statistic}; 3 sigma {number(3 * figures[0])})"
         return f"{number(figures[0])} ({statistic})" if statistic else number(figures[0])
     samples = sum("sample" in where for where, _, _, _ in entries)
     span = f"{number(min(figures))} to {number(max(figures))}"

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from budget import measure, pairs, terms, variants  # noqa: E402
+from budget import measure, pairs, table, terms, variants  # noqa: E402
 from budget.values import BudgetInputError, parse_values, read_values  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -395,3 +395,99 @@ def test_csv_reads_back_what_the_budget_writes(tmp_path):
     path.write_text(csv_text(rows[:2] + rows[3:]))
     with pytest.raises(BudgetInputError):
         read_csv(path)
+
+
+# sensitivities by central differences
+
+LINEAR_GAINS = {
+    "q1_offset": 1.9, "q2_offset": -1.7, "q3_offset": 0.52, "cascode_offset": 0.031,
+    "driver_offset": -0.0042, "output_offset": 0.0007, "collector": -0.52, "mirror": 0.13,
+}
+# I_MC/I_C rises by this fraction per volt of Q3 offset
+FOLD_SLOPE = 3.0
+NOMINAL_IC = 20e-6
+NOMINAL_IMC = 5e-6
+
+
+def applied_values(netlists):
+    """Each budget source's value as the variant netlists carry it."""
+    found = {}
+    for text in netlists.texts.values():
+        for line in text.splitlines():
+            match = re.match(r"^[VI]budget_(\w+)\s+\S+\s+\S+\s+(\S+)$", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def linear_response(gains, curvature=0.0):
+    """A fake point bench: VREF linear in each applied offset and relative current, plus an even
+    term that central differences cancel."""
+    def simulate(folder, case, netlists):
+        values = applied_values(netlists)
+        vref = 1.2
+        for name, value in values.items():
+            if name in measure.CURRENTS:
+                reference = NOMINAL_IC if measure.CURRENTS[name][3] == "ic_a" else NOMINAL_IMC
+                relative = value / reference
+            else:
+                relative = value
+            vref += gains[name] * relative + curvature * relative ** 2
+        imc = NOMINAL_IMC * (1 + FOLD_SLOPE * values.get("q3_offset", 0.0))
+        return {"vref_v": vref, "vbg_v": vref / 1.15, "ptat_v": 0.4, "ic_a": NOMINAL_IC,
+                "ib_a": NOMINAL_IC + imc, "imc_a": imc, "imn_a": 10e-6}
+    return simulate
+
+
+def real_netlists():
+    folder = ROOT / "build" / "netlist"
+    if not (folder / "vref_core.spice").is_file():
+        pytest.fail("build/netlist is missing: make netlist")
+    return variants.Netlists.read(folder)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("jobs", [1, 4])
+def test_sensitivities_recover_a_linear_response(tmp_path, sign, jobs):
+    gains = {name: sign * gain for name, gain in LINEAR_GAINS.items()}
+    point = measure.sensitivities(real_netlists(), tmp_path, jobs=jobs, simulate=linear_response(gains, 0.05))
+    assert set(gains) == set(measure.OFFSETS) | set(measure.CURRENTS)
+    for name, gain in gains.items():
+        assert point[f"{name}_gain"] == pytest.approx(gain, rel=1e-6), name
+    assert point["fold_q3_gain"] == pytest.approx(FOLD_SLOPE * NOMINAL_IMC / NOMINAL_IC, rel=1e-6)
+    assert point["vref_v"] == pytest.approx(1.2, abs=1e-12)
+
+
+def test_sensitivities_reject_a_failed_point(tmp_path):
+    response = linear_response(LINEAR_GAINS)
+
+    def broken(folder, case, netlists):
+        point = response(folder, case, netlists)
+        if case == "mirror_minus":
+            point["vref_v"] = math.nan
+        return point
+
+    with pytest.raises(BudgetInputError, match="mirror_gain"):
+        measure.sensitivities(real_netlists(), tmp_path, simulate=broken)
+
+
+def test_each_term_is_printed_against_the_monte_carlo():
+    sigmas, point = good_inputs()
+    process = read_values(GOOD_PROCESS)
+    monte_carlo = read_values(GOOD_MONTE_CARLO, ("mean_mv", "sigma_mv"))
+    text, rows = table.compose(sigmas, point, process, monte_carlo)
+    budget = terms.build_terms(sigmas, point)
+    by_name = {row["term"]: row for row in rows}
+    for term in budget:
+        expected = term.sigma_v * 1e3 / monte_carlo["sigma_mv"]
+        assert float(by_name[term.name]["ratio_to_monte_carlo"]) == pytest.approx(expected, abs=6e-4), term.name
+    total = terms.rss(term.sigma_v for term in budget)
+    assert float(by_name["RSS of the mismatch terms"]["ratio_to_monte_carlo"]) == pytest.approx(
+        total * 1e3 / monte_carlo["sigma_mv"], abs=6e-4)
+    # twice the Monte Carlo's sigma halves every ratio
+    doubled = dict(monte_carlo, sigma_mv=2 * monte_carlo["sigma_mv"])
+    _, halved = table.compose(sigmas, point, process, doubled)
+    for row, half in zip(rows, halved):
+        if row.get("ratio_to_monte_carlo") and row["kind"] != "total" or row["term"].startswith("RSS"):
+            assert float(half["ratio_to_monte_carlo"]) == pytest.approx(float(row["ratio_to_monte_carlo"]) / 2, abs=6e-4)
+    assert "Term/MC" in text

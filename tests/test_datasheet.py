@@ -142,7 +142,7 @@ def test_tables_written_between_markers(tmp_path):
                                  "met; stretch met", "``signoff run config.toml``, bench drift", source]
     assert rows["psrr"][3:6] == ["66.7", "68", "70.5"]
     assert rows["vref_mid"][2:6] == ["tt", "", "1198.7", ""]
-    assert rows["untrimmed_3sigma"][2:6] == ["tt, sigma of 3 samples", "", "5.61", ""]
+    assert rows["untrimmed_3sigma"][2:6] == ["tt, sigma of 3 samples", "", "σ = 5.61, 3σ = 16.83", ""]
     assert rows["trimmed_seeds"][1:6] == ["mean \\|VREF - 1.200 V\\| after the trim, every seed",
                                           "tt, 3 seeds", "-0.6", "", "0.4"]
     assert rows["model_drift"][3:6] == ["8.25", "9.5", "9.75"]

@@ -127,7 +127,7 @@ def test_table_written_between_markers(tmp_path):
     assert "| noise | ≤ 200 | nV/rtHz | 102.5 | 95.2 | 110.3 | vref_amp, vref_core | met |" in text
     assert "| noise_stretch | ≤ 100 | nV/rtHz | 102.5 | 95.2 | 110.3 | vref_amp, vref_core | missed, stretch |" in text
     assert "| trimmed_seeds | -1 to 1 | mV | -0.5 to 0.25 (2 seeds) |  |  | vref_amp, vref_core | met |" in text
-    assert "| untrimmed_3sigma | ≤ 8.333 | mV | 5.61 (sigma of 2 samples) |  |  | vref_amp, vref_core | met |" in text
+    assert "| untrimmed_3sigma | ≤ 8.333 | mV | 5.61 (sigma of 2 samples; 3 sigma 16.83) |  |  | vref_amp, vref_core | met |" in text
     assert "| model_agreement | ≤ 1.5 | mV |  |  |  |  | open, in signoff/pending |" in text
     assert "old" not in text
 
