@@ -52,7 +52,7 @@ $(VENV_STAMP): requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 	cp requirements.txt $@
 
-test: setup
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlist model layout own_extract
