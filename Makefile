@@ -76,10 +76,12 @@ records: setup netlist layout own_extract
 	done
 
 # Crossings of the specification's ranges, outside sign-off: each block's
-# shortest bench once at each crossing of benches/crossings.toml. Every run goes on
-# after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
+# shortest bench once at each crossing of benches/crossings.toml, and the 10 us
+# start-up ramp over CROSSING_SEEDS fixed seeds at each seed's trimmed code. Every run
+# goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
 CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
 CROSSING_BENCHES := vref trim drift noise psrr loop startup startup_slow stuck_high
+CROSSING_SEEDS := 10
 JOBS ?= 2
 # bias_ratio probes device currents by schematic name, so it runs on the schematics
 crossings: setup netlist layout own_extract
@@ -89,6 +91,8 @@ crossings: setup netlist layout own_extract
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	  signoff sim benches/crossings.toml bias_ratio --schematic --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$${corner}_bias >> build/crossings/$$corner.txt 2>&1 || status=1; \
+	  signoff sim benches/crossings.toml startup --corner $$corner --samples $(CROSSING_SEEDS) -j $(JOBS) \
+	    --out build/crossings/$${corner}_seeds >> build/crossings/$$corner.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status
 

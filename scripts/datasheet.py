@@ -605,13 +605,17 @@ def read_supply_ramp(deck):
         text = Path(deck).read_text()
     except OSError as error:
         raise DatasheetError(f"{deck}: {error}") from None
-    supply = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
     ramp = re.findall(r"^vsupply\s+supply\s+0\s+pwl\s*\(([^)]*)\)", text, re.MULTILINE | re.IGNORECASE)
-    # signoff writes the corner's vdd more than once; every copy must agree
-    if len({spice_number(value) for value in supply}) != 1 or len(ramp) != 1:
-        raise DatasheetError(f"{deck}: no single value of .param vdd and vsupply pwl")
-    vdd = spice_number(supply[0])
-    words = ramp[0].replace("{vdd}", repr(vdd)).split()
+    if len(ramp) != 1:
+        raise DatasheetError(f"{deck}: no single vsupply pwl")
+    # a ramp deck that the start-up bench rewrote has the supply written as a number
+    if "{vdd}" in ramp[0]:
+        supply = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        # signoff writes the corner's vdd more than once; every copy must agree
+        if len({spice_number(value) for value in supply}) != 1:
+            raise DatasheetError(f"{deck}: no single value of .param vdd")
+        ramp[0] = ramp[0].replace("{vdd}", repr(spice_number(supply[0])))
+    words = ramp[0].split()
     if len(words) < 4 or len(words) % 2:
         raise DatasheetError(f"{deck}: unreadable pwl {ramp[0]!r}")
     numbers = [spice_number(word) for word in words]
@@ -833,6 +837,14 @@ def plot_loop(runs, figure):
         axes.grid(True, linewidth=0.3)
 
 
+def ramp_deck_of(folder):
+    """The one ramp deck that the start-up bench wrote at its trimmed code."""
+    decks = sorted(Path(folder).glob("ramp_code*.spice"))
+    if len(decks) != 1:
+        raise DatasheetError(f"{folder}: {len(decks)} ramp decks, expected one")
+    return decks[0]
+
+
 def plot_startup(runs, figure):
     axes_list = figure.subplots(1, 2, sharey=True)
     ramps = ((axes_list[0], "startup", "10 µs", "µs", 1e6), (axes_list[1], "startup_slow", "1 ms", "ms", 1e3))
@@ -840,7 +852,7 @@ def plot_startup(runs, figure):
         for corner in CORNERS:
             folder = run_folder(runs, bench, corner)
             time, (vref,) = read_wrdata(folder / "startup_curve.txt", 1)
-            ramp_time, ramp_supply = read_supply_ramp(folder / "run.sp")
+            ramp_time, ramp_supply = read_supply_ramp(ramp_deck_of(folder))
             ramp_time = ramp_time + [time[-1]]
             ramp_supply = ramp_supply + [ramp_supply[-1]]
             axes.plot([scale * value for value in ramp_time], ramp_supply, "--", linewidth=0.8, color=COLOURS[corner])
@@ -851,7 +863,7 @@ def plot_startup(runs, figure):
     axes_list[0].set_ylabel("AVDD (dashed) and VREF (V)")
     axes_list[0].legend(fontsize=8)
     netlists = {netlist_words(runs, bench) for _, bench, _, _, _ in ramps}
-    figure.suptitle(f"Start-up at TRIM = 32, tt / slow / fast, {'; '.join(sorted(netlists))}", fontsize=9)
+    figure.suptitle(f"Start-up at the trimmed code, tt / slow / fast, {'; '.join(sorted(netlists))}", fontsize=9)
 
 
 PLOTS = {

@@ -451,3 +451,19 @@ def test_garbled_model_card_fails(tmp_path, change):
     path.write_text((CASES / "datasheet_model_card.model").read_text().replace(*change))
     with pytest.raises(ResultsError):
         datasheet.read_model_card(path)
+
+
+def test_supply_ramp_written_as_numbers(tmp_path):
+    # the start-up bench writes the corner's supply into its ramp deck
+    (tmp_path / "ramp_code28.spice").write_text("* x\nvsupply supply 0 pwl(0 0 1u 0 1001u 3)\n")
+    times, volts = datasheet.read_supply_ramp(datasheet.ramp_deck_of(tmp_path))
+    assert times == pytest.approx([0, 1e-6, 1001e-6])
+    assert volts == pytest.approx([0, 0, 3.0])
+
+
+@pytest.mark.parametrize("names", [[], ["ramp_code28.spice", "ramp_code29.spice"]], ids=["none", "two"])
+def test_ramp_deck_not_single_fails(tmp_path, names):
+    for name in names:
+        (tmp_path / name).write_text("vsupply supply 0 pwl(0 0 1u 0 11u 3)\n")
+    with pytest.raises(ResultsError):
+        datasheet.ramp_deck_of(tmp_path)
