@@ -18,14 +18,16 @@ C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=X}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=AVDD}
 T {Weak pull-up, always on: the only current drawn once
 the core runs, under 1 uA at 3.6 V} 60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=MSS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 50 0 0 {name=MSS l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 20 0 1 {name=l5 lab=X}
 C {lab_pin.sym} -20 50 0 0 {name=l6 lab=VBG}
 C {lab_pin.sym} 20 80 0 1 {name=l7 lab=AVSS}
 C {lab_pin.sym} 20 50 0 1 {name=l8 lab=AVSS}
-T {Senses VBG: pulls X low once VBG passes about 0.7 V} 60 30 0 0 0.2 0.2 {}
+T {Senses VBG. Weak (W/L = 1/4) so that X falls only once VBG passes 0.75 to 0.94 V,
+about 0.1 V under the running 1.04 V: the core then runs near its own current,
+and C_comp charges in a few microseconds. At 0.5/4 the catch reached 1.05 V at ss, cold} 60 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 50 0 0 {name=MSP l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
