@@ -185,17 +185,21 @@ of other blocks too.
 | Planted fault | one Q1 emitter via left out, caught by LVS | |
 
 Each leaf's configuration (`signoff/vref_core.toml`, `signoff/vref_amp.toml`) closes the whole
-macro around that leaf alone, drawn and extracted, with the other six from their schematics, and
-holds one row on it: VREF at mid-code for the core, the loop's phase margin for the amplifier.
-signoff 1.6c fails such a row while other listed leaves have no layout ("has no layout yet; met
-on the schematic"), so both rows stand in `signoff/pending` with a reason that starts with
-`tool:`; their items `ROW/schematic`, which simulate the extracted leaf, must pass.
+macro around that leaf, drawn and extracted, with its drawn sibling drawn too and the other five
+from their schematics, and holds one row on it: VREF at mid-code for the core, the loop's phase
+margin for the amplifier. A kind-analog row holds on the extracted netlists of every leaf that its
+bench simulates (`signoff help spec`), and vref_bias, vref_out, vref_startup, vref_trim and
+vref_trimdec are not drawn yet, so both rows stand in `signoff/pending` with that reason until
+every leaf is drawn; their items `ROW/schematic`, which simulate the extracted leaves, must pass.
 
 ## Using it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem,
-Magic, OpenVAF, KLayout's Python module, matplotlib (for the plots) and `signoff`, the project's sign-off tool, which runs every bench
-at every corner and holds each figure to the specification. Its last line is the verdict: only
+Magic, OpenVAF, python3 with venv, and `signoff`, the project's sign-off tool, which runs every
+bench at every corner and holds each figure to the specification. `make setup` makes a virtual
+environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs
+`requirements.txt` there (KLayout's Python module, NumPy, matplotlib, pytest); the Makefile and
+CI put its `bin` first on PATH, so every script and every bench that signoff starts runs from it. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
