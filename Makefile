@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(SYSTEM_PATH)
 CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist model model_records schematics guess setup test signoff readme records crossings layout_rules clean
+.PHONY: all netlist model model_records schematics guess setup test placement signoff readme records crossings layout_rules clean
 all: netlist model
 
 netlist: $(NETLISTS)
@@ -52,8 +52,14 @@ $(VENV_STAMP): requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 	cp requirements.txt $@
 
+# the tests marked layout need the built GDS: make placement runs them
 test: setup netlist
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not layout" tests
+
+# each matched group's centroid in the built GDS, and a planted off-centre Q1 built by Magic
+placement: setup layout
+	$(PYTHON) scripts/placement.py build/layout/vref_core.gds build/layout/vref_amp.gds
+	$(PYTHON) -m pytest -q -m layout tests
 
 signoff: setup netlist model layout own_extract
 	signoff run signoff/lizard_vref.toml

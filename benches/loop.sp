@@ -9,8 +9,8 @@ vsupply AVDD 0 {vdd}
 .param guess_code=32 guess_supply={vdd} guess_temp=27
 .include benches/loop_guess.spice
 
-xcore VBG F1 F2 E PT 0 vref_core
-xbias AVDD 0 VBG E IBP VCP vref_bias
+xcore VBG F1 F2 C3 E PT 0 vref_core
+xbias AVDD 0 VBG E IBP VCP C3 vref_bias
 xamp AVDD 0 IBP VCP F1 F2 EAO vref_amp
 xout AVDD 0 EAOB PG VREF VBG vref_out
 xstart AVDD 0 PG VBG vref_startup

@@ -11,13 +11,13 @@ xbench supply vref vref_fixture code=32 supply={vdd}
 
 .control
 save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e)
-+ v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
++ v(xbench.xdut.xcore.e2) v(xbench.xdut.c3)
 tran 100n 1101u 0 1u uic
 wrdata startup_curve.txt v(vref)
 
 let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
 let vce_q2 = v(xbench.xdut.f2) - v(xbench.xdut.xcore.e2)
-let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+let vce_q3 = v(xbench.xdut.c3) - v(xbench.xdut.e)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 meas tran vce_q3_max max vce_q3

@@ -17,7 +17,7 @@ SHARE_GROUPS = ("mirror", "cascodes", "sources")
 
 def fold_netlists(base, fold):
     netlists = base.copy()
-    ratio = (1 + fold) * base.count("vref_core", r"XQ1\[") / base.count("vref_bias", r"XQ3\[")
+    ratio = (1 + fold) * base.count("vref_core", r"XQ1\[") / base.count("vref_core", r"XQ3\[")
     netlists.bias_ratio(ratio)
     return netlists, ratio
 

@@ -16,7 +16,7 @@ POINT_FIGURES = ("vref_v", "vbg_v", "ptat_v", "ib1_a", "ib2_a", "imc1_a", "imc2_
 OFFSETS = {
     "q1_offset": ("vref_core", r"XQ1\[", 2, 1e-3),
     "q2_offset": ("vref_core", r"XQ2\[", 2, 1e-3),
-    "q3_offset": ("vref_bias", r"XQ3\[", 2, 1e-3),
+    "q3_offset": ("vref_core", r"XQ3\[", 2, 1e-3),
     "cascode_offset": ("vref_amp", r"XMC1$", 2, 20e-3),
     "driver_offset": ("vref_out", r"XMN$", 2, 20e-3),
     "output_offset": ("vref_out", r"XMPD$", 2, 20e-3),
@@ -34,7 +34,7 @@ def structure(netlists):
     counts = {
         "q1_units": netlists.count("vref_core", r"XQ1\["),
         "q2_units": netlists.count("vref_core", r"XQ2\["),
-        "q3_units": netlists.count("vref_bias", r"XQ3\["),
+        "q3_units": netlists.count("vref_core", r"XQ3\["),
         "r1_units": netlists.count("vref_core", r"XR1\["),
         "r2a_units": netlists.count("vref_core", r"XR2A\["),
         # code c closes the switch at tap c, below ladder units 0 to c

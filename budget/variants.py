@@ -39,7 +39,7 @@ TRIM_TEMP = 27
 # Device groups for the measured shares: each keeps its mismatch, every other device has mm_ok=0.
 GROUPS = {
     "q1_q2": {"vref_core": [r"XQ1\[", r"XQ2\["]},
-    "q3": {"vref_bias": [r"XQ3\["]},
+    "q3": {"vref_core": [r"XQ3\["]},
     "core_resistors": {"vref_core": [r"XR1\[", r"XR2A\["], "vref_trim": [r"XR\d"]},
     "divider": {"vref_out": [r"XRT\[", r"XRB\["]},
     "sources": {"vref_amp": [r"XRS1\[", r"XRS2\[", r"XMB1$", r"XMB2$"]},

@@ -3,8 +3,8 @@
 .subckt lizard_vref AVDD AVSS TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF
 
 * core and bias
-xcore VBG F1 F2 E PT AVSS vref_core
-xbias AVDD AVSS VBG E IBP VCP vref_bias
+xcore VBG F1 F2 C3 E PT AVSS vref_core
+xbias AVDD AVSS VBG E IBP VCP C3 vref_bias
 
 * error amplifier and output
 xamp AVDD AVSS IBP VCP F1 F2 EAO vref_amp

@@ -4,21 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: a replica of Q1 sets the I_b gate bias IBP, and VCP follows the emitter node} 0 -260 0 0 0.3 0.3 {}
+T {Bias: the replica Q3 (in vref_core, collector C3) sets the I_b gate bias IBP, and VCP follows the emitter node} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -100 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -300 -70 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -300 -40 0 0 {name=p3 lab=VBG}
 C {iopin.sym} -300 -10 0 0 {name=p4 lab=E}
 C {iopin.sym} -300 20 0 0 {name=p5 lab=IBP}
 C {iopin.sym} -300 50 0 0 {name=p6 lab=VCP}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q3[7:0] model=npn13G2 spiceprefix=X Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 20 170 0 1 {name=l1 lab=C3}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=VBG}
-C {lab_pin.sym} 20 230 0 1 {name=l3 lab=E}
-C {lab_pin.sym} 20 200 0 1 {name=l4 lab=AVSS}
-T {8 units on VBG and E: the same current density as Q1, so 5 uA,
-a quarter of I_C1, PTAT. Its emitter current adds to R_PTAT's.} 60 180 0 0 0.2 0.2 {}
+C {iopin.sym} -300 80 0 0 {name=p7 lab=C3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

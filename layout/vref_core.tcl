@@ -1,4 +1,4 @@
-# vref_core layout: npn13G2 array and the R1/R2a resistor row
+# vref_core layout: npn13G2 array (Q1, Q2, the bias replica Q3) and the R1/R2a resistor row
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vref_core.tcl
 # Writes build/layout/vref_core_magic.gds; layout/extblock.py adds EXTBlock after it.
 # Units: um. Origin: emitter of the array's bottom-left dummy.
@@ -29,20 +29,32 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------
-# Bipolar array: 18 columns x 20 rows of npn13G2, rings abutted
+# Bipolar array: 18 columns x 21 rows of npn13G2, rings abutted: the 16 x 19
+# inner array in a ring of dummies
 # ---------------------------------------------------------------------------
 set pitch_x 6.3 ;# ring outer width, so neighbouring rings touch
 set pitch_y 6.71
 set columns 18
-set rows 20
+set rows 21
+set centre_row 9 ;# inner rows 0 to 18
 
-# Q1 rows by active column (0 to 7, mirrored for 8 to 15): each column holds
-# two Q1 units at rows j and 17 - j, so Q1 is symmetric about both axes.
+# Q1 rows by inner column (0 to 7, mirrored for 8 to 15): each column holds
+# two Q1 units at rows j and 18 - j, so Q1 is symmetric about both axes.
 set q1_row {1 4 7 2 5 8 3 6}
+# Q3 on the centre row, symmetric about the middle; the other eight are dummies
+set q3_columns {1 3 5 7 8 10 12 14}
+
+proc is_q3 {c r} {
+    global centre_row q3_columns
+    return [expr {$r - 1 == $centre_row && [lsearch $q3_columns [expr {$c - 1}]] >= 0}]
+}
 
 proc is_dummy {c r} {
-    global columns rows
-    return [expr {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $rows - 1}]
+    global columns rows centre_row
+    if {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $rows - 1} {
+        return 1
+    }
+    return [expr {$r - 1 == $centre_row && ![is_q3 $c $r]}]
 }
 
 proc is_q1 {c r} {
@@ -51,11 +63,11 @@ proc is_q1 {c r} {
     set j [expr {$r - 1}]
     set k [expr {$i < 8 ? $i : 15 - $i}]
     set low [lindex $q1_row $k]
-    return [expr {$j == $low || $j == 17 - $low}]
+    return [expr {$j == $low || $j == 18 - $low}]
 }
 
-# M3 column lines, offsets from the unit's centre
-set line_x [dict create VBG -1.9 E -0.5 E2 0.5 C1 1.4 C2 2.2]
+# M3 column lines, offsets from the unit's centre; C3 only in Q3's columns
+set line_x [dict create VBG -1.9 C3 -1.2 E -0.5 E2 0.5 C1 1.4 C2 2.2]
 set line_w 0.3
 
 for {set c 0} {$c < $columns} {incr c} {
@@ -73,7 +85,10 @@ for {set c 0} {$c < $columns} {incr c} {
             rect m1 [expr {$x + 0.35}] [expr {$y - 0.2}] [expr {$x + 3.05}] [expr {$y + 0.2}]
             continue
         }
-        if {[is_q1 $c $r]} {
+        if {[is_q3 $c $r]} {
+            set collector C3
+            set emitter E
+        } elseif {[is_q1 $c $r]} {
             set collector C1
             set emitter E
         } else {
@@ -85,10 +100,14 @@ for {set c 0} {$c < $columns} {incr c} {
         set xb [expr {$x + [dict get $line_x VBG]}]
         rect m2 [expr {$xb - 0.15}] [expr {$y - 1.26}] [expr {$x - 0.655}] [expr {$y - 1.05}]
         cut via2 $xb [expr {$y - 1.155}]
-        # collector: via1 on the bar, Metal2 stub out to its line
+        # collector: via1 on the bar, Metal2 stub out to its line (C3's lies to the left)
         cut via1 [expr {$x + 0.78}] [expr {$y + 1.13}]
         set xc [expr {$x + [dict get $line_x $collector]}]
-        rect m2 [expr {$x + 0.635}] [expr {$y + 1.025}] [expr {$xc + 0.15}] [expr {$y + 1.235}]
+        if {$xc > $x} {
+            rect m2 [expr {$x + 0.635}] [expr {$y + 1.025}] [expr {$xc + 0.15}] [expr {$y + 1.235}]
+        } else {
+            rect m2 [expr {$xc - 0.15}] [expr {$y + 1.025}] [expr {$x + 0.925}] [expr {$y + 1.235}]
+        }
         cut via2 $xc [expr {$y + 1.13}]
         # emitter: via2 on the kit cell's Metal2 plate
         cut via2 [expr {$x + [dict get $line_x $emitter]}] [expr {$y - 0.01}]
@@ -115,31 +134,39 @@ foreach yt $tie_y {
     rect psc [expr {$x_left - 0.15}] [expr {$yt - 0.15}] [expr {$x_right + 0.15}] [expr {$yt + 0.15}]
 }
 
-# Column lines on Metal3: VBG, C1 and C2 up to the top trunks, E and E2 down
-# to the bottom trunks. Trunks on Metal4.
-set trunk_top [dict create VBG 133.0 C1 135.0 C2 137.0]
+# Column lines on Metal3: VBG, C1, C2 and C3 up to the top trunks, E and E2
+# down to the bottom trunks. Trunks on Metal4 above the top ring.
+set trunk_base [expr {$y_top + 2.17}]
+set trunk_top [dict create VBG $trunk_base C1 [expr {$trunk_base + 2.0}] \
+        C2 [expr {$trunk_base + 4.0}] C3 [expr {$trunk_base + 6.0}]]
 set trunk_bottom [dict create E -8.0 E2 -6.0]
 set trunk_h 1.0
-set row1_y $pitch_y
-set row18_y [expr {($rows - 2) * $pitch_y}]
+set first_row_y $pitch_y
+set last_row_y [expr {($rows - 2) * $pitch_y}]
+set centre_row_y [expr {($centre_row + 1) * $pitch_y}]
 for {set c 1} {$c < $columns - 1} {incr c} {
     set x [expr {$c * $pitch_x}]
-    foreach net {VBG C1 C2} {
+    set nets {VBG C1 C2}
+    if {[is_q3 $c [expr {$centre_row + 1}]]} {
+        lappend nets C3
+    }
+    foreach net $nets {
         set xl [expr {$x + [dict get $line_x $net]}]
         set yt [dict get $trunk_top $net]
-        rect m3 [expr {$xl - $line_w / 2}] [expr {$row1_y - 1.3}] [expr {$xl + $line_w / 2}] [expr {$yt + $trunk_h}]
+        set y0 [expr {$net eq "C3" ? $centre_row_y + 0.75 : $first_row_y - 1.3}]
+        rect m3 [expr {$xl - $line_w / 2}] $y0 [expr {$xl + $line_w / 2}] [expr {$yt + $trunk_h}]
         cut via3 $xl [expr {$yt + $trunk_h / 2}]
     }
     foreach net {E E2} {
         set xl [expr {$x + [dict get $line_x $net]}]
         set yb [dict get $trunk_bottom $net]
-        rect m3 [expr {$xl - $line_w / 2}] $yb [expr {$xl + $line_w / 2}] [expr {$row18_y + 0.3}]
+        rect m3 [expr {$xl - $line_w / 2}] $yb [expr {$xl + $line_w / 2}] [expr {$last_row_y + 0.3}]
         cut via3 $xl [expr {$yb + $trunk_h / 2}]
     }
 }
 set first_x $pitch_x
 set last_x [expr {($columns - 2) * $pitch_x}]
-foreach net {VBG C1 C2} {
+foreach net {VBG C1 C2 C3} {
     set yt [dict get $trunk_top $net]
     rect m4 [expr {$first_x - 2.25}] $yt [expr {$last_x + 2.55}] [expr {$yt + $trunk_h}]
 }
@@ -280,6 +307,7 @@ foreach xs [list [expr {$g_left + 0.15}] [expr {$g_right - 0.15}]] {
 pin VBG m4 [expr {$first_x - 2.25}] [dict get $trunk_top VBG] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top VBG] + $trunk_h}]
 pin C1 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C1] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C1] + $trunk_h}]
 pin C2 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C2] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C2] + $trunk_h}]
+pin C3 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C3] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C3] + $trunk_h}]
 pin E m4 [expr {$e_x - 0.2}] [dict get $trunk_bottom E] [expr {$e_x + 0.2}] [expr {[dict get $trunk_bottom E] + $trunk_h}]
 pin PT m3 [expr {$pt_x - 0.25}] [expr {[dict get $track R2a_top] - 0.25}] [expr {$pt_x + 0.75}] [expr {[dict get $track R2a_top] + 0.25}]
 pin AVSS m1 $g_left [expr {$g_high - 0.3}] [expr {$g_left + 0.3}] $g_high

@@ -51,7 +51,7 @@ ANALOG_NODES = (
 # was 0.27 V off at ss, 3.0 V and 65 C, where Newton failed and the operating
 # point fell back to gmin stepping.
 REPLICA_COLLECTOR = (
-    "xbias.c3",
+    "c3",
     "{min(1.286 + 0.183*(guess_supply - 3.3) - 0.3e-3*(guess_temp - 27),"
     " guess_supply - 2.064 - 3.2e-3*(guess_temp - 85))}",
 )

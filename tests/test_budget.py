@@ -229,9 +229,12 @@ def test_pair_deck_override_must_find_its_parameter():
 
 # netlist copies
 
-BIAS = """.subckt vref_bias AVDD AVSS VBG E IBP VCP
+CORE = """.subckt vref_core VBG C1 C2 C3 E PT AVSS
 XQ3[1] C3 VBG E AVSS npn13G2 Nx=1 selft=0
 XQ3[0] C3 VBG E AVSS npn13G2 Nx=1 selft=0
+.ends
+"""
+BIAS = """.subckt vref_bias AVDD AVSS VBG E IBP VCP C3
 XMD IBP IBP SD AVDD sg13_hv_pmos w=16u l=4u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XRD AVDD SD AVSS rppd w=0.5e-6 l=240e-6 m=1 b=0
 .ends
@@ -248,6 +251,7 @@ XCC[0] EAO AVSS cap_cmim w=60e-6 l=60e-6 m=1
 
 def small_netlists():
     texts = {cell: f".subckt {cell} A\n.ends\n" for cell in variants.CELLS}
+    texts["vref_core"] = CORE
     texts["vref_bias"] = BIAS
     texts["vref_amp"] = AMP
     return variants.Netlists(texts)
@@ -271,8 +275,8 @@ def test_bias_ratio_resizes_the_diode_only():
 
 def test_series_source_moves_one_pin():
     netlists = small_netlists()
-    netlists.series_source("vref_bias", r"XQ3\[", 2, "q3_offset", 1e-3)
-    lines = netlists.texts["vref_bias"].splitlines()
+    netlists.series_source("vref_core", r"XQ3\[", 2, "q3_offset", 1e-3)
+    lines = netlists.texts["vref_core"].splitlines()
     assert all(line.split()[2] == "budget_q3_offset" for line in lines if line.startswith("XQ3["))
     assert "Vbudget_q3_offset budget_q3_offset VBG 0.001" in lines
     assert lines[-1] == ".ends"
@@ -294,7 +298,8 @@ def test_mismatch_only_keeps_one_group():
     assert amp.count("mm_ok=0") == 3
     # capacitors are left alone: they do not move the operating point
     assert "cap_cmim w=60e-6 l=60e-6 m=1\n" in amp
-    assert netlists.texts["vref_bias"].count("mm_ok=0") == 4
+    assert netlists.texts["vref_bias"].count("mm_ok=0") == 2
+    assert netlists.texts["vref_core"].count("mm_ok=0") == 2
 
 
 def test_ki_study_rows():
@@ -360,9 +365,8 @@ def test_degeneration_pair_has_the_schematics_unit_count():
 
 
 def test_npn_pairs_have_the_replica_and_q1_groups():
-    bias = (ROOT / "cells" / "vref_bias.sch").read_text()
     core = (ROOT / "cells" / "vref_core.sch").read_text()
-    replica = int(re.search(r"name=Q3\[(\d+):0\]", bias).group(1)) + 1
+    replica = int(re.search(r"name=Q3\[(\d+):0\]", core).group(1)) + 1
     q1 = int(re.search(r"name=Q1\[(\d+):0\]", core).group(1)) + 1
     deck = (ROOT / "benches" / "pairs" / "npn_pair.sp").read_text()
     assert f"XQ3R q3r 0 npn_group{replica}" in deck

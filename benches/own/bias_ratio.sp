@@ -28,7 +28,7 @@ foreach temperature -20 27 85
   echo "temperature $temperature C: I_b1 $&ib1 A, I_b/I_C side 1 $&ratio1, side 2 $&ratio2"
   * headroom of the replica against the core's collectors
   let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
-  let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+  let vce_q3 = v(xbench.xdut.c3) - v(xbench.xdut.e)
   echo "temperature $temperature C: Vce Q1 $&vce_q1 V, Vce Q3 $&vce_q3 V"
   let ratio_min = min(ratio_min, min(ratio1, ratio2))
   let ratio_max = max(ratio_max, max(ratio1, ratio2))

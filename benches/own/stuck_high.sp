@@ -16,11 +16,11 @@ bforce vref 0 i = (v(vref) - 1.9)/1k * max(0, min(1, (21u - time)/1u))
 .control
 alterparam guess_temp=$temp
 reset
-save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e) v(xbench.xdut.xcore.e2) v(xbench.xdut.xbias.c3)
+save v(vref) v(xbench.xdut.f1) v(xbench.xdut.f2) v(xbench.xdut.e) v(xbench.xdut.xcore.e2) v(xbench.xdut.c3)
 tran 10n 120u 0 100n
 let vce_q1 = v(xbench.xdut.f1) - v(xbench.xdut.e)
 let vce_q2 = v(xbench.xdut.f2) - v(xbench.xdut.xcore.e2)
-let vce_q3 = v(xbench.xdut.xbias.c3) - v(xbench.xdut.e)
+let vce_q3 = v(xbench.xdut.c3) - v(xbench.xdut.e)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 meas tran vce_q3_max max vce_q3
