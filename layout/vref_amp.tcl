@@ -74,9 +74,10 @@ foreach net {AVSS EAO DM F1 F2 VCP IBP AVDD} {
     set x [expr {$spine_x + 1.2 * $index}]
     dict set spine $net $x
     rect m3 [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [dict get $spine_top $net]
+    box [expr {$x - 0.3}]um 0.3um [expr {$x + 0.3}]um 1.3um
+    label $net c m3
+    # DM is inner: its label names it for the placement test, with no port
     if {$net ne "DM"} {
-        box [expr {$x - 0.3}]um 0.3um [expr {$x + 0.3}]um 1.3um
-        label $net c m3
         port make
     }
     incr index
@@ -263,6 +264,12 @@ rect m2 [expr {$source_x(1) + 2.19 - 0.15}] [expr {[dict get $track S1] - 0.15}]
     [expr {$source_x(16) + 2.19 + 0.15}] [expr {[dict get $track S1] + 0.15}]
 rect m2 [expr {$source_x(2) + 2.19 - 0.15}] [expr {[dict get $track S2] - 0.15}] \
     [expr {$source_x(15) + 2.19 + 0.15}] [expr {[dict get $track S2] + 0.15}]
+# the sources S1 and S2 are inner, labelled for the placement test
+foreach net {S1 S2} {
+    set y [dict get $track $net]
+    box [expr {$source_x(8) - 0.15}]um [expr {$y - 0.15}]um [expr {$source_x(8) + 0.15}]um [expr {$y + 0.15}]um
+    label $net c m2
+}
 
 # Degeneration RS1/RS2: 14 strips, dummy ABBA ABBA ABBA dummy, six 40 um units each
 # foot of the array 55 um up, clear of the IBP track

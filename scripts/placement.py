@@ -11,9 +11,8 @@ TopMetal1 and their vias) to the nets that the top cell's labels name:
 - rppd: the GatPoly head at each end of the body.
 
 A unit whose terminals all sit on one net is a dummy. The groups follow from
-the nets that the terminals reach, named by a port label or by a device group
-found before (R1 starts at Q2's emitters, RS1 at MB1's source), as each leaf's
-rules below state. Every other unit must fall in exactly one group.
+the nets that the terminals reach, named by the top cell's labels, as each
+leaf's rules below state. Every other unit must fall in exactly one group.
 
 Each group's centroid (the mean of its units' positions: an npn13G2's
 emitter, a MOS unit's gate, a resistor body's centre) is compared with the
@@ -261,35 +260,8 @@ def read_leaf(path):
 # groups
 # ---------------------------------------------------------------------------
 
-def _one_net(leaf, group, pick):
-    """The one net that `pick` gives for every unit of an identified group."""
-    nets = {pick(unit) for unit in leaf.groups[group]}
-    if len(nets) != 1:
-        raise PlacementError(f"{leaf.name}: {group}'s units do not share one such net")
-    return nets.pop()
-
-
 def port(label):
     return lambda leaf: leaf.port(label)
-
-
-def terminal_of(group, terminal):
-    """Net of a terminal that every unit of a group found before shares."""
-    return lambda leaf: _one_net(leaf, group, lambda unit: unit.terminals[terminal])
-
-
-def other_side(group, label):
-    """The source or drain net of a MOS group found before that is not the labelled one."""
-    def net(leaf):
-        known = leaf.port(label)
-
-        def pick(unit):
-            others = unit.sd() - {known}
-            if len(others) != 1:
-                raise PlacementError(f"{leaf.name}: {group} {unit.where()} is not on {label} with one other side")
-            return others.pop()
-        return _one_net(leaf, group, pick)
-    return net
 
 
 def npn(collector):
@@ -343,33 +315,21 @@ CORE = [
     Rule("Q1", "npn", "array", npn(port("C1")), 32),
     Rule("Q2", "npn", "array", npn(port("C2")), 256),
     Rule("Q3", "npn", "array", npn(port("C3")), 8),
-    # R1 sits in Q2's emitter, R2a runs from E to PT
-    Rule("R1", "resistor", "row", chain(terminal_of("Q2", "E"), port("E")), 9),
+    # R1 runs from Q2's emitters (E2) to E, R2a from PT to E
+    Rule("R1", "resistor", "row", chain(port("E2"), port("E")), 9),
     Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 25),
 ]
 
-def _gate_and_one_side(gate, label):
-    """MOS units on a gate net with one source or drain on a labelled net (the other found by tracing)."""
-    def select(leaf, units):
-        gate_net, known = gate(leaf), leaf.port(label)
-        return [unit for unit in units
-                if unit.kind == "mos" and unit.terminals["gate"] == gate_net and known in unit.sd()
-                and len(unit.sd()) == 2]
-    return select
-
-
-# The sources of MB1 and MB2 (S1, S2) and the mirror's diode node DM carry no
-# label: MB1 is the IBP-gated unit on F1, and its other side is S1; MC2 is the
-# VCP-gated unit on F2, and its other side is DM.
+# DM, S1 and S2 are inner nets, labelled in the layout for this measure
 AMP = [
-    Rule("MB1", "mos", "row", _gate_and_one_side(port("IBP"), "F1"), 8),
-    Rule("MB2", "mos", "row", _gate_and_one_side(port("IBP"), "F2"), 8),
+    Rule("MB1", "mos", "row", mos(port("IBP"), [port("F1"), port("S1")]), 8),
+    Rule("MB2", "mos", "row", mos(port("IBP"), [port("F2"), port("S2")]), 8),
     Rule("MC1", "mos", "row", mos(port("VCP"), [port("F1"), port("EAO")]), 2),
-    Rule("MC2", "mos", "row", _gate_and_one_side(port("VCP"), "F2"), 2),
-    Rule("MM1", "mos", "row", mos(other_side("MC2", "F2"), [port("EAO"), port("AVSS")]), 2),
-    Rule("MM2", "mos", "row", mos(other_side("MC2", "F2"), [other_side("MC2", "F2"), port("AVSS")]), 2),
-    Rule("RS1", "resistor", "row", chain(other_side("MB1", "F1"), port("AVDD")), 6),
-    Rule("RS2", "resistor", "row", chain(other_side("MB2", "F2"), port("AVDD")), 6),
+    Rule("MC2", "mos", "row", mos(port("VCP"), [port("F2"), port("DM")]), 2),
+    Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 2),
+    Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 2),
+    Rule("RS1", "resistor", "row", chain(port("S1"), port("AVDD")), 6),
+    Rule("RS2", "resistor", "row", chain(port("S2"), port("AVDD")), 6),
 ]
 
 RULES = {"vref_core": CORE, "vref_amp": AMP}
