@@ -540,3 +540,16 @@ runs the ladder bench at each corner's temperature: −20 °C at the slow corner
 fast one, where the step is 1.267 and 1.823 mV. The specification asks for a VREF monotonic in
 the code at every corner, which those runs show; the bench at 27 °C with each corner's process
 was not run, and the datasheet states the temperatures that were.
+
+Placement measure without a verdict
+-----------------------------------
+
+A shortened ``scripts/placement.py`` printed each group's centroid offset but judged none: it
+had no tolerance, exited 0 whatever the offsets, and no longer had the functions that
+``tests/test_placement.py`` calls, so the test was not collected and the planted low Q1
+(``tests/cases/placement_q1_low.patch``) went uncaught. The measure keeps its tolerance of
+0.01 µm and its verdict. Of the shortening it keeps the labels DM, S1 and S2 in
+``layout/vref_amp.tcl``: the amplifier's groups are now found by those nets, and R1 by E2,
+instead of by tracing from a group found before. On the built leaves every group is centred
+(0.0000 µm); with the planted patch Q1 lies 1.68 µm below the array's centre and Q2 0.21 µm
+above it, and both fail (``make placement``).

@@ -19,12 +19,12 @@ trims the PTAT term.
  AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
        │                    │                          │                      │
   vref_bias             vref_amp                   vref_out               vref_startup
-  Q3 replica ─ IBP ──►  MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
+  C3 (Q3) ── IBP ──►   MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
   VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
   VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
        │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
        │                    │ F1 = C1  F2 = C2                                  VBG ─┤─► bases
-  vref_core: Q1 (32), Q2 (256) + R1, R2a from E to PT                             R_bot
+  vref_core: Q1 (32), Q2 (256), replica Q3 (8) + R1, R2a                        R_bot
   vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │
   vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD         AVSS
 ```
@@ -147,13 +147,14 @@ must fail its row.
 `layout/vref_amp.tcl`, and writes `build/layout/*.gds`. Magic writes rppd without EXTBlock, so
 `layout/extblock.py` adds it over each unit.
 
-**vref_core.** Q1 and Q2 share one array of the kit's npn13G2 cell (read from `sg13g2_pr.gds`
-after `gds readonly true`), 16 × 18 units inside a ring of 72 dummies; Q1's 32 units sit
-symmetrically about the array's centre in both axes. R1 (9 units) and R2a (25) are
+**vref_core.** Q1, Q2 and the bias replica Q3 share one array of the kit's npn13G2 cell (read
+from `sg13g2_pr.gds` after `gds readonly true`), 16 × 19 units inside a ring of 74 dummies.
+Q1's 32 units sit symmetrically about the array's centre in both axes. Q3 takes eight units of
+the centre row, symmetric about its middle, with dummies in the other eight; its collector is
+port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (25) are
 interdigitated in one row of 37 rppd units of 2 × 2 µm, with a dummy at each end and one in the
 middle, so both have their centroid on the middle unit. Substrate ties run between all
-neighbouring npn rings and around the resistor row. The bias replica Q3 stays in `vref_bias`:
-moving it into the array would change the ports of both leaves and of the top level.
+neighbouring npn rings and around the resistor row.
 
 **vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
 six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 and the mirror
@@ -164,7 +165,7 @@ beside them.
 
 ![vref_amp layout](doc/vref_amp_layout.png)
 
-signoff's extraction keeps the core's 72 shorted dummies, whose inner nodes have almost no
+signoff's extraction keeps the core's 82 shorted dummies, whose inner nodes have almost no
 conductance, and writes every npn13G2 without `selft=0`. With both, the operating point goes
 through gmin stepping with "singular matrix" warnings, and VREF moves by −0.07 to −0.11 mV
 (`benches/vref.sp` in one ngspice run a corner on each netlist; design notes). Both
@@ -179,17 +180,21 @@ of other blocks too.
 | Check | vref_core | vref_amp |
 |---|---|---|
 | DRC, kit deck (`signoff run signoff/LEAF.toml`) | no violation | no violation |
-| LVS | 322 devices and 6 ports match | 22 devices and 7 ports match |
+| LVS | 330 devices and 7 ports match | 22 devices and 7 ports match |
 | Substrate tie within 20 µm of N+ (LU.b, `make layout_rules`) | farthest 2.1 µm | farthest 11.9 µm |
 | Wide-metal spacing (`make layout_rules`) | no violation | no violation |
+| Centroids, every group from its array's or row's centre (`make placement`) | Q1, Q2, Q3, R1, R2a: 0.0000 µm | every pair: 0.0000 µm |
 | Planted fault | one Q1 emitter via left out, caught by LVS | |
+| Planted placement (`tests/cases/placement_q1_low.patch`) | eight Q1 units a row lower: Q1 off by −1.68 µm, Q2 by +0.21 µm, both caught | |
 
 Each leaf's configuration (`signoff/vref_core.toml`, `signoff/vref_amp.toml`) closes the whole
 macro around that leaf alone, drawn and extracted, with the other six from their schematics, and
 holds one row on it: VREF at mid-code for the core, the loop's phase margin for the amplifier.
-signoff 1.6c fails such a row while other listed leaves have no layout ("has no layout yet; met
-on the schematic"), so both rows stand in `signoff/pending` with a reason that starts with
-`tool:`; their items `ROW/schematic`, which simulate the extracted leaf, must pass.
+A kind-analog row holds on the extracted netlists of every leaf that its bench simulates, so
+signoff fails it while other listed leaves have no layout ("has no layout yet; met on the
+schematic"). Both rows stand in `signoff/pending` with the undrawn leaves as their reason, and
+both configurations end SIGNOFF OPEN; their items `ROW/schematic`, which simulate the extracted
+leaf, must pass: 1193.1 to 1203.5 mV for the core, 68.6 to 73.1° for the amplifier.
 
 ## Using it
 
