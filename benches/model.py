@@ -1,12 +1,17 @@
-"""Model bench: the Verilog-A model against the trimmed transistors, -20 to 85 C.
+"""Model bench: the Verilog-A model against the trimmed transistors where it was not fitted.
 
 At the run's corner, block runs of the transistors give the model's parameters:
 V_BE, the PTAT term and the base current term from codes 0 and 63 at five
-temperatures, the supply term from an AC run, the noise from two densities.
-The transistors are trimmed at 27 C and 3.3 V by the production procedure;
-the model is evaluated at that same code, and agree_mv is the largest
-difference of the two VREF curves. The code that the model's own trim picks
-is printed beside it.
+temperatures at the corner's supply; the DC supply gain line(T) from the same
+codes and temperatures at the corner's supply and 0.1 V towards the middle of
+the range; ripple(s) from an AC run at mid-code; the noise from three densities. The transistors are trimmed
+at 27 C and 3.3 V by the production procedure, and agree_mv is the largest
+difference of VREF at that code, at temperatures between the fit points and at
+both ends, at 3.0, 3.3 and 3.6 V. The code that the model's own trim picks is
+printed beside it. The supply rejection and the noise density are compared at
+frequencies that the fits never see, as signed differences, model less
+transistors, at mid-code and the corner's temperature and supply, as the psrr and
+noise benches run.
 """
 
 import math
@@ -21,7 +26,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tools import model_fit
 from tools.bench_deck import (
     ROOT,
-    SWEEP_TEMPERATURES,
     TESTER_SUPPLY,
     TESTER_TEMP,
     BenchSetup,
@@ -32,15 +36,28 @@ from tools.bench_deck import (
 from tools.trim_procedure import SimulationError, TrimError, parse_vref, run_ngspice, trim
 
 OSDI = ROOT / "build" / "model" / "lizard_vref.osdi"
-COMPARE_TEMPERATURES = SWEEP_TEMPERATURES
 FIT_TEMPERATURES = [-20, 5, 30, 55, 85]
 FIT_CODES = (0, 63)
+# the specification's supply range
+SUPPLY_RANGE = (3.0, 3.6)
+# VREF bends with the supply by some 30 uV over the range, so line(T) is the slope at
+# the corner's supply from a short step, which is the AC run's gain at 0.1 Hz
+SUPPLY_STEP = 0.1
+# between the fit temperatures, and both ends
+COMPARE_TEMPERATURES = [-20, -7, 17, 42, 70, 85]
+COMPARE_SUPPLIES = (3.0, 3.3, 3.6)
 MID_CODE = 32
 NODES = ("vref", "xbench.xdut.vbg", "xbench.xdut.e")
-# zero of the supply term from its gain here; noise from these two densities
-ZERO_FREQUENCY = 10e3
-NOISE_FREQUENCIES = (1.0, 10e3)
+
+# AC sweep of the psrr bench's density, from below the loop's dominant pole
+AC_SWEEP = "ac dec 20 0.1 10meg"
+RIPPLE_BAND = (100.0, 10e6)
+REJECTION_FREQUENCIES = (1e3, 10e3, 1e6)
+# one noise point a decade; the fit takes three, the rows judge two others
 NOISE_DECADES = (0.1, 1.0, 10.0, 100.0, 1e3, 10e3)
+NOISE_FIT = (1.0, 10.0, 10e3)
+NOISE_JUDGED = (100.0, 1e3)
+SPECTRUM_FILE = "transistors_supply_gain.txt"
 
 
 def corner_temperature():
@@ -54,61 +71,82 @@ def corner_temperature():
     return value
 
 
+def millivolts(supply):
+    return f"{round(1e3 * supply)}mv"
+
+
+def fit_supplies(setup):
+    """The corner's supply and one a step towards the middle of the range."""
+    middle = sum(SUPPLY_RANGE) / 2
+    step = SUPPLY_STEP if setup.supply <= middle else -SUPPLY_STEP
+    return sorted({setup.supply, round(setup.supply + step, 6)})
+
+
 def fit_runs(setup):
-    """Node voltages at codes 0 and 63 over the fit temperatures, corner supply."""
-    kelvin, codes, vref, vbg, emitter = [], [], [], [], []
-    for code in FIT_CODES:
-        found = sweep_temperature(setup, f"model_fit_code{code}", code, setup.supply, FIT_TEMPERATURES, NODES)
-        kelvin += [temperature + model_fit.KELVIN for temperature in FIT_TEMPERATURES]
-        codes += [code] * len(FIT_TEMPERATURES)
-        vref += found["vref"]
-        vbg += found["xbench.xdut.vbg"]
-        emitter += found["xbench.xdut.e"]
-    return kelvin, codes, vref, vbg, emitter
+    """Node voltages at codes 0 and 63 over the fit temperatures, at each fit supply."""
+    points = {"kelvin": [], "code": [], "supply": [], "vref": [], "vbg": [], "emitter": []}
+    for supply in fit_supplies(setup):
+        for code in FIT_CODES:
+            found = sweep_temperature(setup, f"transistors_fit_code{code}_{millivolts(supply)}", code, supply,
+                                      FIT_TEMPERATURES, NODES)
+            points["kelvin"] += [temperature + model_fit.KELVIN for temperature in FIT_TEMPERATURES]
+            points["code"] += [code] * len(FIT_TEMPERATURES)
+            points["supply"] += [supply] * len(FIT_TEMPERATURES)
+            points["vref"] += found["vref"]
+            points["vbg"] += found["xbench.xdut.vbg"]
+            points["emitter"] += found["xbench.xdut.e"]
+    return {name: numpy.array(values) for name, values in points.items()}
 
 
-def small_signal_runs(setup, temperature):
-    """Signed supply gain (V/V) at 0.1 Hz, its magnitude at the zero's frequency and at its peak;
-    noise densities (V/rtHz)."""
-    control = [
-        f"alterparam guess_temp={temperature:g}",
-        "reset",
-        "op",
-        "ac dec 10 0.1 100meg",
-        "let supply_gain = mag(v(vref))",
-        "let gain_line = real(v(vref)[0])",
-        f"meas ac measured_zero find supply_gain at={ZERO_FREQUENCY:g}",
-        "meas ac measured_peak max supply_gain",
-        "let gain_zero = measured_zero",
-        "let gain_peak = measured_peak",
-        "print gain_line gain_zero gain_peak",
-    ]
-    # one point a decade; the fit takes two of them, the others show how well it holds
-    control += [
-        f"noise v(vref) vsupply dec 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[-1]:g}",
-        "setplot noise1",
-    ]
+def noise_lines(prefix):
+    """.noise at one point a decade, each density printed with its frequency."""
+    lines = [f"noise v(vref) vsupply dec 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[-1]:g}", "setplot noise1"]
     for index in range(len(NOISE_DECADES)):
-        control += [f"let frequency_{index} = frequency[{index}]", f"let density_{index} = onoise_spectrum[{index}]",
-                    f"print frequency_{index} density_{index}"]
-    # the deck's supply source carries the AC stimulus
-    log = simulate(setup, "model_small_signal", MID_CODE, setup.supply, control, temperature, klu=False,
-                   supply_ac=True)
-    gains = [parse_vref(log, name) for name in ("gain_line", "gain_zero", "gain_peak")]
+        lines += [f"let {prefix}_frequency_{index} = frequency[{index}]",
+                  f"let {prefix}_density_{index} = onoise_spectrum[{index}]",
+                  f"print {prefix}_frequency_{index} {prefix}_density_{index}"]
+    return lines
+
+
+def rejection_lines(prefix):
+    lines = []
+    for index, frequency in enumerate(REJECTION_FREQUENCIES):
+        lines += [f"meas ac {prefix}_gain_db_{index} find vdb(vref) at={frequency:g}",
+                  f"let {prefix}_rejection_{index} = -{prefix}_gain_db_{index}",
+                  f"print {prefix}_rejection_{index}"]
+    return lines
+
+
+def read_small_signal(log, prefix):
+    """(rejection dB at REJECTION_FREQUENCIES, {frequency: noise V/rtHz}) from a log."""
+    rejections = [parse_vref(log, f"{prefix}_rejection_{index}") for index in range(len(REJECTION_FREQUENCIES))]
     densities = {}
     for index, frequency in enumerate(NOISE_DECADES):
-        found = parse_vref(log, f"frequency_{index}")
+        found = parse_vref(log, f"{prefix}_frequency_{index}")
         if not math.isclose(found, frequency, rel_tol=1e-6):
             raise SimulationError(f"noise point {index} lies at {found:g} Hz, not {frequency:g} Hz")
-        densities[frequency] = parse_vref(log, f"density_{index}")
-    return gains, densities
+        densities[frequency] = parse_vref(log, f"{prefix}_density_{index}")
+    return rejections, densities
+
+
+def transistor_small_signal(setup, temperature):
+    """Supply gain over frequency, rejection at the rows' frequencies and noise densities, mid-code."""
+    control = [f"alterparam guess_temp={temperature:g}", "reset", "op", AC_SWEEP,
+               f"wrdata {SPECTRUM_FILE} real(v(vref)) imag(v(vref))", *rejection_lines("transistors"),
+               *noise_lines("transistors")]
+    # the deck's supply source carries the AC stimulus
+    log = simulate(setup, "transistors_small_signal", MID_CODE, setup.supply, control, temperature, klu=False,
+                   supply_ac=True)
+    frequency, gain = model_fit.read_spectrum(setup.directory / SPECTRUM_FILE)
+    rejections, densities = read_small_signal(log, "transistors")
+    return frequency, gain, rejections, densities
 
 
 def model_deck(setup, name, parameters, lines, temperature):
     if not OSDI.is_file():
         raise SimulationError(f"missing {OSDI} (make model)")
     deck = [
-        f"* lizard-vref model {name}",
+        f"* lizard-vref {name}",
         ".control",
         f"pre_osdi {OSDI}",
         ".endc",
@@ -122,45 +160,65 @@ def model_deck(setup, name, parameters, lines, temperature):
     return run_ngspice(path, setup.directory)
 
 
-def model_instance(code, supply):
-    return [
-        f"vsupply avdd 0 dc {supply:g} ac 1",
-        f"nmodel avdd 0 vref lizard_vref_fit code={code}",
-    ]
+def model_trim(setup, parameters):
+    reads = []
+
+    def read(code):
+        reads.append(code)
+        lines = [f"vsupply avdd 0 {TESTER_SUPPLY:g}", f"nmodel avdd 0 vref lizard_vref_fit code={code}",
+                 ".control", "op", "let vref_v = v(vref)", "print vref_v", ".endc"]
+        return parse_vref(model_deck(setup, f"model_trim_read{len(reads)}_code{code}", parameters, lines, TESTER_TEMP))
+
+    return trim(read)
 
 
-def model_read(setup, parameters, code, supply, temperature):
-    log = model_deck(setup, f"model_read_code{code}", parameters,
-                     model_instance(code, supply) + [".control", "op", "let vref_v = v(vref)", "print vref_v", ".endc"],
-                     temperature)
-    return parse_vref(log)
-
-
-def model_curve(setup, parameters, code, supply):
-    lines = model_instance(code, supply) + [".control"]
-    for index, temperature in enumerate(COMPARE_TEMPERATURES):
-        lines += [f"option temp={temperature}", "op", f"let vref_{index} = v(vref)", f"print vref_{index}"]
+def model_agreement(setup, parameters, code):
+    """{supply: [VREF at each compared temperature]} of the model at one code."""
+    lines = []
+    for index, supply in enumerate(COMPARE_SUPPLIES):
+        lines += [f"vsupply{index} avdd{index} 0 {supply:g}",
+                  f"nmodel{index} avdd{index} 0 vref{index} lizard_vref_fit code={code}"]
+    lines.append(".control")
+    for position, temperature in enumerate(COMPARE_TEMPERATURES):
+        lines += [f"option temp={temperature}", "op"]
+        for index in range(len(COMPARE_SUPPLIES)):
+            lines += [f"let vref{index}_{position} = v(vref{index})", f"print vref{index}_{position}"]
     lines.append(".endc")
-    log = model_deck(setup, f"model_curve_code{code}", parameters, lines, TESTER_TEMP)
-    return [parse_vref(log, f"vref_{index}") for index in range(len(COMPARE_TEMPERATURES))]
+    log = model_deck(setup, f"model_agreement_code{code}", parameters, lines, TESTER_TEMP)
+    return {supply: [parse_vref(log, f"vref{index}_{position}") for position in range(len(COMPARE_TEMPERATURES))]
+            for index, supply in enumerate(COMPARE_SUPPLIES)}
 
 
-def model_small_signal(setup, parameters, supply, temperature):
-    lines = model_instance(MID_CODE, supply) + [
-        ".control",
-        "ac dec 10 0.1 100meg",
-        f"meas ac measured_zero find vm(vref) at={ZERO_FREQUENCY:g}",
-        "let gain_zero = measured_zero",
-        "print gain_zero",
-        f"noise v(vref) vsupply dec 1 {NOISE_DECADES[0]:g} {NOISE_DECADES[-1]:g}",
-        "setplot noise1",
-    ]
-    for index in range(len(NOISE_DECADES)):
-        lines += [f"let density_{index} = onoise_spectrum[{index}]", f"print density_{index}"]
-    lines.append(".endc")
+def model_small_signal(setup, parameters, temperature):
+    lines = [f"vsupply avdd 0 dc {setup.supply:g} ac 1", f"nmodel avdd 0 vref lizard_vref_fit code={MID_CODE}",
+             ".control", AC_SWEEP, *rejection_lines("model"), *noise_lines("model"), ".endc"]
     log = model_deck(setup, "model_small_signal", parameters, lines, temperature)
-    densities = {frequency: parse_vref(log, f"density_{index}") for index, frequency in enumerate(NOISE_DECADES)}
-    return parse_vref(log, "gain_zero"), densities
+    return read_small_signal(log, "model")
+
+
+def fit_parameters(setup, points, frequency, gain, densities):
+    at_corner = points["supply"] == setup.supply
+    kelvin, codes = points["kelvin"][at_corner], points["code"][at_corner]
+    vref, vbg, emitter = points["vref"][at_corner], points["vbg"][at_corner], points["emitter"][at_corner]
+    vbe_ref, vg0, xti = model_fit.fit_vbe(kelvin, vbg - emitter)
+    ratios = model_fit.fit_ptat(kelvin, codes, emitter)
+    base = model_fit.fit_base(kelvin, vref, vbg)
+    line = model_fit.fit_line(points["kelvin"], points["code"], points["supply"], points["vref"])
+
+    # the ripple's fit sees neither the rows' frequencies nor those below its band
+    chosen = (frequency >= RIPPLE_BAND[0]) & (frequency <= RIPPLE_BAND[1])
+    for judged in REJECTION_FREQUENCIES:
+        chosen &= ~numpy.isclose(frequency, judged, rtol=1e-6)
+    ripple = model_fit.fit_ripple(frequency[chosen], gain[chosen], float(gain[0].real))
+
+    white, flicker, exponent = model_fit.fit_noise(NOISE_FIT, [densities[frequency] for frequency in NOISE_FIT])
+    return model_fit.ModelParameters(
+        vbe_ref=vbe_ref, vg0=vg0, xti=xti,
+        ratio_base=ratios[0], ratio_step=ratios[1], ratio_tc_base=ratios[2], ratio_tc_step=ratios[3],
+        base_ref=base[0], base_tc1=base[1], base_tc2=base[2],
+        supply_ref=setup.supply, line_ref=line[0], line_tc1=line[1], line_tc2=line[2], **ripple,
+        noise_white=white, noise_flicker=flicker, noise_exponent=exponent,
+    )
 
 
 def main():
@@ -169,60 +227,77 @@ def main():
         temperature = corner_temperature()
         print(setup.describe())
 
-        # the transistors, trimmed by the production procedure
+        # the transistors, trimmed by the production procedure, then where the model is judged
         trimmed = trim_on_tester(setup)
         code = trimmed.code
         print(f"transistors trimmed to code {code}, {trimmed.vref:.6f} V at {TESTER_TEMP} C and {TESTER_SUPPLY:g} V")
-        transistors = sweep_temperature(setup, f"model_transistors_code{code}", code, setup.supply,
-                                        COMPARE_TEMPERATURES)["vref"]
+        transistors = {supply: sweep_temperature(setup, f"transistors_agreement_code{code}_{millivolts(supply)}",
+                                                 code, supply, COMPARE_TEMPERATURES)["vref"]
+                       for supply in COMPARE_SUPPLIES}
 
         # block runs for the parameters
-        kelvin, codes, vref, vbg, emitter = fit_runs(setup)
-        vbe = [base - node for base, node in zip(vbg, emitter)]
-        vbe_ref, vg0, xti = model_fit.fit_vbe(kelvin, vbe)
-        ratios = model_fit.fit_ptat(kelvin, codes, emitter)
-        base = model_fit.fit_base(kelvin, vref, vbg)
-        (line, gain_zero, gain_peak), densities = small_signal_runs(setup, temperature)
-        zero_hz, pole_hz = model_fit.fit_supply(line, ZERO_FREQUENCY, gain_zero, gain_peak)
-        low, high = NOISE_FREQUENCIES
-        white, flicker = model_fit.fit_noise(low, densities[low], high, densities[high])
-        parameters = model_fit.ModelParameters(
-            vbe_ref=vbe_ref, vg0=vg0, xti=xti,
-            ratio_base=ratios[0], ratio_step=ratios[1], ratio_tc_base=ratios[2], ratio_tc_step=ratios[3],
-            base_ref=base[0], base_tc1=base[1], base_tc2=base[2],
-            supply_ref=setup.supply, line=line, zero_hz=zero_hz, pole_hz=pole_hz,
-            noise_white=white, noise_flicker=flicker,
-        )
+        points = fit_runs(setup)
+        frequency, gain, rejections, densities = transistor_small_signal(setup, temperature)
+        parameters = fit_parameters(setup, points, frequency, gain, densities)
         (setup.directory / "lizard_vref_fit.model").write_text(parameters.card() + "\n")
         print(parameters.card())
 
-        # the model at the transistors' code, and the model's own trim
-        model = model_curve(setup, parameters, code, setup.supply)
-        model_trim = trim(lambda read_code: model_read(setup, parameters, read_code, TESTER_SUPPLY, TESTER_TEMP))
-        model_gain_zero, model_densities = model_small_signal(setup, parameters, setup.supply, temperature)
-        agree, worst = model_fit.largest_difference(transistors, model)
+        # the model at the transistors' code, its own trim, its small-signal figures
+        model = model_agreement(setup, parameters, code)
+        own_trim = model_trim(setup, parameters)
+        model_rejections, model_densities = model_small_signal(setup, parameters, temperature)
+
+        agree, worst = model_fit.largest_difference([transistors[supply] for supply in COMPARE_SUPPLIES],
+                                                    [model[supply] for supply in COMPARE_SUPPLIES])
+        worst_supply = COMPARE_SUPPLIES[worst // len(COMPARE_TEMPERATURES)]
+        worst_temperature = COMPARE_TEMPERATURES[worst % len(COMPARE_TEMPERATURES)]
+        rejection_differences = [model_rejection - measured
+                                 for model_rejection, measured in zip(model_rejections, rejections)]
+        noise_differences = [model_fit.noise_difference_pct(model_densities[frequency], densities[frequency])
+                             for frequency in NOISE_JUDGED]
     except (SimulationError, TrimError, model_fit.FitError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     print()
-    print(" temp   transistors   model       difference")
-    for temperature_c, measured, modelled in zip(COMPARE_TEMPERATURES, transistors, model):
-        print(f"curve {temperature_c:4d} C  {measured:.6f} V  {modelled:.6f} V  {1e3 * (modelled - measured):+.3f} mV")
+    print(" supply  temp   transistors   model       difference")
+    for supply in COMPARE_SUPPLIES:
+        for temperature_c, measured, modelled in zip(COMPARE_TEMPERATURES, transistors[supply], model[supply]):
+            print(f"curve {supply:.1f} V {temperature_c:4d} C  {measured:.6f} V  {modelled:.6f} V  "
+                  f"{1e3 * (modelled - measured):+.3f} mV")
     print()
-    print(f"largest difference at {COMPARE_TEMPERATURES[worst]} C")
-    base = model_fit.base_curve(numpy.array(COMPARE_TEMPERATURES) + model_fit.KELVIN,
-                                parameters.base_ref, parameters.base_tc1, parameters.base_tc2)
+    print(f"largest difference at {worst_temperature} C and {worst_supply:.1f} V")
+    kelvin = numpy.array(COMPARE_TEMPERATURES) + model_fit.KELVIN
+    base = model_fit.base_curve(kelvin, parameters.base_ref, parameters.base_tc1, parameters.base_tc2)
     print(f"base current in R_top: {1e3 * base.min():.3f} to {1e3 * base.max():.3f} mV of VREF over "
           f"{COMPARE_TEMPERATURES[0]} to {COMPARE_TEMPERATURES[-1]} C")
-    print(f"supply gain at {ZERO_FREQUENCY:g} Hz: transistors {gain_zero:.4g}, model {model_gain_zero:.4g}")
-    print(f"noise, fitted at {NOISE_FREQUENCIES[0]:g} and {NOISE_FREQUENCIES[1]:g} Hz:")
+    line = model_fit.line_curve(kelvin, parameters.line_ref, parameters.line_tc1, parameters.line_tc2)
+    print("DC supply gain line(T): " + ", ".join(f"{1e6 * value:+.1f} uV/V at {temperature_c} C"
+                                                  for temperature_c, value in zip(COMPARE_TEMPERATURES, line)))
+    print(f"supply gain at {frequency[0]:g} Hz: transistors {1e6 * gain[0].real:+.1f} uV/V at mid-code, "
+          f"model line(T) {1e6 * model_fit.line_curve(temperature + model_fit.KELVIN, parameters.line_ref, parameters.line_tc1, parameters.line_tc2):+.1f} uV/V "
+          f"at {temperature:g} C")
+    print(f"supply gain's zeros and poles: second {parameters.second_hz:.4g} Hz, rise to 0 dB at "
+          f"{parameters.rise_hz:.4g} Hz, loop {parameters.loop_hz:.4g} Hz (q {parameters.loop_q:.3g}), "
+          f"upper zeros {parameters.upper_zero_hz:.4g} Hz (q {parameters.upper_zero_q:.3g}), "
+          f"upper poles {parameters.upper_hz:.4g} Hz (q {parameters.upper_q:.3g})")
+    print(f"supply rejection at mid-code, fitted from {RIPPLE_BAND[0]:g} to {RIPPLE_BAND[1]:g} Hz "
+          f"without these frequencies:")
+    for frequency, measured, modelled in zip(REJECTION_FREQUENCIES, rejections, model_rejections):
+        print(f"rejection {frequency:8g} Hz  transistors {measured:6.2f} dB  model {modelled:6.2f} dB  "
+              f"{modelled - measured:+.2f} dB")
+    print(f"noise at mid-code, fitted at {', '.join(f'{frequency:g}' for frequency in NOISE_FIT)} Hz:")
     for frequency in NOISE_DECADES:
         print(f"noise {frequency:8g} Hz  transistors {1e9 * densities[frequency]:8.1f} nV/rtHz  "
-              f"model {1e9 * model_densities[frequency]:8.1f} nV/rtHz")
+              f"model {1e9 * model_densities[frequency]:8.1f} nV/rtHz  "
+              f"{model_fit.noise_difference_pct(model_densities[frequency], densities[frequency]):+.1f} %")
     print(f"code = {code}")
-    print(f"model_code = {model_trim.code}")
+    print(f"model_code = {own_trim.code}")
     print(f"agree_mv = {1e3 * agree:.4f}")
+    for name, difference in zip(("1k", "10k", "1meg"), rejection_differences):
+        print(f"psrr_{name}_difference_db = {difference:.3f}")
+    for name, difference in zip(("100", "1k"), noise_differences):
+        print(f"noise_{name}_difference_pct = {difference:.2f}")
     return 0
 
 

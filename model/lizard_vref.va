@@ -8,8 +8,17 @@
 //   ratio_tc(code) = ratio_tc_base + ratio_tc_step * code
 //   V_base(T)      = base_ref + base_tc1 * (T - tref) + base_tc2 * (T - tref)^2
 //                    (the core's base current in R_top: VREF is not gain * VBG)
-//   V_supply       = line * (1 + s/wz) / (1 + s/wp) * (AVDD - supply_ref)
-//   noise at VREF  = noise_white + noise_flicker / f    (V^2/Hz)
+//   V_supply       = (line(T) + ripple(s)) * (AVDD - supply_ref)
+//   line(T)        = line_ref + line_tc1 * (T - tref) + line_tc2 * (T - tref)^2
+//   ripple(s)      = (s/w_rise) (1 + s/w_second) (1 + s/(upper_zero_q w_upper_zero) + (s/w_upper_zero)^2)
+//                    / ((1 + s/(loop_q w_loop) + (s/w_loop)^2) (1 + s/(upper_q w_upper) + (s/w_upper)^2))
+//                    (w = 2 pi f: rise_hz, second_hz, upper_zero_hz, loop_hz, upper_hz)
+//   noise at VREF  = noise_white + noise_flicker / f^noise_exponent    (V^2/Hz)
+//
+// line(T) is the DC supply gain; ripple(s) is the rest, zero at DC. The loop's
+// gain divides the supply's feed to VREF, so the loop's dominant pole sets the
+// rise of 20 dB a decade (it reaches 0 dB at rise_hz if extended), its second
+// pole (second_hz) steepens it, and the closed loop's poles end it.
 //
 // Parameters come from block runs of the transistors at one corner (benches/model.py).
 // Continuous time only: OpenVAF gets cross, timer, transition, idtmod and absdelay wrong.
@@ -20,7 +29,8 @@
 module lizard_vref(avdd, avss, vref);
   inout avdd, avss, vref;
   electrical avdd, avss, vref;
-  electrical supply_slow;
+  // states of the two sections of ripple(s)
+  electrical loop_state, loop_rate, upper_state, upper_rate;
 
   // OpenVAF makes a parameter a model parameter unless it is marked as an instance parameter.
   (*type="instance"*) parameter real code = 32 from [0:63];
@@ -46,16 +56,26 @@ module lizard_vref(avdd, avss, vref);
 
   // supply rejection
   parameter real supply_ref = 3.3;
-  parameter real line = 0.0;
-  parameter real zero_hz = 1e3 from (0:inf);
-  parameter real pole_hz = 1e7 from (0:inf);
+  parameter real line_ref = 0.0;
+  parameter real line_tc1 = 0.0;
+  parameter real line_tc2 = 0.0;
+  parameter real rise_hz = 1e9 from (0:inf);
+  parameter real second_hz = 1e9 from (0:inf);
+  parameter real upper_zero_hz = 1e9 from (0:inf);
+  parameter real upper_zero_q = 0.5 from (0:inf);
+  parameter real loop_hz = 1e9 from (0:inf);
+  parameter real loop_q = 0.5 from (0:inf);
+  parameter real upper_hz = 1e9 from (0:inf);
+  parameter real upper_q = 0.5 from (0:inf);
 
   // output noise, V^2/Hz, and output resistance
   parameter real noise_white = 0.0 from [0:inf);
   parameter real noise_flicker = 0.0 from [0:inf);
+  parameter real noise_exponent = 1.0 from (0:inf);
   parameter real rout = 100.0 from (0:inf);
 
-  real temp, vt, vbe, ratio, ratio_tc, vptat, vbase, vsupply, vtarget;
+  real temp, vt, vbe, ratio, ratio_tc, vptat, vbase, vtarget;
+  real supply, line, w_loop, w_upper, feed, ripple;
 
   analog begin
     temp = $temperature;
@@ -69,16 +89,31 @@ module lizard_vref(avdd, avss, vref);
 
     vbase = base_ref + base_tc1 * (temp - tref) + base_tc2 * (temp - tref) * (temp - tref);
 
-    // supply through its pole, then its zero
-    I(supply_slow) <+ V(supply_slow) - V(avdd, avss);
-    I(supply_slow) <+ ddt(V(supply_slow)) / (`M_TWO_PI * pole_hz);
-    vsupply = line * (V(supply_slow) - supply_ref + ddt(V(supply_slow)) / (`M_TWO_PI * zero_hz));
+    supply = V(avdd, avss) - supply_ref;
+    line = line_ref + line_tc1 * (temp - tref) + line_tc2 * (temp - tref) * (temp - tref);
 
-    vtarget = gain * (vbe + vptat) + vbase + vsupply + offset;
+    // loop section: x = supply / D_loop(s) in loop_state, x'/w_loop in loop_rate;
+    // its output (s/w_rise)(1 + s/w_second) x uses x'' = w_loop^2 (supply - x - rate/q)
+    w_loop = `M_TWO_PI * loop_hz;
+    I(loop_state) <+ ddt(V(loop_state)) / w_loop - V(loop_rate);
+    I(loop_rate) <+ ddt(V(loop_rate)) / w_loop - (supply - V(loop_state) - V(loop_rate) / loop_q);
+    feed = w_loop / (`M_TWO_PI * rise_hz) * V(loop_rate)
+           + w_loop * w_loop / (`M_TWO_PI * rise_hz * `M_TWO_PI * second_hz)
+             * (supply - V(loop_state) - V(loop_rate) / loop_q);
+
+    // upper section on feed, the same way
+    w_upper = `M_TWO_PI * upper_hz;
+    I(upper_state) <+ ddt(V(upper_state)) / w_upper - V(upper_rate);
+    I(upper_rate) <+ ddt(V(upper_rate)) / w_upper - (feed - V(upper_state) - V(upper_rate) / upper_q);
+    ripple = V(upper_state) + upper_hz / (upper_zero_q * upper_zero_hz) * V(upper_rate)
+             + (upper_hz / upper_zero_hz) * (upper_hz / upper_zero_hz)
+               * (feed - V(upper_state) - V(upper_rate) / upper_q);
+
+    vtarget = gain * (vbe + vptat) + vbase + line * supply + ripple + offset;
 
     // Norton output; the noise current gives its density across rout
     I(vref, avss) <+ (V(vref, avss) - vtarget) / rout;
     I(vref, avss) <+ white_noise(noise_white / (rout * rout), "white");
-    I(vref, avss) <+ flicker_noise(noise_flicker / (rout * rout), 1.0, "flicker");
+    I(vref, avss) <+ flicker_noise(noise_flicker / (rout * rout), noise_exponent, "flicker");
   end
 endmodule

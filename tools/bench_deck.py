@@ -145,8 +145,12 @@ def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",)):
 def trim_on_tester(setup):
     # Every read is a separate run of the same netlist in which only the trim
     # sources change, so each run draws the same mismatch from the header's seed.
+    # The reads are numbered, so that a verifying read at code 16 or 48 keeps its own log.
+    reads = []
+
     def read_at_tester(code):
-        return read_vref(setup, f"trim_code{code}", code, TESTER_SUPPLY)
+        reads.append(code)
+        return read_vref(setup, f"trim_read{len(reads)}_code{code}", code, TESTER_SUPPLY)
 
     return trim(read_at_tester)
 
