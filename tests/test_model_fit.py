@@ -17,12 +17,15 @@ from tools.model_fit import FitError  # noqa: E402
 
 KELVIN = numpy.array([-20, 5, 30, 55, 85], dtype=float) + model_fit.KELVIN
 
+RIPPLE = dict(rise_hz=3.3e7, second_hz=2.0e5, upper_zero_hz=5.0e6, upper_zero_q=1.2,
+              loop_hz=8.0e5, loop_q=0.7, upper_hz=2.0e7, upper_q=0.5)
+
 KNOWN = model_fit.ModelParameters(
     vbe_ref=0.654, vg0=1.05, xti=2.5,
     ratio_base=6.43, ratio_step=0.0245, ratio_tc_base=1.1e-3, ratio_tc_step=4e-6,
     base_ref=4.8e-4, base_tc1=4.6e-6, base_tc2=7.5e-9,
-    supply_ref=3.3, line=2.5e-5, zero_hz=650.0, pole_hz=1.0e7,
-    noise_white=7.1e-15, noise_flicker=4.8e-12,
+    supply_ref=3.3, line_ref=2.5e-5, line_tc1=-4.0e-7, line_tc2=2.0e-9, **RIPPLE,
+    noise_white=7.1e-15, noise_flicker=4.8e-12, noise_exponent=1.1,
 )
 
 
@@ -52,36 +55,49 @@ def test_base_fit_is_vref_less_divided_vbg():
     assert model_fit.fit_base(KELVIN, vref, vbg) == pytest.approx((4.8e-4, 4.6e-6, 7.5e-9), rel=1e-6)
 
 
-@pytest.mark.parametrize("line", [2.5e-5, -2.5e-5])
-def test_supply_fit_returns_zero_and_pole(line):
-    gain_10k = abs(line) * math.sqrt(1 + (10e3 / 650) ** 2)
-    zero_hz, pole_hz = model_fit.fit_supply(line, 10e3, gain_10k, 0.4)
-    assert zero_hz == pytest.approx(650, rel=1e-9)
-    # plateau line * fp / fz at the peak gain
-    assert pole_hz == pytest.approx(650 * 0.4 / 2.5e-5, rel=1e-9)
+@pytest.mark.parametrize("line", [(2.5e-5, -4.0e-7, 2.0e-9), (-3.0e-5, 6.0e-7, -1.0e-9)])
+def test_line_fit_returns_known_curve(line):
+    kelvin = numpy.tile(numpy.repeat(KELVIN, 2), 2)
+    codes = numpy.repeat([0, 63], 10)
+    supply = numpy.tile([3.3, 3.2], 10)
+    # the code's own level stays out of the slope
+    vref = 1.2 + 1e-3 * codes + model_fit.line_curve(kelvin, *line) * (supply - 3.3)
+    assert model_fit.fit_line(kelvin, codes, supply, vref) == pytest.approx(line, rel=1e-6)
 
 
-def test_supply_fit_refuses_a_flat_gain():
+def test_line_fit_needs_two_supplies():
     with pytest.raises(FitError):
-        model_fit.fit_supply(2.5e-5, 10e3, 2.0e-5, 0.4)
+        model_fit.fit_line(KELVIN, [0] * 5, [3.3] * 5, [1.2] * 5)
+
+
+def test_ripple_fit_returns_known_sections():
+    frequency = numpy.logspace(2, 7, 101)
+    gain = 2.5e-5 + model_fit.ripple_response(frequency, **RIPPLE)
+    assert model_fit.fit_ripple(frequency, gain, 2.5e-5) == pytest.approx(RIPPLE, rel=1e-6)
+
+
+def test_ripple_fit_refuses_too_few_points():
+    frequency = numpy.logspace(2, 7, 8)
     with pytest.raises(FitError):
-        model_fit.fit_supply(float("nan"), 10e3, 4e-4, 0.4)
+        model_fit.fit_ripple(frequency, 2.5e-5 + model_fit.ripple_response(frequency, **RIPPLE), 2.5e-5)
 
 
-def test_noise_fit_returns_white_and_flicker():
-    def density(frequency):
-        return math.sqrt(7.1e-15 + 4.8e-12 / frequency)
-
-    white, flicker = model_fit.fit_noise(1.0, density(1.0), 10e3, density(10e3))
-    assert white == pytest.approx(7.1e-15, rel=1e-9)
-    assert flicker == pytest.approx(4.8e-12, rel=1e-9)
+def test_noise_fit_returns_white_flicker_and_exponent():
+    frequencies = (1.0, 10.0, 10e3)
+    densities = [float(model_fit.noise_density(frequency, 7.1e-15, 4.8e-12, 1.1)) for frequency in frequencies]
+    assert model_fit.fit_noise(frequencies, densities) == pytest.approx((7.1e-15, 4.8e-12, 1.1), rel=1e-6)
 
 
-@pytest.mark.parametrize("values", [(10e3, 1e-7, 1.0, 2e-6), (1.0, -2e-6, 10e3, 1e-7), (1.0, 2e-6, 10e3, float("nan")),
-                                    (1.0, 1e-7, 10e3, 2e-6)])
-def test_noise_fit_refuses_garbled_densities(values):
+@pytest.mark.parametrize("frequencies, densities", [
+    ((10e3, 10.0, 1.0), (1e-7, 3e-7, 2e-6)),
+    ((1.0, 10.0, 10e3), (-2e-6, 3e-7, 1e-7)),
+    ((1.0, 10.0, 10e3), (2e-6, 3e-7, float("nan"))),
+    ((1.0, 10.0, 10e3), (1e-7, 3e-7, 2e-6)),
+    ((1.0, 10e3), (2e-6, 1e-7)),
+])
+def test_noise_fit_refuses_garbled_densities(frequencies, densities):
     with pytest.raises(FitError):
-        model_fit.fit_noise(*values)
+        model_fit.fit_noise(frequencies, densities)
 
 
 def test_largest_difference_in_both_orders():
@@ -135,16 +151,21 @@ def test_compiled_model_follows_its_equations(compiled):
     lines = ["vsupply avdd 0 dc 3.6 ac 1", "nmodel avdd 0 vref lizard_vref_fit code=40", ".control"]
     for index, temperature in enumerate(temperatures):
         lines += [f"option temp={temperature}", "op", f"let value_{index} = v(vref)", f"print value_{index}"]
-    lines += ["option temp=27", "ac lin 1 10k 10k", "let value_ac = vm(vref)", "print value_ac",
+    # line(T) at 85 C under ripple(s) through both sections
+    lines += ["option temp=85", "ac dec 1 1k 1meg"]
+    lines += [f"let value_ac_{index} = vm(vref)[{index}]" for index in range(4)]
+    lines += [f"print value_ac_{index}" for index in range(4)]
+    lines += ["option temp=27",
               "noise v(vref) vsupply lin 1 1k 1k 1", "setplot noise1", "let value_noise = onoise_spectrum",
               "print value_noise", ".endc"]
     values = run_model(compiled, lines)
     expected = model_fit.vref_curve(KNOWN, numpy.array(temperatures) + model_fit.KELVIN, 40, 3.6)
     for index in range(len(temperatures)):
         assert values[f"value_{index}"] == pytest.approx(expected[index], abs=1e-6)
-    supply_gain = 2.5e-5 * abs(complex(1, 10e3 / 650) / complex(1, 10e3 / 1e7))
-    assert values["value_ac"] == pytest.approx(supply_gain, rel=1e-3)
-    assert values["value_noise"] == pytest.approx(math.sqrt(7.1e-15 + 4.8e-12 / 1e3), rel=1e-3)
+    for index, frequency in enumerate((1e3, 10e3, 100e3, 1e6)):
+        supply_gain = abs(model_fit.supply_gain(KNOWN, frequency, 85 + model_fit.KELVIN))
+        assert values[f"value_ac_{index}"] == pytest.approx(supply_gain, rel=1e-3)
+    assert values["value_noise"] == pytest.approx(model_fit.noise_density(1e3, 7.1e-15, 4.8e-12, 1.1), rel=1e-3)
 
 
 def test_compiled_model_takes_the_code_on_its_instance(compiled):
