@@ -294,7 +294,7 @@ def main():
     print(f"code = {code}")
     print(f"model_code = {own_trim.code}")
     print(f"agree_mv = {1e3 * agree:.4f}")
-    for name, difference in zip(("1k", "10k", "1meg"), rejection_differences):
+    for name, difference in zip(("1k", "10k", "1m"), rejection_differences):
         print(f"psrr_{name}_difference_db = {difference:.3f}")
     for name, difference in zip(("100", "1k"), noise_differences):
         print(f"noise_{name}_difference_pct = {difference:.2f}")
