@@ -2,9 +2,9 @@
 
 At the run's corner, block runs of the transistors give the model's parameters:
 V_BE, the PTAT term and the base current term from codes 0 and 63 at five
-temperatures at the corner's supply; the DC supply gain line(T) from the same
-codes and temperatures at the corner's supply and 0.1 V towards the middle of
-the range; ripple(s) from an AC run at mid-code; the noise from three densities. The transistors are trimmed
+temperatures at the corner's supply; the DC supply gain line(T) from the
+tangents of VREF against AVDD at the same points; ripple(s) from an AC run at
+mid-code; the noise from three densities. The transistors are trimmed
 at 27 C and 3.3 V by the production procedure, and agree_mv is the largest
 difference of VREF at that code, at temperatures between the fit points and at
 both ends, at 3.0, 3.3 and 3.6 V. The code that the model's own trim picks is
@@ -38,11 +38,6 @@ from tools.trim_procedure import SimulationError, TrimError, parse_vref, run_ngs
 OSDI = ROOT / "build" / "model" / "lizard_vref.osdi"
 FIT_TEMPERATURES = [-20, 5, 30, 55, 85]
 FIT_CODES = (0, 63)
-# the specification's supply range
-SUPPLY_RANGE = (3.0, 3.6)
-# VREF bends with the supply by some 30 uV over the range, so line(T) is the slope at
-# the corner's supply from a short step, which is the AC run's gain at 0.1 Hz
-SUPPLY_STEP = 0.1
 # between the fit temperatures, and both ends
 COMPARE_TEMPERATURES = [-20, -7, 17, 42, 70, 85]
 COMPARE_SUPPLIES = (3.0, 3.3, 3.6)
@@ -75,26 +70,20 @@ def millivolts(supply):
     return f"{round(1e3 * supply)}mv"
 
 
-def fit_supplies(setup):
-    """The corner's supply and one a step towards the middle of the range."""
-    middle = sum(SUPPLY_RANGE) / 2
-    step = SUPPLY_STEP if setup.supply <= middle else -SUPPLY_STEP
-    return sorted({setup.supply, round(setup.supply + step, 6)})
-
-
 def fit_runs(setup):
-    """Node voltages at codes 0 and 63 over the fit temperatures, at each fit supply."""
-    points = {"kelvin": [], "code": [], "supply": [], "vref": [], "vbg": [], "emitter": []}
-    for supply in fit_supplies(setup):
-        for code in FIT_CODES:
-            found = sweep_temperature(setup, f"transistors_fit_code{code}_{millivolts(supply)}", code, supply,
-                                      FIT_TEMPERATURES, NODES)
-            points["kelvin"] += [temperature + model_fit.KELVIN for temperature in FIT_TEMPERATURES]
-            points["code"] += [code] * len(FIT_TEMPERATURES)
-            points["supply"] += [supply] * len(FIT_TEMPERATURES)
-            points["vref"] += found["vref"]
-            points["vbg"] += found["xbench.xdut.vbg"]
-            points["emitter"] += found["xbench.xdut.e"]
+    """Node voltages and supply gains at codes 0 and 63 over the fit temperatures, corner's supply."""
+    # line(T) is a tangent, not a step: at the slow corner VREF bends by some
+    # 40 uV/V within 0.1 V of 3.0 V, and a step of 0.1 V halved the gain there.
+    points = {"kelvin": [], "code": [], "vref": [], "vbg": [], "emitter": [], "supply_gain": []}
+    for code in FIT_CODES:
+        found = sweep_temperature(setup, f"transistors_fit_code{code}", code, setup.supply, FIT_TEMPERATURES, NODES,
+                                  supply_gain=True)
+        points["kelvin"] += [temperature + model_fit.KELVIN for temperature in FIT_TEMPERATURES]
+        points["code"] += [code] * len(FIT_TEMPERATURES)
+        points["vref"] += found["vref"]
+        points["vbg"] += found["xbench.xdut.vbg"]
+        points["emitter"] += found["xbench.xdut.e"]
+        points["supply_gain"] += found["supply_gain"]
     return {name: numpy.array(values) for name, values in points.items()}
 
 
@@ -197,13 +186,12 @@ def model_small_signal(setup, parameters, temperature):
 
 
 def fit_parameters(setup, points, frequency, gain, densities):
-    at_corner = points["supply"] == setup.supply
-    kelvin, codes = points["kelvin"][at_corner], points["code"][at_corner]
-    vref, vbg, emitter = points["vref"][at_corner], points["vbg"][at_corner], points["emitter"][at_corner]
+    kelvin, codes = points["kelvin"], points["code"]
+    vref, vbg, emitter = points["vref"], points["vbg"], points["emitter"]
     vbe_ref, vg0, xti = model_fit.fit_vbe(kelvin, vbg - emitter)
     ratios = model_fit.fit_ptat(kelvin, codes, emitter)
     base = model_fit.fit_base(kelvin, vref, vbg)
-    line = model_fit.fit_line(points["kelvin"], points["code"], points["supply"], points["vref"])
+    line = model_fit.fit_line(kelvin, points["supply_gain"])
 
     # the ripple's fit sees neither the rows' frequencies nor those below its band
     chosen = (frequency >= RIPPLE_BAND[0]) & (frequency <= RIPPLE_BAND[1])
@@ -267,6 +255,14 @@ def main():
                   f"{1e3 * (modelled - measured):+.3f} mV")
     print()
     print(f"largest difference at {worst_temperature} C and {worst_supply:.1f} V")
+    print(" supply term from 3.3 V   transistors   model")
+    for supply in COMPARE_SUPPLIES:
+        if supply == TESTER_SUPPLY:
+            continue
+        for position, temperature_c in enumerate(COMPARE_TEMPERATURES):
+            measured = transistors[supply][position] - transistors[TESTER_SUPPLY][position]
+            modelled = model[supply][position] - model[TESTER_SUPPLY][position]
+            print(f"supply term {supply:.1f} V {temperature_c:4d} C  {1e6 * measured:+7.1f} uV  {1e6 * modelled:+7.1f} uV")
     kelvin = numpy.array(COMPARE_TEMPERATURES) + model_fit.KELVIN
     base = model_fit.base_curve(kelvin, parameters.base_ref, parameters.base_tc1, parameters.base_tc2)
     print(f"base current in R_top: {1e3 * base.min():.3f} to {1e3 * base.max():.3f} mV of VREF over "

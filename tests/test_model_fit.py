@@ -57,17 +57,17 @@ def test_base_fit_is_vref_less_divided_vbg():
 
 @pytest.mark.parametrize("line", [(2.5e-5, -4.0e-7, 2.0e-9), (-3.0e-5, 6.0e-7, -1.0e-9)])
 def test_line_fit_returns_known_curve(line):
-    kelvin = numpy.tile(numpy.repeat(KELVIN, 2), 2)
-    codes = numpy.repeat([0, 63], 10)
-    supply = numpy.tile([3.3, 3.2], 10)
-    # the code's own level stays out of the slope
-    vref = 1.2 + 1e-3 * codes + model_fit.line_curve(kelvin, *line) * (supply - 3.3)
-    assert model_fit.fit_line(kelvin, codes, supply, vref) == pytest.approx(line, rel=1e-6)
+    kelvin = numpy.concatenate([KELVIN, KELVIN])
+    assert model_fit.fit_line(kelvin, model_fit.line_curve(kelvin, *line)) == pytest.approx(line, rel=1e-6)
 
 
-def test_line_fit_needs_two_supplies():
+def test_line_fit_refuses_garbled_gains():
     with pytest.raises(FitError):
-        model_fit.fit_line(KELVIN, [0] * 5, [3.3] * 5, [1.2] * 5)
+        model_fit.fit_line(KELVIN, [2.5e-5] * 4)
+    with pytest.raises(FitError):
+        model_fit.fit_line(KELVIN[:2], [2.5e-5, 2.6e-5])
+    with pytest.raises(FitError):
+        model_fit.fit_line(KELVIN, [2.5e-5, float("nan"), 2.5e-5, 2.5e-5, 2.5e-5])
 
 
 def test_ripple_fit_returns_known_sections():

@@ -19,6 +19,10 @@ TRIM_BITS = 6
 # the specification's junction temperatures, in the drift and model benches' steps
 SWEEP_TEMPERATURES = list(range(-20, 86, 5))
 
+# VREF bends with AVDD by tens of uV near the ends of the supply range, so the DC
+# supply gain is the tangent at the operating point, from an AC run far below every pole.
+SUPPLY_GAIN_HZ = 0.01
+
 OSDI_MODELS = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 @dataclass
@@ -120,8 +124,12 @@ def read_vref(setup, name, code, supply, temperature=TESTER_TEMP):
     return parse_vref(log)
 
 
-def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",)):
-    """{node: [V at each temperature]} of nodes of the macro (vref, or xbench.xdut.NAME)."""
+def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",), supply_gain=False):
+    """{node: [V at each temperature]} of nodes of the macro (vref, or xbench.xdut.NAME).
+
+    With supply_gain, also "supply_gain": AVDD to VREF (V/V) at each operating
+    point, from an AC run at SUPPLY_GAIN_HZ.
+    """
     # Each temperature gets its own operating point, solved from the start guess
     # at that temperature in one run. A .dc temp sweep starts each point from its
     # neighbour's solution and stops within the default reltol, which moved VREF
@@ -136,10 +144,17 @@ def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",)):
         ]
         for position, node in enumerate(nodes):
             control += [f"let node{position}_{index} = v({node})", f"print node{position}_{index}"]
-    log = simulate(setup, name, code, supply, control)
-    check_temperatures(log, temperatures)
-    return {node: [parse_vref(log, f"node{position}_{index}") for index in range(len(temperatures))]
-            for position, node in enumerate(nodes)}
+        if supply_gain:
+            control += [f"ac lin 1 {SUPPLY_GAIN_HZ:g} {SUPPLY_GAIN_HZ:g}", f"let gain_{index} = real(v(vref))",
+                        f"print gain_{index}"]
+    log = simulate(setup, name, code, supply, control, supply_ac=supply_gain)
+    # the AC run reports its temperature too
+    check_temperatures(log, [temperature for temperature in temperatures for _ in range(1 + supply_gain)])
+    found = {node: [parse_vref(log, f"node{position}_{index}") for index in range(len(temperatures))]
+             for position, node in enumerate(nodes)}
+    if supply_gain:
+        found["supply_gain"] = [parse_vref(log, f"gain_{index}") for index in range(len(temperatures))]
+    return found
 
 
 def trim_on_tester(setup):

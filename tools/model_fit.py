@@ -2,7 +2,7 @@
 
 Each term of the model is fitted from the node voltages that carry it:
 V_BE from VBG - E, the PTAT term from E, the base current term from
-VREF - gain * VBG, the DC supply gain from VREF at several supplies, the rest
+VREF - gain * VBG, the DC supply gain from the tangents at the fit points, the rest
 of the supply gain from an AC run, the noise from three densities. The
 functions here mirror the model's equations.
 """
@@ -135,28 +135,18 @@ def line_curve(kelvin, line_ref, line_tc1, line_tc2, tref=TREF):
     return line_ref + line_tc1 * delta + line_tc2 * delta**2
 
 
-def fit_line(kelvin, code, supply, vref, tref=TREF):
+def fit_line(kelvin, gain, tref=TREF):
     """line_ref, line_tc1, line_tc2 of the DC supply gain line(T) (V/V).
 
-    Each temperature and code gives one slope of VREF against the supply
-    (least squares over its supplies); the slopes give the quadratic in T.
+    gain is the AVDD to VREF tangent at each fit point (every code and
+    temperature at the corner's supply); line(T) is its quadratic in T.
     """
     kelvin = finite_array(kelvin, "line temperatures")
-    code = finite_array(code, "line codes")
-    supply = finite_array(supply, "line supplies")
-    vref = finite_array(vref, "line VREF")
-    if not kelvin.shape == code.shape == supply.shape == vref.shape:
-        raise FitError("line fit: temperatures, codes, supplies and VREF differ in length")
-    slopes, points = [], []
-    for key in sorted(set(zip(kelvin.tolist(), code.tolist()))):
-        chosen = (kelvin == key[0]) & (code == key[1])
-        if len(set(supply[chosen].tolist())) < 2:
-            raise FitError(f"line fit: {key[0] - KELVIN:g} C, code {key[1]:g} has one supply")
-        volts = supply[chosen] - supply[chosen].mean()
-        slopes.append(float(volts @ (vref[chosen] - vref[chosen].mean()) / (volts @ volts)))
-        points.append(key[0])
-    delta = numpy.array(points) - tref
-    solution = solve([numpy.ones_like(delta), delta, delta**2], numpy.array(slopes), "line fit")
+    gain = finite_array(gain, "supply gains")
+    if kelvin.shape != gain.shape:
+        raise FitError("line fit: temperatures and supply gains differ in length")
+    delta = kelvin - tref
+    solution = solve([numpy.ones_like(delta), delta, delta**2], gain, "line fit")
     return tuple(float(value) for value in solution)
 
 
