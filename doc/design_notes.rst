@@ -466,6 +466,25 @@ The line gain now comes from the AC run at 0.1 Hz, signed, and the two runs at 3
 are gone. A part trimmed at 3.3 V and used at 3.0 or 3.6 V differs from the model by the
 difference of the two gains times 0.3 V, about 10 µV.
 
+Model judged off its fit points
+-------------------------------
+
+The model had been fitted at codes 0 and 63, at five temperatures and the corner's supply, and
+compared at exactly those points. Judged at the trimmed code, between the fit temperatures and at
+3.0 and 3.6 V, its supply term had the wrong sign at 85 °C (tt, 3.3 to 3.0 V: +7.7 µV against
+−35 µV), its rejection at 1 MHz was 9.3 dB optimistic, and its noise was −9 % at 0.1 Hz and
++13 % at 100 Hz. The model now has line(T), quadratic in T, two second-order sections and the
+loop's second pole in ripple(s), and a flicker exponent fitted from 1 Hz, 10 Hz and 10 kHz.
+
+Its first run on that model missed model_psrr_1k at the slow corner: +2.96 dB. line(T) came from
+two operating points 0.1 V apart (3.0 and 3.1 V), and at the slow corner VREF bends near 3.0 V:
+the tangent falls from 53 to 33 µV/V between 3.0 and 3.02 V (code 28, −20 °C), so the step gave
++25.8 µV/V at −20 °C where the AC run gives +58.3 µV/V at 0.1 Hz, and ripple(s), fitted against
+the AC run's gain, sat on the wrong floor. line(T) now comes from the tangents, an AC run at
+0.01 Hz after each fit point's operating point; the miss became −0.38 dB. The supply term is
+still linear in AVDD, so at the far end of the range it differs from the transistors' by up to
+41 µV (fast, 85 °C, 3.0 V), well inside the 1.5 mV of model_agreement.
+
 ngspice commands that fail quietly
 ----------------------------------
 
@@ -524,13 +543,18 @@ it rang the most, and the bench keeps its 100 ns step.
 Noise from 0.1 to 10 Hz
 -----------------------
 
-The model's noise is fitted from two densities, at 1 Hz and 10 kHz (its white and 1/f
+The model's noise was first fitted from two densities, at 1 Hz and 10 kHz (its white and 1/f
 parts). Against the transistors' ``.noise`` at each decade from 0.1 Hz to 10 kHz, printed by
 the model bench, the fit is within −10 % (0.1 Hz) to +14 % (100 Hz). Integrated from 0.1 to
 10 Hz at mid-code, the plot runs of ``make datasheet`` give 4.74, 4.18 and 5.43 µV rms for the
 transistors (plot bench noise_spectrum, ``benches/plots.toml``) against 4.71, 4.16 and
 5.40 µV rms for the model (``scripts/model_records.py``), at tt, slow and fast. The 1/f part
 dominates the band; about 31 µV peak to peak at tt.
+
+A flicker exponent, fitted from a third density at 10 Hz, now brings the model within −1.5 %
+(0.1 Hz) and −1.2 % (100 Hz) of the transistors at the three corners, and the rows
+model_noise_100 and model_noise_1k hold it. The integrated figures above are of the
+two-density fit and were not rerun.
 
 Temperature of the ladder row
 -----------------------------

@@ -103,16 +103,46 @@ and supply, with supply rejection and white and 1/f output noise. `make model` c
 OpenVAF. It reads like its equations:
 
 ```
-VREF = G (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + H(s) (AVDD - AVDD0)
+VREF     = G (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + (line(T) + ripple(s)) (AVDD - AVDD0)
+line(T)  = l0 + l1 (T - T0) + l2 (T - T0)^2
+ripple(s) = (s/w_rise) (1 + s/w_second) Z_upper(s) / (P_loop(s) P_upper(s))
+noise    = N_white + N_flicker / f^n          (V^2/Hz at VREF)
 ```
 
 a V_BE term, a PTAT term whose gain r is linear in the code (the trimmed R_PTAT over R1), the
-divider's gain G = 23/20, the core's base current in R_top (V_B, which is why VREF is not
-G·VBG), and a supply term H(s) = h (1 + s/wz)/(1 + s/wp). The code and a part's own offset are
-instance parameters. The model bench (`benches/model.py`, bench `model`) fits every parameter
-at the run's corner from runs of the transistors at that corner, trims the transistors by the
-production procedure, and prints the largest difference between the two trimmed VREF curves
-from −20 to 85 °C (row model_agreement) with the code that the model's own trim picks.
+divider's gain G = 23/20, and the core's base current in R_top (V_B, which is why VREF is not
+G·VBG). The supply term has a DC gain line(T), the tangent of VREF against AVDD at the corner's
+supply, and a part ripple(s) that is zero at DC: the loop's gain divides the supply's feed, so it
+rises 20 dB a decade from the loop's dominant pole, steepens at the loop's second pole (w_second),
+and ends in the closed loop's poles; Z_upper, P_loop and P_upper are second-order sections
+(1 + s/(q w) + (s/w)^2). The code and a part's own offset are instance parameters.
+
+The model bench (`benches/model.py`, bench `model`) fits every parameter at the run's corner
+from runs of the transistors at that corner (`transistors_*` decks; the model's are `model_*`),
+and judges the model where it was not fitted:
+
+| Row | Figure | Fitted at | Judged at | Limit |
+|---|---|---|---|---|
+| model_agreement | largest VREF difference | codes 0 and 63; −20, 5, 30, 55, 85 °C; corner's supply | transistors' trimmed code (27 °C, 3.3 V); −20, −7, 17, 42, 70, 85 °C; 3.0, 3.3, 3.6 V | ≤ 1.5 mV |
+| model_psrr_1k, _10k, _1m | rejection, model less transistors | mid-code, 100 Hz to 10 MHz without 1 kHz, 10 kHz, 1 MHz | 1 kHz, 10 kHz, 1 MHz | ±2 dB |
+| model_noise_100, _1k | noise density, model over transistors less one | 1 Hz, 10 Hz, 10 kHz | 100 Hz, 1 kHz | ±10 % |
+
+The small-signal figures are taken at mid-code and the corner's temperature and supply, as the
+psrr and noise benches run. Results (`signoff sim signoff/lizard_vref.toml model --corner
+tt,slow,fast --samples 0`, about 2 minutes with `-j 2`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| agree_mv | 0.0292 | 0.0708 | 0.0343 |
+| psrr_1k_difference_db | −0.164 | −0.385 | −0.002 |
+| psrr_10k_difference_db | −0.019 | −0.020 | −0.018 |
+| psrr_1m_difference_db | −0.309 | −0.319 | −0.250 |
+| noise_100_difference_pct | −1.17 | −1.10 | −1.24 |
+| noise_1k_difference_pct | −0.92 | −0.69 | −1.14 |
+
+The model's supply term is linear in AVDD and the transistors' VREF bends with it, so the two
+supply terms differ by up to 41 µV at the ends of the range (fast, 85 °C, 3.0 V); the bench
+prints both.
 `make model_records` uses the model for records too long for CI: trim yield over virtual parts
 drawn from the error budget's sigma with a package offset of ±8 mV, and the output noise from
 0.1 to 10 Hz (figures in the datasheet, with their run).
