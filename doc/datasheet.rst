@@ -422,8 +422,8 @@ the curves are as new as the last ``make datasheet``.
 
    Output noise density at mid-code from 0.1 Hz to 10 MHz (plot bench noise_spectrum of
    ``benches/plots.toml``, the noise bench's circuit swept in frequency), with the model's
-   white and 1/f fit dashed (bench model). The grey line marks 1 kHz, where row ``noise``
-   is judged. The peak near 1 MHz is the loop's; the model has none.
+   white and 1/f^n fit dashed (bench model). The grey line marks 1 kHz, where row ``noise``
+   is judged. The peak near 1 MHz is the loop's; the model's noise has none.
 
 .. figure:: datasheet/noise_shares.png
 
@@ -860,23 +860,39 @@ the trim code ``code`` (0 to 63) and ``offset``, a part's own offset at VREF. It
 .. math::
 
    V_{REF} = G\,\bigl(V_{BE}(T) + V_T \ln 8\,(r(c) + r_T(c)\,(T - T_0))\bigr)
-             + V_B(T) + H(s)\,(V_{AVDD} - V_{AVDD,0})
+             + V_B(T) + \bigl(l(T) + R(s)\bigr)\,(V_{AVDD} - V_{AVDD,0})
 
 with :math:`V_{BE}(T) = V_{G0} - (V_{G0} - V_{BE0})\,T/T_0 - X_{TI} V_T \ln(T/T_0)`, the PTAT
 gain :math:`r(c)` and its slope :math:`r_T(c)` linear in the code, the divider's gain
 :math:`G = 23/20`, the base current of the core in R_top as :math:`V_B(T)`, a quadratic in
-temperature, and the supply term :math:`H(s) = h\,(1 + s/\omega_z)/(1 + s/\omega_p)`. Its
-output noise is white plus 1/f. The model is continuous in time; it holds no start-up, no
-loop dynamics beyond the supply term's pole, and no mismatch other than ``offset``.
+temperature, and the supply term: :math:`l(T)`, the DC gain from AVDD to VREF, quadratic in
+temperature, and
+
+.. math::
+
+   R(s) = \frac{(s/\omega_{rise})\,(1 + s/\omega_2)\,Z_u(s)}{P_l(s)\,P_u(s)},
+   \qquad P(s) = 1 + \frac{s}{q\,\omega} + \frac{s^2}{\omega^2},
+
+zero at DC: the supply's feed to VREF divided by the loop's gain rises 20 dB a decade from the
+loop's dominant pole, steepens at the loop's second pole :math:`\omega_2`, and ends in the
+closed loop's poles :math:`P_l` and the upper section :math:`Z_u/P_u`. Its output noise is
+:math:`N_w + N_f/f^n` (V²/Hz). The model is continuous in time; it holds no start-up, no
+large-signal loop dynamics, no bend of VREF against AVDD beyond the linear term, and no mismatch
+other than ``offset``.
 
 The model bench (``benches/model.py``, a bench of ``signoff/lizard_vref.toml``) fits the
-parameters at each corner from runs of the transistors at that corner: V_BE from VBG − E,
-the PTAT gain from the emitter node E and the base current term from VREF − G·VBG, each at
-codes 0 and 63 and at −20, 5, 30, 55 and 85 °C; the supply term from an AC run at mid-code
-(its gain at 0.1 Hz, at 10 kHz and at its peak); the noise from the densities at 1 Hz and
-10 kHz. It then trims the transistors by the production procedure, evaluates the model at
-the same code from −20 to 85 °C in steps of 5 °C, and judges the largest difference
-(row ``model_agreement``, at most 1.5 mV). The parameters that the sign-off run fitted:
+parameters at each corner from runs of the transistors at that corner (decks named
+``transistors_*``; the model's are ``model_*``): V_BE from VBG − E, the PTAT gain from the
+emitter node E and the base current term from VREF − G·VBG, each at codes 0 and 63 and at
+−20, 5, 30, 55 and 85 °C at the corner's supply; :math:`l(T)` from the tangent of VREF against
+AVDD at the same points (an AC run at 0.01 Hz); :math:`R(s)` from an AC run at mid-code from
+100 Hz to 10 MHz without 1 kHz, 10 kHz and 1 MHz; the noise from the densities at 1 Hz, 10 Hz
+and 10 kHz. It then trims the transistors by the production procedure and judges the model
+where it was not fitted: VREF at the trimmed code at −20, −7, 17, 42, 70 and 85 °C and at 3.0,
+3.3 and 3.6 V (row ``model_agreement``, at most 1.5 mV), the supply rejection at 1 kHz, 10 kHz
+and 1 MHz (own rows within ±2 dB) and the noise at 100 Hz and 1 kHz (own rows within ±10 %),
+each against the transistors at mid-code and the corner's temperature and supply, as the psrr
+and noise benches run. The parameters that the sign-off run fitted:
 
 .. generated model: written by scripts/datasheet.py; do not edit
 
@@ -1002,8 +1018,9 @@ the same code from −20 to 85 °C in steps of 5 °C, and judges the largest dif
 
 .. figure:: datasheet/model.png
 
-   VREF of the trimmed transistors (points) and of the model at the same code (lines), and
-   their difference, from the model bench's plot runs (``make datasheet``).
+   VREF of the trimmed transistors (points) and of the model at the same code (lines) at
+   3.3 V, and their difference at 3.0, 3.3 and 3.6 V, from the model bench's plot runs
+   (``make datasheet``).
 
 Records of the model
 ~~~~~~~~~~~~~~~~~~~~

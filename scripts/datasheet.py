@@ -333,11 +333,30 @@ MODEL_PARAMETERS = (
     ("gain", "divider gain (R_top + R_bot)/R_bot", "", 1, "{:.4f}"),
     ("base_ref", "base current in R_top at 27 °C", "mV", 1e3, "{:.3f}"),
     ("base_tc1", "its slope", "µV/K", 1e6, "{:.2f}"),
-    ("line", "AVDD to VREF at 0.1 Hz", "µV/V", 1e6, "{:.2f}"),
-    ("zero_hz", "zero of the supply term", "Hz", 1, "{:.0f}"),
-    ("pole_hz", "pole of the supply term", "MHz", 1e-6, "{:.2f}"),
+    ("line_ref", "AVDD to VREF at DC, 27 °C", "µV/V", 1e6, "{:.2f}"),
+    ("line_tc1", "its slope", "µV/V/K", 1e6, "{:.3f}"),
+    ("line_tc2", "its curvature", "µV/V/K²", 1e6, "{:.4f}"),
+    ("second_hz", "loop's second pole", "kHz", 1e-3, "{:.1f}"),
+    ("rise_hz", "supply gain's rise extended to 0 dB", "MHz", 1e-6, "{:.2f}"),
+    ("loop_hz", "closed loop's poles", "kHz", 1e-3, "{:.1f}"),
+    ("loop_q", "their quality factor", "", 1, "{:.3f}"),
+    ("upper_hz", "upper poles", "MHz", 1e-6, "{:.3f}"),
+    ("upper_q", "their quality factor", "", 1, "{:.3f}"),
+    ("upper_zero_hz", "upper zeros", "MHz", 1e-6, "{:.3f}"),
+    ("upper_zero_q", "their quality factor", "", 1, "{:.3f}"),
     ("noise_white", "white noise", "nV/√Hz", None, "{:.1f}"),
     ("noise_flicker", "1/f noise at 1 Hz", "nV/√Hz", None, "{:.0f}"),
+    ("noise_exponent", "exponent of the 1/f part", "", 1, "{:.3f}"),
+)
+
+# the model bench's judged figures besides its codes: name, meaning, unit, format
+MODEL_FIGURES = (
+    ("agree_mv", "largest difference, −20 to 85 °C, 3.0 to 3.6 V", "mV", "{:.4f}"),
+    ("psrr_1k_difference_db", "rejection at 1 kHz, model less transistors", "dB", "{:+.2f}"),
+    ("psrr_10k_difference_db", "rejection at 10 kHz, model less transistors", "dB", "{:+.2f}"),
+    ("psrr_1m_difference_db", "rejection at 1 MHz, model less transistors", "dB", "{:+.2f}"),
+    ("noise_100_difference_pct", "noise at 100 Hz, model over transistors less one", "%", "{:+.1f}"),
+    ("noise_1k_difference_pct", "noise at 1 kHz, model over transistors less one", "%", "{:+.1f}"),
 )
 
 
@@ -359,10 +378,11 @@ def model_table(run):
             shown = 1e9 * math.sqrt(value) if scale is None else value * scale
             cells.append(style.format(shown))
         rows.append([f"``{name}``", meaning, unit, *cells])
-    rows.append(["", "trimmed code of the transistors", "", *(str(logs[corner][0]) for corner in CORNERS)])
-    rows.append(["", "code of the model's own trim", "", *(str(logs[corner][1]) for corner in CORNERS)])
-    rows.append(["``agree_mv``", "largest difference, −20 to 85 °C", "mV",
-                 *(f"{logs[corner][2]:.4f}" for corner in CORNERS)])
+    rows.append(["", "trimmed code of the transistors", "", *(f"{logs[corner][0]['code']:.0f}" for corner in CORNERS)])
+    rows.append(["", "code of the model's own trim", "",
+                 *(f"{logs[corner][0]['model_code']:.0f}" for corner in CORNERS)])
+    for name, meaning, unit, style in MODEL_FIGURES:
+        rows.append([f"``{name}``", meaning, unit, *(style.format(logs[corner][0][name]) for corner in CORNERS)])
     return list_table(["Parameter", "Meaning", "Unit", *CORNERS], rows)
 
 
@@ -630,13 +650,13 @@ def read_noise_shares(folder):
 
 
 def read_model_log(path):
-    """(code, model_code, agree_mv, temperatures, transistors V, model V) from the model bench's log."""
+    """({figure: value}, {supply: (temperatures, transistors V, model V)}) from the model bench's log."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise DatasheetError(f"{path}: {error}") from None
     figures = {}
-    for name in ("code", "model_code", "agree_mv"):
+    for name in ("code", "model_code", *(figure[0] for figure in MODEL_FIGURES)):
         found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise DatasheetError(f"{path}: no single {name}")
@@ -644,25 +664,28 @@ def read_model_log(path):
             figures[name] = float(found[0])
         except ValueError:
             raise DatasheetError(f"{path}: {name} is {found[0]!r}") from None
-    temperatures, transistors, model = [], [], []
+        if not math.isfinite(figures[name]):
+            raise DatasheetError(f"{path}: {name} is not finite")
+    curves = {}
     for line in text.splitlines():
         if not line.startswith("curve"):
             continue
-        match = re.match(r"^curve\s+(-?\d+) C\s+(\S+) V\s+(\S+) V\s+\S+ mV$", line)
+        match = re.match(r"^curve\s+(\S+) V\s+(-?\d+) C\s+(\S+) V\s+(\S+) V\s+\S+ mV$", line)
         if not match:
             raise DatasheetError(f"{path}: unreadable line {line!r}")
         try:
-            values = float(match.group(2)), float(match.group(3))
+            supply, values = float(match.group(1)), (float(match.group(3)), float(match.group(4)))
         except ValueError:
             raise DatasheetError(f"{path}: unreadable line {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
+        if not all(math.isfinite(value) for value in (supply, *values)):
             raise DatasheetError(f"{path}: not finite: {line!r}")
-        temperatures.append(int(match.group(1)))
+        temperatures, transistors, model = curves.setdefault(supply, ([], [], []))
+        temperatures.append(int(match.group(2)))
         transistors.append(values[0])
         model.append(values[1])
-    if len(temperatures) < 2:
+    if not curves or any(len(curve[0]) < 2 for curve in curves.values()):
         raise DatasheetError(f"{path}: no curve")
-    return (int(figures["code"]), int(figures["model_code"]), figures["agree_mv"], temperatures, transistors, model)
+    return figures, curves
 
 
 def read_model_card(path):
@@ -748,7 +771,8 @@ def plot_noise(runs, axes):
         frequency, (density,) = read_wrdata(run_folder(runs, "noise_spectrum", corner) / "noise_spectrum.txt", 1)
         axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=f"{corner}, transistors")
         card = read_model_card(run_folder(runs, "model", corner) / "lizard_vref_fit.model")
-        model = [1e9 * math.sqrt(card["noise_white"] + card["noise_flicker"] / value) for value in frequency]
+        exponent = card.get("noise_exponent", 1.0)
+        model = [1e9 * math.sqrt(card["noise_white"] + card["noise_flicker"] / value**exponent) for value in frequency]
         axes.loglog(frequency, model, "--", linewidth=0.8, color=COLOURS[corner], label=f"{corner}, model")
     axes.axvline(1e3, color="grey", linewidth=0.6)
     axes.set_xlabel("Frequency (Hz)")
@@ -758,15 +782,20 @@ def plot_noise(runs, axes):
 
 def plot_model(runs, figure):
     vref_axes, difference_axes = figure.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    styles = {3.0: ":", 3.3: "-", 3.6: "--"}
     for corner in CORNERS:
-        code, model_code, agree, temperatures, transistors, model = read_model_log(
-            run_folder(runs, "model", corner) / "command.log")
-        vref_axes.plot(temperatures, [1e3 * value for value in transistors], "o", markersize=3, color=COLOURS[corner],
-                       label=f"{corner}, code {code}, transistors")
-        vref_axes.plot(temperatures, [1e3 * value for value in model], "-", linewidth=0.8, color=COLOURS[corner],
-                       label=f"{corner}, model (own trim: code {model_code})")
-        difference_axes.plot(temperatures, [1e6 * (modelled - measured) for measured, modelled in zip(transistors, model)],
-                             ".-", markersize=3, color=COLOURS[corner], label=f"{corner}, largest {1e3 * agree:.0f} µV")
+        figures, curves = read_model_log(run_folder(runs, "model", corner) / "command.log")
+        code, model_code, agree = int(figures["code"]), int(figures["model_code"]), figures["agree_mv"]
+        for supply, (temperatures, transistors, model) in sorted(curves.items()):
+            style = styles.get(supply, "-.")
+            if supply == 3.3:
+                vref_axes.plot(temperatures, [1e3 * value for value in transistors], "o", markersize=3,
+                               color=COLOURS[corner], label=f"{corner}, code {code}, transistors")
+                vref_axes.plot(temperatures, [1e3 * value for value in model], "-", linewidth=0.8, color=COLOURS[corner],
+                               label=f"{corner}, model (own trim: code {model_code})")
+            label = f"{corner}, {supply:.1f} V" + (f", largest {1e3 * agree:.0f} µV" if supply == 3.3 else "")
+            difference_axes.plot(temperatures, [1e6 * (modelled - measured) for measured, modelled in zip(transistors, model)],
+                                 style, marker=".", markersize=3, linewidth=0.8, color=COLOURS[corner], label=label)
     vref_axes.set_ylabel("VREF (mV)")
     difference_axes.set_ylabel("Model − transistors (µV)")
     difference_axes.set_xlabel("Temperature (°C)")

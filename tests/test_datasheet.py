@@ -425,18 +425,24 @@ def test_model_table_gives_the_fitted_parameters(tmp_path):
     # vbe_ref=0.6539753476 V and the noise at 1 Hz, sqrt(4.80e-12) V/rtHz, of the case's card
     assert "     - 653.98\n" in model
     assert "     - 2192\n" in model
-    assert "     - 0.0190\n" in model
+    assert "     - 0.0292\n" in model
+    # the supply rejection at 1 MHz, model less transistors
+    assert "     - -0.31\n" in model
 
 
 def test_model_log_gives_codes_and_curves():
-    code, model_code, agree, temperatures, transistors, model = datasheet.read_model_log(CASES / "datasheet_model_log.txt")
-    assert (code, model_code, agree) == (33, 33, 0.019)
-    assert temperatures[0] == -20 and temperatures[-1] == 85 and len(temperatures) == 22
-    assert transistors[0] == 1.199031 and model[0] == 1.199015
+    figures, curves = datasheet.read_model_log(CASES / "datasheet_model_log.txt")
+    assert (figures["code"], figures["model_code"], figures["agree_mv"]) == (33, 33, 0.0292)
+    assert figures["psrr_1m_difference_db"] == -0.309 and figures["noise_1k_difference_pct"] == -0.92
+    assert sorted(curves) == [3.0, 3.3, 3.6]
+    temperatures, transistors, model = curves[3.0]
+    assert temperatures == [-20, -7, 17, 42, 70, 85]
+    assert transistors[0] == 1.199034 and model[0] == 1.199015
 
 
-@pytest.mark.parametrize("change", [("agree_mv = 0.0190", "agree_mv = x"), ("code = 33", ""),
-                                    ("1.199015 V", "1.1990x5 V"), ("model_code = 33", "model_code = 33\nmodel_code = 34")])
+@pytest.mark.parametrize("change", [("agree_mv = 0.0292", "agree_mv = x"), ("code = 33", ""),
+                                    ("1.199015 V", "1.1990x5 V"), ("model_code = 33", "model_code = 33\nmodel_code = 34"),
+                                    ("psrr_10k_difference_db = -0.019", "psrr_10k_difference_db = nan")])
 def test_garbled_model_log_fails(tmp_path, change):
     path = tmp_path / "command.log"
     path.write_text((CASES / "datasheet_model_log.txt").read_text().replace(*change))
