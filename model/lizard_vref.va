@@ -15,7 +15,8 @@
 //                    (w = 2 pi f: rise_hz, second_hz, upper_zero_hz, loop_hz, upper_hz)
 //   noise at VREF  = noise_white + noise_flicker / f^noise_exponent    (V^2/Hz)
 //
-// line(T) is the DC supply gain; ripple(s) is the rest, zero at DC. The loop's
+// line(T) is the DC supply gain, the tangent at supply_ref; VREF's bend against
+// AVDD is left out (some 40 uV over 3.0 to 3.6 V). ripple(s) is the rest, zero at DC. The loop's
 // gain divides the supply's feed to VREF, so the loop's dominant pole sets the
 // rise of 20 dB a decade (it reaches 0 dB at rise_hz if extended), its second
 // pole (second_hz) steepens it, and the closed loop's poles end it.
