@@ -19,12 +19,12 @@ trims the PTAT term.
  AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
        │                    │                          │                      │
   vref_bias             vref_amp                   vref_out               vref_startup
-  Q3 replica ─ IBP ──►  MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
+  C3 (Q3) ── IBP ──►   MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
   VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
   VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
        │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
        │                    │ F1 = C1  F2 = C2                                  VBG ─┤─► bases
-  vref_core: Q1 (32), Q2 (256) + R1, R2a from E to PT                             R_bot
+  vref_core: Q1 (32), Q2 (256), replica Q3 (8) + R1, R2a                        R_bot
   vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │
   vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD         AVSS
 ```
@@ -103,16 +103,46 @@ and supply, with supply rejection and white and 1/f output noise. `make model` c
 OpenVAF. It reads like its equations:
 
 ```
-VREF = G (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + H(s) (AVDD - AVDD0)
+VREF     = G (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + (line(T) + ripple(s)) (AVDD - AVDD0)
+line(T)  = l0 + l1 (T - T0) + l2 (T - T0)^2
+ripple(s) = (s/w_rise) (1 + s/w_second) Z_upper(s) / (P_loop(s) P_upper(s))
+noise    = N_white + N_flicker / f^n          (V^2/Hz at VREF)
 ```
 
 a V_BE term, a PTAT term whose gain r is linear in the code (the trimmed R_PTAT over R1), the
-divider's gain G = 23/20, the core's base current in R_top (V_B, which is why VREF is not
-G·VBG), and a supply term H(s) = h (1 + s/wz)/(1 + s/wp). The code and a part's own offset are
-instance parameters. The model bench (`benches/model.py`, bench `model`) fits every parameter
-at the run's corner from runs of the transistors at that corner, trims the transistors by the
-production procedure, and prints the largest difference between the two trimmed VREF curves
-from −20 to 85 °C (row model_agreement) with the code that the model's own trim picks.
+divider's gain G = 23/20, and the core's base current in R_top (V_B, which is why VREF is not
+G·VBG). The supply term has a DC gain line(T), the tangent of VREF against AVDD at the corner's
+supply, and a part ripple(s) that is zero at DC: the loop's gain divides the supply's feed, so it
+rises 20 dB a decade from the loop's dominant pole, steepens at the loop's second pole (w_second),
+and ends in the closed loop's poles; Z_upper, P_loop and P_upper are second-order sections
+(1 + s/(q w) + (s/w)^2). The code and a part's own offset are instance parameters.
+
+The model bench (`benches/model.py`, bench `model`) fits every parameter at the run's corner
+from runs of the transistors at that corner (`transistors_*` decks; the model's are `model_*`),
+and judges the model where it was not fitted:
+
+| Row | Figure | Fitted at | Judged at | Limit |
+|---|---|---|---|---|
+| model_agreement | largest VREF difference | codes 0 and 63; −20, 5, 30, 55, 85 °C; corner's supply | transistors' trimmed code (27 °C, 3.3 V); −20, −7, 17, 42, 70, 85 °C; 3.0, 3.3, 3.6 V | ≤ 1.5 mV |
+| model_psrr_1k, _10k, _1m | rejection, model less transistors | mid-code, 100 Hz to 10 MHz without 1 kHz, 10 kHz, 1 MHz | 1 kHz, 10 kHz, 1 MHz | ±2 dB |
+| model_noise_100, _1k | noise density, model over transistors less one | 1 Hz, 10 Hz, 10 kHz | 100 Hz, 1 kHz | ±10 % |
+
+The small-signal figures are taken at mid-code and the corner's temperature and supply, as the
+psrr and noise benches run. Results (`signoff sim signoff/lizard_vref.toml model --corner
+tt,slow,fast --samples 0`, about 2 minutes with `-j 2`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| agree_mv | 0.0292 | 0.0708 | 0.0343 |
+| psrr_1k_difference_db | −0.164 | −0.385 | −0.002 |
+| psrr_10k_difference_db | −0.019 | −0.020 | −0.018 |
+| psrr_1m_difference_db | −0.309 | −0.319 | −0.250 |
+| noise_100_difference_pct | −1.17 | −1.10 | −1.24 |
+| noise_1k_difference_pct | −0.92 | −0.69 | −1.14 |
+
+The model's supply term is linear in AVDD and the transistors' VREF bends with it, so the two
+supply terms differ by up to 41 µV at the ends of the range (fast, 85 °C, 3.0 V); the bench
+prints both.
 `make model_records` uses the model for records too long for CI: trim yield over virtual parts
 drawn from the error budget's sigma with a package offset of ±8 mV, and the output noise from
 0.1 to 10 Hz (figures in the datasheet, with their run).
@@ -147,13 +177,14 @@ must fail its row.
 `layout/vref_amp.tcl`, and writes `build/layout/*.gds`. Magic writes rppd without EXTBlock, so
 `layout/extblock.py` adds it over each unit.
 
-**vref_core.** Q1 and Q2 share one array of the kit's npn13G2 cell (read from `sg13g2_pr.gds`
-after `gds readonly true`), 16 × 18 units inside a ring of 72 dummies; Q1's 32 units sit
-symmetrically about the array's centre in both axes. R1 (9 units) and R2a (25) are
+**vref_core.** Q1, Q2 and the bias replica Q3 share one array of the kit's npn13G2 cell (read
+from `sg13g2_pr.gds` after `gds readonly true`), 16 × 19 units inside a ring of 74 dummies.
+Q1's 32 units sit symmetrically about the array's centre in both axes. Q3 takes eight units of
+the centre row, symmetric about its middle, with dummies in the other eight; its collector is
+port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (25) are
 interdigitated in one row of 37 rppd units of 2 × 2 µm, with a dummy at each end and one in the
 middle, so both have their centroid on the middle unit. Substrate ties run between all
-neighbouring npn rings and around the resistor row. The bias replica Q3 stays in `vref_bias`:
-moving it into the array would change the ports of both leaves and of the top level.
+neighbouring npn rings and around the resistor row.
 
 **vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
 six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 and the mirror
@@ -164,7 +195,7 @@ beside them.
 
 ![vref_amp layout](doc/vref_amp_layout.png)
 
-signoff's extraction keeps the core's 72 shorted dummies, whose inner nodes have almost no
+signoff's extraction keeps the core's 82 shorted dummies, whose inner nodes have almost no
 conductance, and writes every npn13G2 without `selft=0`. With both, the operating point goes
 through gmin stepping with "singular matrix" warnings, and VREF moves by −0.07 to −0.11 mV
 (`benches/vref.sp` in one ngspice run a corner on each netlist; design notes). Both
@@ -179,23 +210,31 @@ of other blocks too.
 | Check | vref_core | vref_amp |
 |---|---|---|
 | DRC, kit deck (`signoff run signoff/LEAF.toml`) | no violation | no violation |
-| LVS | 322 devices and 6 ports match | 22 devices and 7 ports match |
+| LVS | 330 devices and 7 ports match | 22 devices and 7 ports match |
 | Substrate tie within 20 µm of N+ (LU.b, `make layout_rules`) | farthest 2.1 µm | farthest 11.9 µm |
 | Wide-metal spacing (`make layout_rules`) | no violation | no violation |
+| Centroids, every group from its array's or row's centre (`make placement`) | Q1, Q2, Q3, R1, R2a: 0.0000 µm | every pair: 0.0000 µm |
 | Planted fault | one Q1 emitter via left out, caught by LVS | |
+| Planted placement (`tests/cases/placement_q1_low.patch`) | eight Q1 units a row lower: Q1 off by −1.68 µm, Q2 by +0.21 µm, both caught | |
 
 Each leaf's configuration (`signoff/vref_core.toml`, `signoff/vref_amp.toml`) closes the whole
-macro around that leaf alone, drawn and extracted, with the other six from their schematics, and
-holds one row on it: VREF at mid-code for the core, the loop's phase margin for the amplifier.
-signoff 1.6c fails such a row while other listed leaves have no layout ("has no layout yet; met
-on the schematic"), so both rows stand in `signoff/pending` with a reason that starts with
-`tool:`; their items `ROW/schematic`, which simulate the extracted leaf, must pass.
+macro around that leaf, drawn and extracted, with its drawn sibling drawn too and the other five
+from their schematics, and holds one row on it: VREF at mid-code for the core, the loop's phase
+margin for the amplifier. A kind-analog row holds on the extracted netlists of every leaf that its
+bench simulates (`signoff help spec`), and vref_bias, vref_out, vref_startup, vref_trim and
+vref_trimdec are not drawn yet, so both rows stand in `signoff/pending` with that reason until
+every leaf is drawn, and both configurations end SIGNOFF OPEN. Their items `ROW/schematic`, which
+simulate the extracted leaves, must pass: 1193.1 to 1203.5 mV for the core, 68.6 to 73.1° for the
+amplifier.
 
 ## Using it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, xschem,
-Magic, OpenVAF, KLayout's Python module, matplotlib (for the plots) and `signoff`, the project's sign-off tool, which runs every bench
-at every corner and holds each figure to the specification. Its last line is the verdict: only
+Magic, OpenVAF, python3 with venv, and `signoff`, the project's sign-off tool, which runs every
+bench at every corner and holds each figure to the specification. `make setup` makes a virtual
+environment in `build/venv` (installing Debian's python3-venv where it is missing) and installs
+`requirements.txt` there (KLayout's Python module, NumPy, matplotlib, pytest); the Makefile and
+CI put its `bin` first on PATH, so every script and every bench that signoff starts runs from it. Its last line is the verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
