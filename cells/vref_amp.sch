@@ -39,23 +39,24 @@ C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=AVDD}
 T {I_b = 25 uA = 1.25 I_C: five times MD.
 320 um2 for low flicker noise; wide for a low VSG, which sets IBP.
 Drawn as eight 10/4 units a side} 460 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 50 0 0 {name=MC1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 50 0 0 {name=MC1 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 20 0 1 {name=l13 lab=F1}
 C {lab_pin.sym} -20 50 0 0 {name=l14 lab=VCP}
 C {lab_pin.sym} 20 80 0 1 {name=l15 lab=EAO}
 C {lab_pin.sym} 20 50 0 1 {name=l16 lab=F1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 50 0 0 {name=MC2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 50 0 0 {name=MC2 l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=6.8p ad=6.8p ps=40.68u pd=40.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 20 0 1 {name=l17 lab=F2}
 C {lab_pin.sym} 380 50 0 0 {name=l18 lab=VCP}
 C {lab_pin.sym} 420 80 0 1 {name=l19 lab=DM}
 C {lab_pin.sym} 420 50 0 1 {name=l20 lab=F2}
 T {Cascodes at 5 uA (K_I = 0.25), wells on their sources.
-VSG about 0.8 V puts the collectors 0.1 to 0.15 V above VBG.
-Drawn as two 5/1 units a side} 460 30 0 0 0.2 0.2 {}
+VSG 0.64 to 0.82 V puts the collectors 0.07 to 0.1 V above VBG.
+20 um wide, not 10, so that F2 follows E down when VBG falls from a stuck-high
+state: Q2 1.35 V, not 1.43 V, at ss, 3.6 V, -20 C. Drawn as four 5/1 units a side} 460 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MM1 l=20u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

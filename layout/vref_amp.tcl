@@ -143,13 +143,13 @@ rect m2 [expr {$centre - 0.15}] [expr {$track_dm - 0.15}] [expr {$centre + 0.15}
 track [expr {$mirror_x(1) - 10.19}] [dict get $spine EAO] $track_eao
 track [expr {$mirror_x(2) - 10.19}] [dict get $spine DM] $track_dm
 
-# Cascodes MC1/MC2: [D A] [B B] [A D], three wells, MC1's two on F1, MC2's on F2;
+# Cascodes MC1/MC2: [D A] [B B] [A A] [B B] [A D], five wells, MC1's four on F1, MC2's on F2;
 # a 2 um pitch inside a well, so that the pSD of neighbours overlaps (pSD.b)
 set y_mc 33.8
-set offsets {0 2.0 7.0 9.0 14.0 16.0}
-set roles {D A B B A D}
-for {set k 0} {$k < 6} {incr k} {
-    set x [expr {$centre + [lindex $offsets $k] - 8.0}]
+set offsets {0 2.0 7.0 9.0 14.0 16.0 21.0 23.0 28.0 30.0}
+set roles {D A B B A A B B A D}
+for {set k 0} {$k < 10} {incr k} {
+    set x [expr {$centre + [lindex $offsets $k] - 15.0}]
     set cascode_x($k) $x
     place $pmos_cascode cascode$k $x $y_mc
 }
@@ -158,14 +158,14 @@ set strip_top [expr {$y_mc + 2.335}]
 set track [dict create EAO 32.0 DM 33.2 F1 34.4 F2 35.6]
 
 # wells with their ties below the units
-foreach {first last} {0 1 2 3 4 5} {
+foreach {first last} {0 1 2 3 4 5 6 7 8 9} {
     set x1 [expr {$cascode_x($first) - 1.46}]
     set x2 [expr {$cascode_x($last) + 1.46}]
     rect nwell $x1 28.2 $x2 [expr {$y_mc + 3.025}]
     tie hvnsc hvnsd [expr {$x1 + 0.62}] 28.82 [expr {$x2 - 0.62}] 29.52
 }
 
-for {set k 0} {$k < 6} {incr k} {
+for {set k 0} {$k < 10} {incr k} {
     set x $cascode_x($k)
     set role [lindex $roles $k]
     set left [expr {$x - 0.69}]

@@ -324,8 +324,8 @@ CORE = [
 AMP = [
     Rule("MB1", "mos", "row", mos(port("IBP"), [port("F1"), port("S1")]), 8),
     Rule("MB2", "mos", "row", mos(port("IBP"), [port("F2"), port("S2")]), 8),
-    Rule("MC1", "mos", "row", mos(port("VCP"), [port("F1"), port("EAO")]), 2),
-    Rule("MC2", "mos", "row", mos(port("VCP"), [port("F2"), port("DM")]), 2),
+    Rule("MC1", "mos", "row", mos(port("VCP"), [port("F1"), port("EAO")]), 4),
+    Rule("MC2", "mos", "row", mos(port("VCP"), [port("F2"), port("DM")]), 4),
     Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 2),
     Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 2),
     Rule("RS1", "resistor", "row", chain(port("S1"), port("AVDD")), 6),

@@ -82,8 +82,10 @@ simulated from their schematics, so signoff itself reports each row as met "on t
 figure over seeds gives its range or statistic and the number of fixed mismatch seeds. A missed stretch row gates nothing;
 every other row not met stands in `signoff/pending` with its reason.
 
-Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and
-`startup_trimmed`, which trims each seed first and ramps the supply at its trimmed code. Every DC
+Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and the two
+start-up benches (`benches/startup_ramp.py`), which trim each corner or seed at 27 °C and 3.3 V
+first and ramp the supply at its trimmed code, since mid-code at a process crossing can sit over
+1 % from 1.200 V. Every DC
 bench starts its operating point from a generated guess (`scripts/make_start_guess.py`,
 `make guess`) at its own code, supply and temperature. The largest Vce is taken over Q1, Q2 and
 the bias replica Q3. The noise bench also prints each block's share (`benches/noise_shares.py`),
