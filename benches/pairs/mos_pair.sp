@@ -70,7 +70,7 @@ XSM smg smd avdd source_pair res=0
 XSR srg srd avdd source_pair mos=0
 
 * cascodes MC1/MC2
-XCG cga cgb avdd pmos_gate_pair w=10u l=1u current={i_fold}
+XCG cga cgb avdd pmos_gate_pair w=20u l=1u current={i_fold}
 
 * mirror MM1/MM2
 XMG mga mgb nmos_gate_pair w=40u l=20u current={i_fold}
