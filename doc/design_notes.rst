@@ -540,6 +540,60 @@ sight, and a 20 ns step still gave 4 turns at tt; only a step of about 2 ns reso
 there, at some 12 minutes a corner, so the rows catch this fault at the slow corner, where
 it rang the most, and the bench keeps its 100 ns step.
 
+Start-up, second cut
+--------------------
+
+With the start-up compensated, 10 seeds at the slow corner settled in 27.5 to 59.3 µs at
+their trimmed codes (``signoff sim signoff/lizard_vref.toml startup --corner slow --samples
+10``, MSS 2/1 µm). The long part is a partial state: MSS pulled X low as soon as VBG passed
+about 0.75 V, so the start-up let go while the core ran at a small part of its current, and
+C_comp at EAO charged on the small surplus of I_b that this leaves. In the stuck-high
+release at ss, 3.6 V and −20 °C (``benches/own/stuck_high.sp`` with its nodes written out),
+VBG sat at 0.78 V and VREF at 0.89 V for over 20 µs while EAO crept up.
+
+The start-up now lets go later, by a weaker sensor, and still acts on PG alone (case R2).
+Each size was run on the 10 µs ramp at the trimmed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MSS W/L µm
+     - Run
+     - Result
+   * - 2/1 (before)
+     - 10 seeds, slow
+     - 27.5 to 59.3 µs
+   * - 0.5/4
+     - ss, 3.6 V, −20 °C, wcs, no mismatch (one ngspice run of that crossing's ramp deck with MSS changed)
+     - never lets go: X stays at 1.07 V, VBG at 1.141 V, VREF 113 mV high at the end
+   * - 0.5/2
+     - 10 seeds at tt, slow and fast; 10 seeds at each crossing (``make crossings``)
+     - 13.8 to 17.5, 18.7 to 26.6 and 10.6 to 13.2 µs; 10.1 to 27.8 µs at the crossings
+
+At 0.5/2 the start-up holds VBG near 0.9 V while EAO climbs (12 to 18 µs at the slow corner),
+and X ends at 0.07 V at the slow corner and 0.11 V at ss, 3.6 V and −20 °C, where the
+sensor is weakest, so MSP is off once the core runs (one ngspice run of each ramp deck with X
+written out).
+
+The first crossings run of this cut put Q2 at 1.425 V in the stuck-high release at ss, 3.6 V
+and −20 °C, under 0.1 V from the limit. The start-up did not cause it: the checkout before
+this cut gives 1.425 V, and the one before Q3 moved into the core's array 1.414 V. The
+record of 1.357 V in the entry above predates the start-up's compensation. With CC on X,
+X rises slowly once VBG falls, so the start-up no longer catches VREF on its way down: VBG
+falls to 0 V, E2 with it, and F2's 9.6 pF has to follow through MC2 into the mirror diode
+(F2 1.35 V, DM 1.24 V and E2 0 V at the peak). MC1 and MC2 are now 20/1 µm, four 5/1 units a
+side, as the earlier study had shown: on the schematics Q2 falls from 1.408 to 1.338 V at
+that crossing, the phase margin moves by 0.1° or less and the noise by 0.03 nV/√Hz at tt,
+slow and fast (``signoff sim signoff/lizard_vref.toml loop noise psrr --schematic``); with
+both leaves extracted the release gives 1.353 V (ss) and 1.281 V (ff). The collectors now sit
+0.07 to 0.10 V above VBG, against 0.14 to 0.15 V (operating point at tt, slow and fast).
+
+With the cascodes changed, two of the 10 seeds at ss, 3.6 V and −20 °C aborted at 2.8 µs
+("timestep too small" in a Q2 unit), when AVDD was 0.65 V and no node of the core was above
+0.07 V: the HBTs' nodes carry femtoamps there and float. Both ramp decks now set ``rshunt =
+1e12`` (1 pA per volt from each node to ground); every seed there then settled, 17.9 to
+27.6 µs (``signoff sim benches/crossings.toml startup --corner slow_cold_high --samples 10``).
+
 Noise from 0.1 to 10 Hz
 -----------------------
 
