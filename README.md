@@ -128,17 +128,7 @@ and judges the model where it was not fitted:
 | model_noise_100, _1k | noise density, model over transistors less one | 1 Hz, 10 Hz, 10 kHz | 100 Hz, 1 kHz | ±10 % |
 
 The small-signal figures are taken at mid-code and the corner's temperature and supply, as the
-psrr and noise benches run. Results (`signoff sim signoff/lizard_vref.toml model --corner
-tt,slow,fast --samples 0`, about 2 minutes with `-j 2`):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| agree_mv | 0.0292 | 0.0708 | 0.0343 |
-| psrr_1k_difference_db | −0.164 | −0.385 | −0.002 |
-| psrr_10k_difference_db | −0.019 | −0.020 | −0.018 |
-| psrr_1m_difference_db | −0.309 | −0.319 | −0.250 |
-| noise_100_difference_pct | −1.17 | −1.10 | −1.24 |
-| noise_1k_difference_pct | −0.92 | −0.69 | −1.14 |
+psrr and noise benches run. Their results are the model rows of the results table above.
 
 The model's supply term is linear in AVDD and the transistors' VREF bends with it, so the two
 supply terms differ by up to 41 µV at the ends of the range (fast, 85 °C, 3.0 V); the bench
