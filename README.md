@@ -179,8 +179,8 @@ middle, so both have their centroid on the middle unit. Substrate ties run betwe
 neighbouring npn rings and around the resistor row.
 
 **vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
-six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 and the mirror
-MM1/MM2 (two 20/20 units a side) each as a common-centroid row with end dummies, and C_comp
+six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 (four 5/1 units a side,
+two to a well) and the mirror MM1/MM2 (two 20/20 units a side) each as a common-centroid row with end dummies, and C_comp
 beside them.
 
 ![vref_core layout](doc/vref_core_layout.png)
