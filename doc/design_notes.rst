@@ -249,8 +249,9 @@ Crossings of the specification's ranges
 
 ``make crossings`` runs each block's shortest bench once at six crossings of process,
 supply, temperature and passives that the three sign-off corners leave out
-(``benches/crossings.toml``), with no mismatch, at mid-code. The last run, on the final
-design with vref_core and vref_amp extracted (``bias_ratio`` on the schematics, since it
+(``benches/crossings.toml``), with no mismatch at mid-code, and the 10 µs ramp over 10
+seeds at each seed's trimmed code; the start-up benches trim first. The last run, on the
+start-up's second cut with vref_core and vref_amp extracted (``bias_ratio`` on the schematics, since it
 probes device currents by name), printed:
 
 .. list-table::
@@ -264,89 +265,98 @@ probes device currents by name), printed:
      - PSRR dB
      - PM °
      - settle µs
+     - settle, 10 seeds µs
      - Vce 10 µs / 1 ms ramp V
      - I_b/I_C min
      - Q3 Vce min V
      - stuck-high Vce Q1 / Q2 / Q3 V
    * - ss, 3.6 V, −20 °C, wcs
      - 1203.5
-     - −0.49
-     - 10.4
+     - −0.47
+     - 10.5
      - 95.9
      - 65.9
-     - 67.1
-     - 22.8
-     - 1.18 / 1.01
-     - 1.225
+     - 68.0
+     - 19.0
+     - 17.9 to 27.6
+     - 1.05 / 1.01
+     - 1.226
      - 0.84
-     - 1.28 / 1.36 / 1.28
+     - 1.15 / 1.35 / 1.15
    * - ff, 3.0 V, 85 °C, bcs
      - 1193.1
-     - +0.33
-     - 10.8
-     - 110.1
-     - 69.2
-     - 80.7
-     - 28.9
-     - 0.88 / 0.72
-     - 1.223
-     - 0.53
-     - 1.11 / 1.07 / 1.04
-   * - ss, 3.0 V, −20 °C, bcs
-     - 1194.1
      - +0.36
      - 10.9
+     - 110.1
+     - 69.3
+     - 86.9
+     - 10.7
+     - 10.5 to 15.1
+     - 0.66 / 0.64
+     - 1.223
+     - 0.53
+     - 0.96 / 1.09 / 0.96
+   * - ss, 3.0 V, −20 °C, bcs
+     - 1194.1
+     - +0.38
+     - 11.0
      - 89.1
      - 69.8
-     - 76.7
-     - 32.4
-     - 0.98 / 0.88
+     - 81.2
+     - 14.4
+     - 13.7 to 19.8
+     - 0.92 / 0.86
      - 1.222
      - 0.39
-     - 1.25 / 1.25 / 1.14
+     - 1.12 / 1.21 / 1.02
    * - ff, 3.6 V, 85 °C, wcs
-     - 1206.8
-     - −0.52
+     - 1206.9
+     - −0.50
      - 10.3
      - 118.9
      - 64.8
-     - 66.5
-     - 24.6
-     - 1.07 / 0.87
+     - 67.3
+     - 14.4
+     - 13.7 to 16.9
+     - 0.92 / 0.87
      - 1.226
      - 0.87
-     - 1.14 / 1.16 / 1.21
+     - 0.98 / 1.20 / 1.12
    * - ss, 3.0 V, 85 °C, wcs
-     - 1206.8
-     - −0.50
-     - 10.2
+     - 1206.9
+     - −0.48
+     - 10.3
      - 119.3
      - 66.4
-     - 73.9
-     - 27.2
-     - 0.87 / 0.81
+     - 77.8
+     - 17.0
+     - 15.5 to 22.9
+     - 0.81 / 0.73
      - 1.223
      - 0.41
-     - 1.18 / 1.11 / 1.04
+     - 1.04 / 1.12 / 0.94
    * - ff, 3.6 V, −20 °C, bcs
      - 1194.1
-     - +0.33
-     - 10.9
+     - +0.35
+     - 11.0
      - 88.6
      - 68.6
-     - 71.7
-     - 23.6
-     - 1.19 / 1.02
+     - 72.8
+     - 11.0
+     - 10.3 to 18.2
+     - 1.03 / 1.02
      - 1.225
      - 0.85
-     - 1.19 / 1.32 / 1.29
+     - 1.05 / 1.28 / 1.20
 
 Every row of the sign-off configuration that these benches feed was met at every crossing
 but two: the stretch noise row (100 nV/√Hz) at the three hot crossings, as at the fast
 corner, and the typical-corner row vref_mid_tt, which holds at tt only and reads 1193.1 to
-1206.8 mV here (the trim covers it: trim error at most 0.52 mV). I_b/I_C stays at 1.22 or
+1206.9 mV here (the trim covers it: trim error at most 0.50 mV). I_b/I_C stays at 1.22 or
 more everywhere, and the replica's least Vce is 0.39 V (ss, 3.0 V, −20 °C, best-case
-passives). Every npn13G2 stays at least 0.14 V under the 1.5 V limit.
+passives). Every seed of the ramp settles within 27.6 µs, and every npn13G2 stays at least
+0.14 V under the 1.5 V limit: Q2 reaches 1.353 V in the stuck-high release at ss, 3.6 V and
+−20 °C, and 1.07 V in the ramps.
 
 The first run, on the schematics with estimated wire loads and the mirror at 20/20 µm, gave
 the same picture but for one miss, mended in the next entry.
