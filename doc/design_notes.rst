@@ -249,8 +249,9 @@ Crossings of the specification's ranges
 
 ``make crossings`` runs each block's shortest bench once at six crossings of process,
 supply, temperature and passives that the three sign-off corners leave out
-(``benches/crossings.toml``), with no mismatch, at mid-code. The last run, on the final
-design with vref_core and vref_amp extracted (``bias_ratio`` on the schematics, since it
+(``benches/crossings.toml``), with no mismatch at mid-code, and the 10 µs ramp over 10
+seeds at each seed's trimmed code; the start-up benches trim first. The last run, on the
+start-up's second cut with vref_core and vref_amp extracted (``bias_ratio`` on the schematics, since it
 probes device currents by name), printed:
 
 .. list-table::
@@ -264,89 +265,98 @@ probes device currents by name), printed:
      - PSRR dB
      - PM °
      - settle µs
+     - settle, 10 seeds µs
      - Vce 10 µs / 1 ms ramp V
      - I_b/I_C min
      - Q3 Vce min V
      - stuck-high Vce Q1 / Q2 / Q3 V
    * - ss, 3.6 V, −20 °C, wcs
      - 1203.5
-     - −0.49
-     - 10.4
+     - −0.47
+     - 10.5
      - 95.9
      - 65.9
-     - 67.1
-     - 22.8
-     - 1.18 / 1.01
-     - 1.225
+     - 68.0
+     - 19.0
+     - 17.9 to 27.6
+     - 1.05 / 1.01
+     - 1.226
      - 0.84
-     - 1.28 / 1.36 / 1.28
+     - 1.15 / 1.35 / 1.15
    * - ff, 3.0 V, 85 °C, bcs
      - 1193.1
-     - +0.33
-     - 10.8
-     - 110.1
-     - 69.2
-     - 80.7
-     - 28.9
-     - 0.88 / 0.72
-     - 1.223
-     - 0.53
-     - 1.11 / 1.07 / 1.04
-   * - ss, 3.0 V, −20 °C, bcs
-     - 1194.1
      - +0.36
      - 10.9
+     - 110.1
+     - 69.3
+     - 86.9
+     - 10.7
+     - 10.5 to 15.1
+     - 0.66 / 0.64
+     - 1.223
+     - 0.53
+     - 0.96 / 1.09 / 0.96
+   * - ss, 3.0 V, −20 °C, bcs
+     - 1194.1
+     - +0.38
+     - 11.0
      - 89.1
      - 69.8
-     - 76.7
-     - 32.4
-     - 0.98 / 0.88
+     - 81.2
+     - 14.4
+     - 13.7 to 19.8
+     - 0.92 / 0.86
      - 1.222
      - 0.39
-     - 1.25 / 1.25 / 1.14
+     - 1.12 / 1.21 / 1.02
    * - ff, 3.6 V, 85 °C, wcs
-     - 1206.8
-     - −0.52
+     - 1206.9
+     - −0.50
      - 10.3
      - 118.9
      - 64.8
-     - 66.5
-     - 24.6
-     - 1.07 / 0.87
+     - 67.3
+     - 14.4
+     - 13.7 to 16.9
+     - 0.92 / 0.87
      - 1.226
      - 0.87
-     - 1.14 / 1.16 / 1.21
+     - 0.98 / 1.20 / 1.12
    * - ss, 3.0 V, 85 °C, wcs
-     - 1206.8
-     - −0.50
-     - 10.2
+     - 1206.9
+     - −0.48
+     - 10.3
      - 119.3
      - 66.4
-     - 73.9
-     - 27.2
-     - 0.87 / 0.81
+     - 77.8
+     - 17.0
+     - 15.5 to 22.9
+     - 0.81 / 0.73
      - 1.223
      - 0.41
-     - 1.18 / 1.11 / 1.04
+     - 1.04 / 1.12 / 0.94
    * - ff, 3.6 V, −20 °C, bcs
      - 1194.1
-     - +0.33
-     - 10.9
+     - +0.35
+     - 11.0
      - 88.6
      - 68.6
-     - 71.7
-     - 23.6
-     - 1.19 / 1.02
+     - 72.8
+     - 11.0
+     - 10.3 to 18.2
+     - 1.03 / 1.02
      - 1.225
      - 0.85
-     - 1.19 / 1.32 / 1.29
+     - 1.05 / 1.28 / 1.20
 
 Every row of the sign-off configuration that these benches feed was met at every crossing
 but two: the stretch noise row (100 nV/√Hz) at the three hot crossings, as at the fast
 corner, and the typical-corner row vref_mid_tt, which holds at tt only and reads 1193.1 to
-1206.8 mV here (the trim covers it: trim error at most 0.52 mV). I_b/I_C stays at 1.22 or
+1206.9 mV here (the trim covers it: trim error at most 0.50 mV). I_b/I_C stays at 1.22 or
 more everywhere, and the replica's least Vce is 0.39 V (ss, 3.0 V, −20 °C, best-case
-passives). Every npn13G2 stays at least 0.14 V under the 1.5 V limit.
+passives). Every seed of the ramp settles within 27.6 µs, and every npn13G2 stays at least
+0.14 V under the 1.5 V limit: Q2 reaches 1.353 V in the stuck-high release at ss, 3.6 V and
+−20 °C, and 1.07 V in the ramps.
 
 The first run, on the schematics with estimated wire loads and the mirror at 20/20 µm, gave
 the same picture but for one miss, mended in the next entry.
@@ -539,6 +549,60 @@ a copy of the netlist without them). At tt and fast that step damps the ringing 
 sight, and a 20 ns step still gave 4 turns at tt; only a step of about 2 ns resolves it
 there, at some 12 minutes a corner, so the rows catch this fault at the slow corner, where
 it rang the most, and the bench keeps its 100 ns step.
+
+Start-up, second cut
+--------------------
+
+With the start-up compensated, 10 seeds at the slow corner settled in 27.5 to 59.3 µs at
+their trimmed codes (``signoff sim signoff/lizard_vref.toml startup --corner slow --samples
+10``, MSS 2/1 µm). The long part is a partial state: MSS pulled X low as soon as VBG passed
+about 0.75 V, so the start-up let go while the core ran at a small part of its current, and
+C_comp at EAO charged on the small surplus of I_b that this leaves. In the stuck-high
+release at ss, 3.6 V and −20 °C (``benches/own/stuck_high.sp`` with its nodes written out),
+VBG sat at 0.78 V and VREF at 0.89 V for over 20 µs while EAO crept up.
+
+The start-up now lets go later, by a weaker sensor, and still acts on PG alone (case R2).
+Each size was run on the 10 µs ramp at the trimmed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MSS W/L µm
+     - Run
+     - Result
+   * - 2/1 (before)
+     - 10 seeds, slow
+     - 27.5 to 59.3 µs
+   * - 0.5/4
+     - ss, 3.6 V, −20 °C, wcs, no mismatch (one ngspice run of that crossing's ramp deck with MSS changed)
+     - never lets go: X stays at 1.07 V, VBG at 1.141 V, VREF 113 mV high at the end
+   * - 0.5/2
+     - 10 seeds at tt, slow and fast; 10 seeds at each crossing (``make crossings``)
+     - 13.8 to 17.5, 18.7 to 26.6 and 10.6 to 13.2 µs; 10.1 to 27.8 µs at the crossings
+
+At 0.5/2 the start-up holds VBG near 0.9 V while EAO climbs (12 to 18 µs at the slow corner),
+and X ends at 0.07 V at the slow corner and 0.11 V at ss, 3.6 V and −20 °C, where the
+sensor is weakest, so MSP is off once the core runs (one ngspice run of each ramp deck with X
+written out).
+
+The first crossings run of this cut put Q2 at 1.425 V in the stuck-high release at ss, 3.6 V
+and −20 °C, under 0.1 V from the limit. The start-up did not cause it: the checkout before
+this cut gives 1.425 V, and the one before Q3 moved into the core's array 1.414 V. The
+record of 1.357 V in the entry above predates the start-up's compensation. With CC on X,
+X rises slowly once VBG falls, so the start-up no longer catches VREF on its way down: VBG
+falls to 0 V, E2 with it, and F2's 9.6 pF has to follow through MC2 into the mirror diode
+(F2 1.35 V, DM 1.24 V and E2 0 V at the peak). MC1 and MC2 are now 20/1 µm, four 5/1 units a
+side, as the earlier study had shown: on the schematics Q2 falls from 1.408 to 1.338 V at
+that crossing, the phase margin moves by 0.1° or less and the noise by 0.03 nV/√Hz at tt,
+slow and fast (``signoff sim signoff/lizard_vref.toml loop noise psrr --schematic``); with
+both leaves extracted the release gives 1.353 V (ss) and 1.281 V (ff). The collectors now sit
+0.07 to 0.10 V above VBG, against 0.14 to 0.15 V (operating point at tt, slow and fast).
+
+With the cascodes changed, two of the 10 seeds at ss, 3.6 V and −20 °C aborted at 2.8 µs
+("timestep too small" in a Q2 unit), when AVDD was 0.65 V and no node of the core was above
+0.07 V: the HBTs' nodes carry femtoamps there and float. Both ramp decks now set ``rshunt =
+1e12`` (1 pA per volt from each node to ground); every seed there then settled, 17.9 to
+27.6 µs (``signoff sim benches/crossings.toml startup --corner slow_cold_high --samples 10``).
 
 Noise from 0.1 to 10 Hz
 -----------------------

@@ -82,8 +82,10 @@ simulated from their schematics, so signoff itself reports each row as met "on t
 figure over seeds gives its range or statistic and the number of fixed mismatch seeds. A missed stretch row gates nothing;
 every other row not met stands in `signoff/pending` with its reason.
 
-Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and
-`startup_trimmed`, which trims each seed first and ramps the supply at its trimmed code. Every DC
+Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and the two
+start-up benches (`benches/startup_ramp.py`), which trim each corner or seed at 27 °C and 3.3 V
+first and ramp the supply at its trimmed code, since mid-code at a process crossing can sit over
+1 % from 1.200 V. Every DC
 bench starts its operating point from a generated guess (`scripts/make_start_guess.py`,
 `make guess`) at its own code, supply and temperature. The largest Vce is taken over Q1, Q2 and
 the bias replica Q3. The noise bench also prints each block's share (`benches/noise_shares.py`),
@@ -177,8 +179,8 @@ middle, so both have their centroid on the middle unit. Substrate ties run betwe
 neighbouring npn rings and around the resistor row.
 
 **vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
-six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 and the mirror
-MM1/MM2 (two 20/20 units a side) each as a common-centroid row with end dummies, and C_comp
+six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 (four 5/1 units a side,
+two to a well) and the mirror MM1/MM2 (two 20/20 units a side) each as a common-centroid row with end dummies, and C_comp
 beside them.
 
 ![vref_core layout](doc/vref_core_layout.png)
