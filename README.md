@@ -93,7 +93,7 @@ and the start-up benches count the turns of VREF after the ramp (`benches/startu
 so that a start-up loop that rings fails.
 
 Records outside sign-off, with their figures and runs, are in `doc/design_notes.rst`: the
-crossings of the specification's ranges (`make crossings`), the loop with 0 and 1 pF, the bias
+crossings of the specification's ranges with the start-up over 10 seeds at each (`make crossings`), the loop with 0 and 1 pF, the bias
 ratio and the release from the stuck-high state (`make records`). The datasheet
 (`doc/datasheet.rst`) gives the electrical characteristics, the curves, the trim procedure, the
 error budget, the model and the layout's size.
