@@ -158,9 +158,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vref_trimmed``
      - VREF - 1.200 V at 27 C and the corner's supply, after the trim procedure at 27 C and 3.3 V, nominal devices
      - tt, slow, fast
-     - -0.5032
-     - 0.1962
-     - 0.3263
+     - -0.4821
+     - 0.2179
+     - 0.3486
      - mV
      - -1 to 1
      - met
@@ -170,7 +170,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - sigma of the untrimmed VREF at mid-code over 40 seeds, typical corner, 27 C (3 sigma at most 25 mV)
      - tt, sigma of 40 samples
      -
-     - 5.615
+     - σ = 5.505, 3σ = 16.51
      -
      - mV
      - ≤ 8.333
@@ -180,9 +180,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds``
      - VREF - 1.200 V after the trim procedure, every one of 40 seeds, typical corner, 27 C, 3.3 V
      - tt, 40 seeds
-     - -0.7451
+     - -0.7074
      -
-     - 0.7681
+     - 0.7425
      - mV
      - -1 to 1
      - met
@@ -202,9 +202,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift``
      - box method, -20 to 85 C, after the trim procedure at 27 C
      - tt, slow, fast
-     - 10.19
-     - 11.07
-     - 11.07
+     - 10.28
+     - 11.16
+     - 11.16
      - ppm/C
      - ≤ 50; stretch ≤ 25
      - met; stretch met
@@ -213,7 +213,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``noise``
      - output noise density at 1 kHz from .noise
      - tt, slow, fast
-     - 95.86
+     - 95.88
      - 102.6
      - 110.3
      - nV/rtHz
@@ -224,8 +224,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``psrr``
      - AVDD to VREF rejection at 10 kHz
      - tt, slow, fast
-     - 66.72
-     - 68.02
+     - 66.74
+     - 68.03
      - 68.08
      - dB
      - ≥ 40
@@ -235,9 +235,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``loop_phase_margin``
      - phase margin of the regulation loop with the reference buffer's gate load
      - tt, slow, fast
-     - 68.61
-     - 68.61
-     - 70.91
+     - 69.61
+     - 69.61
+     - 74.02
      - deg
      - ≥ 45
      - met
@@ -246,9 +246,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_fast``
      - from the start of a 10 us AVDD ramp until VREF stays within 1% of 1.200 V
      - tt, slow, fast
-     - 15.65
-     - 23.87
-     - 35.25
+     - 11.48
+     - 14.35
+     - 20.13
      - us
      - ≤ 100
      - met
@@ -257,9 +257,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_slow``
      - VREF error 100 us after the end of a 1 ms AVDD ramp (no stuck state)
      - tt, slow, fast
-     - -0.574
-     - -0.1098
-     - 0.289
+     - -0.13
+     - 0.02008
+     - 0.03842
      - \%
      - -1 to 1
      - met
@@ -268,9 +268,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_fast_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.9641
-     - 0.9941
-     - 0.9941
+     - 0.8682
+     - 0.9289
+     - 0.9551
      - V
      - ≤ 1.5
      - met
@@ -279,9 +279,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_slow_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.8542
-     - 0.8868
-     - 0.8868
+     - 0.8525
+     - 0.8864
+     - 0.8864
      - V
      - ≤ 1.5
      - met
@@ -291,7 +291,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - settled AVDD current, taken from the transient
      - tt
      -
-     - 87.73
+     - 87.79
      -
      - uA
      - ≤ 200
@@ -301,20 +301,75 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_agreement``
      - largest difference between the model's and the transistors' trimmed VREF over -20 to 85 C
      - tt, slow, fast
-     - 0.0188
-     - 0.019
-     - 0.0192
+     - 0.0293
+     - 0.0293
+     - 0.0708
      - mV
      - ≤ 1.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``model_psrr_1k``
+     - model's AVDD to VREF rejection at 1 kHz less the transistors'
+     - tt, slow, fast
+     - -0.384
+     - -0.159
+     - -0.003
+     - dB
+     - -2 to 2
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``model_psrr_10k``
+     - model's AVDD to VREF rejection at 10 kHz less the transistors'
+     - tt, slow, fast
+     - -0.022
+     - -0.022
+     - -0.021
+     - dB
+     - -2 to 2
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``model_psrr_1m``
+     - model's AVDD to VREF rejection at 1 MHz less the transistors'
+     - tt, slow, fast
+     - -0.404
+     - -0.36
+     - -0.254
+     - dB
+     - -2 to 2
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``model_noise_100``
+     - model's output noise density at 100 Hz over the transistors', less one
+     - tt, slow, fast
+     - -1.24
+     - -1.17
+     - -1.1
+     - \%
+     - -10 to 10
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench model
+     - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``model_noise_1k``
+     - model's output noise density at 1 kHz over the transistors', less one
+     - tt, slow, fast
+     - -1.14
+     - -0.92
+     - -0.69
+     - \%
+     - -10 to 10
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench model
      - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
    * - ``vce_replica_fast_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.9641
-     - 0.9941
-     - 0.9941
+     - 0.8682
+     - 0.9289
+     - 0.9551
      - V
      - ≤ 1.5
      - met
@@ -323,31 +378,31 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_replica_slow_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.8542
-     - 0.8868
-     - 0.8868
+     - 0.8525
+     - 0.8864
+     - 0.8864
      - V
      - ≤ 1.5
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup_slow
      - extracted vref_amp and vref_core, other blocks schematic
    * - ``startup_ringing``
-     - turns of VREF by more than 20 mV after the 10 us ramp ends, at mid-code
+     - turns of VREF by more than 20 mV after the 10 us ramp ends, at the trimmed code
      - tt, slow, fast
+     - 2
      - 3
-     - 5
-     - 5
+     - 3
      -
      - ≤ 10
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup
      - extracted vref_amp and vref_core, other blocks schematic
    * - ``startup_final_error``
-     - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at mid-code
+     - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at the trimmed code
      - tt, slow, fast
-     - 0.001318
-     - 0.001318
-     - 0.006888
+     - 0.0002415
+     - 0.0002415
+     - 0.00156
      - V
      - ≤ 0.012
      - met
@@ -356,46 +411,68 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds_corners``
      - VREF - 1.200 V after the trim procedure, every one of 10 seeds, slow and fast corners
      - slow, 10 seeds; fast, 10 seeds
-     - -0.7532
+     - -0.7132
      -
-     - 0.6365
+     - 0.6655
      - mV
      - -1 to 1
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench trim
      - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_seeds_corners``
+     - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds, every corner
+     - tt, 10 seeds; slow, 10 seeds; fast, 10 seeds
+     - 10.52
+     -
+     - 26.68
+     - us
+     - ≤ 50
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
    * - ``startup_trimmed_seeds``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 28.01
+     - 18.46
      -
-     - 60.72
+     - 26.68
      - us
      - ≤ 100
      - met
-     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
      - extracted vref_amp and vref_core, other blocks schematic
    * - ``startup_trimmed_ringing``
      - turns of VREF by more than 20 mV after the 10 us ramp ends at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 5
+     - 2
      -
      - 5
      -
      - ≤ 10
      - met
-     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
      - extracted vref_amp and vref_core, other blocks schematic
    * - ``vce_trimmed_seeds``
      - largest Vce of any npn13G2 in the 10 us ramp at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 0.9856
+     - 0.9476
      -
-     - 0.9995
+     - 0.9605
      - V
      - ≤ 1.5
      - met
-     - ``signoff run signoff/lizard_vref.toml``, bench startup_trimmed
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``supply_current_corners``
+     - settled AVDD current, taken from the transient, slow and fast corners
+     - slow, fast
+     - 71.99
+     -
+     - 108.8
+     - uA
+     - ≤ 200
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
      - extracted vref_amp and vref_core, other blocks schematic
 
 .. end of generated electrical
@@ -910,7 +987,7 @@ and noise benches run. The parameters that the sign-off run fitted:
      - mV
      - 653.98
      - 659.68
-     - 650.32
+     - 650.33
    * - ``vg0``
      - V_BE extrapolated to 0 K
      - mV
@@ -920,15 +997,15 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``xti``
      - curvature of V_BE (times VT ln T/T0)
      -
-     - 2.987
+     - 2.986
      - 2.975
-     - 2.991
+     - 2.990
    * - ``ratio_base``
      - PTAT gain 2 R_PTAT/R1 at code 0
      -
-     - 6.4297
-     - 6.4290
-     - 6.4298
+     - 6.4299
+     - 6.4292
+     - 6.4300
    * - ``ratio_step``
      - PTAT gain added by one code
      -
@@ -938,8 +1015,8 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``ratio_tc_base``
      - PTAT gain's slope at code 0
      - ppm/K of 1
-     - 1107
-     - 1099
+     - 1108
+     - 1100
      - 1108
    * - ``ratio_tc_step``
      - PTAT gain's slope added by one code
@@ -962,39 +1039,93 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``base_tc1``
      - its slope
      - µV/K
-     - 4.56
+     - 4.57
      - 8.08
      - 2.49
-   * - ``line``
-     - AVDD to VREF at 0.1 Hz
+   * - ``line_ref``
+     - AVDD to VREF at DC, 27 °C
      - µV/V
-     - -25.57
-     - 58.34
-     - -43.00
-   * - ``zero_hz``
-     - zero of the supply term
-     - Hz
-     - 646
-     - 1275
-     - 1096
-   * - ``pole_hz``
-     - pole of the supply term
+     - -26.93
+     - 117.23
+     - -12.70
+   * - ``line_tc1``
+     - its slope
+     - µV/V/K
+     - 0.457
+     - 0.730
+     - -0.429
+   * - ``line_tc2``
+     - its curvature
+     - µV/V/K²
+     - 0.0223
+     - -0.0091
+     - -0.0016
+   * - ``second_hz``
+     - loop's second pole
+     - kHz
+     - 173.3
+     - 106.5
+     - 213.6
+   * - ``rise_hz``
+     - supply gain's rise extended to 0 dB
      - MHz
-     - 10.05
-     - 8.87
-     - 10.02
+     - 25.33
+     - 21.74
+     - 25.59
+   * - ``loop_hz``
+     - closed loop's poles
+     - kHz
+     - 539.8
+     - 458.0
+     - 592.0
+   * - ``loop_q``
+     - their quality factor
+     -
+     - 1.204
+     - 1.130
+     - 1.260
+   * - ``upper_hz``
+     - upper poles
+     - MHz
+     - 3.817
+     - 3.366
+     - 4.227
+   * - ``upper_q``
+     - their quality factor
+     -
+     - 1.124
+     - 1.072
+     - 1.199
+   * - ``upper_zero_hz``
+     - upper zeros
+     - MHz
+     - 1.918
+     - 1.793
+     - 2.167
+   * - ``upper_zero_q``
+     - their quality factor
+     -
+     - 0.397
+     - 0.487
+     - 0.399
    * - ``noise_white``
      - white noise
      - nV/√Hz
-     - 84.5
-     - 81.0
-     - 88.0
+     - 85.8
+     - 82.0
+     - 89.8
    * - ``noise_flicker``
      - 1/f noise at 1 Hz
      - nV/√Hz
-     - 2192
-     - 1933
-     - 2514
+     - 2193
+     - 1934
+     - 2515
+   * - ``noise_exponent``
+     - exponent of the 1/f part
+     -
+     - 1.070
+     - 1.068
+     - 1.073
    * -
      - trimmed code of the transistors
      -
@@ -1008,11 +1139,41 @@ and noise benches run. The parameters that the sign-off run fitted:
      - 28
      - 36
    * - ``agree_mv``
-     - largest difference, −20 to 85 °C
+     - largest difference, −20 to 85 °C, 3.0 to 3.6 V
      - mV
-     - 0.0190
-     - 0.0192
-     - 0.0188
+     - 0.0293
+     - 0.0708
+     - 0.0346
+   * - ``psrr_1k_difference_db``
+     - rejection at 1 kHz, model less transistors
+     - dB
+     - -0.16
+     - -0.38
+     - -0.00
+   * - ``psrr_10k_difference_db``
+     - rejection at 10 kHz, model less transistors
+     - dB
+     - -0.02
+     - -0.02
+     - -0.02
+   * - ``psrr_1m_difference_db``
+     - rejection at 1 MHz, model less transistors
+     - dB
+     - -0.36
+     - -0.40
+     - -0.25
+   * - ``noise_100_difference_pct``
+     - noise at 100 Hz, model over transistors less one
+     - %
+     - -1.2
+     - -1.1
+     - -1.2
+   * - ``noise_1k_difference_pct``
+     - noise at 1 kHz, model over transistors less one
+     - %
+     - -0.9
+     - -0.7
+     - -1.1
 
 .. end of generated model
 
@@ -1156,10 +1317,10 @@ and each leaf's own configuration judges its DRC with the kit's deck and its LVS
      - Run
    * - vref_core
      - 113.8
-     - 156.5
-     - 0.0178
+     - 165.2
+     - 0.0188
      - no violation
-     - 322 devices and 6 ports match
+     - 330 devices and 7 ports match
      - ``signoff run signoff/vref_core.toml``
    * - vref_amp
      - 269.0

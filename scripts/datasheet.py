@@ -283,15 +283,19 @@ def layout_size(gds):
     return box.width(), box.height()
 
 
-def layout_checks(report_path):
-    """{check: (status, text)} of a drawn leaf's DRC and LVS, from its sign-off run."""
+def layout_checks(report_path, leaf):
+    """{check: (status, text)} of a drawn leaf's DRC and LVS, from its sign-off run.
+
+    Every drawn leaf is listed in every configuration, so the run holds an item for each;
+    the leaf's own is the one named after it.
+    """
     try:
         checks = json.loads(Path(report_path).read_text())["checks"]
         found = {}
         for name in ("drc", "lvs"):
-            items = checks[name]["items"]
+            items = [item for item in checks[name]["items"] if item["name"] == leaf]
             if len(items) != 1:
-                raise DatasheetError(f"{report_path}: {len(items)} {name} items")
+                raise DatasheetError(f"{report_path}: {len(items)} {name} items for {leaf}")
             found[name] = (items[0]["status"], items[0]["text"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{report_path}: no DRC and LVS ({error})") from None
@@ -307,7 +311,7 @@ def layout_table(layout_folder, runs_folder):
     for leaf in LEAVES:
         gds = Path(layout_folder) / f"{leaf}.gds"
         width, height = layout_size(gds)
-        checks = layout_checks(Path(runs_folder) / leaf / "report.json")
+        checks = layout_checks(Path(runs_folder) / leaf / "report.json", leaf)
         rows.append([
             leaf,
             f"{width:.1f}",

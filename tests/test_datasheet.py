@@ -160,7 +160,7 @@ def test_layout_size_and_checks(tmp_path):
     assert run_script(folder).returncode == 0
     text = (folder / "datasheet.rst").read_text()
     assert "   * - vref_core\n     - 12.5\n     - 40.0\n     - 0.0005\n     - no violation\n     - fail: 2 nets differ" in text
-    assert "   * - vref_amp\n     - 30.0\n     - 7.3\n     - 0.0002\n" in text
+    assert "   * - vref_amp\n     - 30.0\n     - 7.3\n     - 0.0002\n     - no violation\n     - netlists match" in text
 
 
 def test_layout_with_two_top_cells_fails(tmp_path):
@@ -229,13 +229,17 @@ def test_missing_or_garbled_values_fail(tmp_path, values):
     assert run_script(folder, "--check").returncode == 1
 
 
-@pytest.mark.parametrize("broken", ["report", "leaf_report", "gds", "cells", "markers"])
+@pytest.mark.parametrize("broken", ["report", "leaf_report", "leaf_item", "gds", "cells", "markers"])
 def test_missing_inputs_fail(tmp_path, broken):
     folder = project(tmp_path)
     if broken == "report":
         (folder / "runs" / "macro" / "report.json").write_text("{\"verdict\": \"OPEN\"}")
     elif broken == "leaf_report":
         (folder / "runs" / "vref_amp" / "report.json").unlink()
+    elif broken == "leaf_item":
+        # the core's run judged only its sibling
+        path = folder / "runs" / "vref_core" / "report.json"
+        path.write_text(path.read_text().replace('"vref_core"', '"vref_bias"'))
     elif broken == "gds":
         (folder / "layout" / "vref_core.gds").write_bytes(b"not a GDS file")
     elif broken == "cells":

@@ -46,30 +46,37 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 | Row | Limit | Unit | tt | slow | fast | Extracted leaves | Status |
 |---|---|---|---|---|---|---|---|
 | vref_mid_tt | 1197 to 1203 | mV | 1198.7 |  |  | vref_amp, vref_core | met |
-| vref_trimmed | -1 to 1 | mV | 0.1962 | -0.5032 | 0.3263 | vref_amp, vref_core | met |
-| untrimmed_3sigma | ≤ 8.333 | mV | 5.615 (sigma of 40 samples) |  |  | vref_amp, vref_core | met |
-| trimmed_seeds | -1 to 1 | mV | -0.7451 to 0.7681 (40 seeds) |  |  | vref_amp, vref_core | met |
+| vref_trimmed | -1 to 1 | mV | 0.2179 | -0.4821 | 0.3486 | vref_amp, vref_core | met |
+| untrimmed_3sigma | ≤ 8.333 | mV | 5.505 (sigma of 40 samples; 3 sigma 16.51) |  |  | vref_amp, vref_core | met |
+| trimmed_seeds | -1 to 1 | mV | -0.7074 to 0.7425 (40 seeds) |  |  | vref_amp, vref_core | met |
 | trim_monotonic | ≥ 0.1 | mV | 1.514 | 1.267 | 1.823 | vref_amp, vref_core | met |
-| drift | ≤ 50 | ppm/C | 11.07 | 10.19 | 10.89 | vref_amp, vref_core | met |
-| drift_stretch | ≤ 25 | ppm/C | 11.07 | 10.19 | 10.89 | vref_amp, vref_core | met, stretch |
-| noise | ≤ 200 | nV/rtHz | 102.6 | 95.86 | 110.3 | vref_amp, vref_core | met |
-| noise_stretch | ≤ 100 | nV/rtHz | 102.6 | 95.86 | 110.3 | vref_amp, vref_core | missed, stretch |
-| psrr | ≥ 40 | dB | 68.02 | 66.72 | 68.08 | vref_amp, vref_core | met |
-| loop_phase_margin | ≥ 45 | deg | 68.61 | 70.91 | 70.12 | vref_amp, vref_core | met |
-| startup_fast | ≤ 100 | us | 23.87 | 35.25 | 15.65 | vref_amp, vref_core | met |
-| startup_slow | -1 to 1 | % | -0.1098 | 0.289 | -0.574 | vref_amp, vref_core | met |
-| vce_fast_ramp | ≤ 1.5 | V | 0.9941 | 0.994 | 0.9641 | vref_amp, vref_core | met |
-| vce_slow_ramp | ≤ 1.5 | V | 0.8868 | 0.8758 | 0.8542 | vref_amp, vref_core | met |
-| supply_current | ≤ 200 | uA | 87.73 |  |  | vref_amp, vref_core | met |
-| model_agreement | ≤ 1.5 | mV | 0.019 | 0.0192 | 0.0188 | vref_amp, vref_core | met |
-| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9941 | 0.994 | 0.9641 | vref_amp, vref_core | met |
-| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8868 | 0.8758 | 0.8542 | vref_amp, vref_core | met |
-| startup_ringing | ≤ 10 |  | 5 | 5 | 3 | vref_amp, vref_core | met |
-| startup_final_error | ≤ 0.012 | V | 0.001318 | 0.003468 | 0.006888 | vref_amp, vref_core | met |
-| trimmed_seeds_corners | -1 to 1 | mV |  | -0.6628 to 0.6365 (10 seeds) | -0.7532 to 0.2712 (10 seeds) | vref_amp, vref_core | met |
-| startup_trimmed_seeds | ≤ 100 | us |  | 28.01 to 60.72 (10 seeds) |  | vref_amp, vref_core | met |
-| startup_trimmed_ringing | ≤ 10 |  |  | 5 to 5 (10 seeds) |  | vref_amp, vref_core | met |
-| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9856 to 0.9995 (10 seeds) |  | vref_amp, vref_core | met |
+| drift | ≤ 50 | ppm/C | 11.16 | 10.28 | 10.99 | vref_amp, vref_core | met |
+| drift_stretch | ≤ 25 | ppm/C | 11.16 | 10.28 | 10.99 | vref_amp, vref_core | met, stretch |
+| noise | ≤ 200 | nV/rtHz | 102.6 | 95.88 | 110.3 | vref_amp, vref_core | met |
+| noise_stretch | ≤ 100 | nV/rtHz | 102.6 | 95.88 | 110.3 | vref_amp, vref_core | missed, stretch |
+| psrr | ≥ 40 | dB | 68.03 | 66.74 | 68.08 | vref_amp, vref_core | met |
+| loop_phase_margin | ≥ 45 | deg | 69.61 | 74.02 | 71.14 | vref_amp, vref_core | met |
+| startup_fast | ≤ 100 | us | 14.35 | 20.13 | 11.48 | vref_amp, vref_core | met |
+| startup_slow | -1 to 1 | % | 0.02008 | -0.13 | 0.03842 | vref_amp, vref_core | met |
+| vce_fast_ramp | ≤ 1.5 | V | 0.9289 | 0.9551 | 0.8682 | vref_amp, vref_core | met |
+| vce_slow_ramp | ≤ 1.5 | V | 0.8864 | 0.8786 | 0.8525 | vref_amp, vref_core | met |
+| supply_current | ≤ 200 | uA | 87.79 |  |  | vref_amp, vref_core | met |
+| model_agreement | ≤ 1.5 | mV | 0.0293 | 0.0708 | 0.0346 | vref_amp, vref_core | met |
+| model_psrr_1k | -2 to 2 | dB | -0.159 | -0.384 | -0.003 | vref_amp, vref_core | met |
+| model_psrr_10k | -2 to 2 | dB | -0.022 | -0.021 | -0.021 | vref_amp, vref_core | met |
+| model_psrr_1m | -2 to 2 | dB | -0.36 | -0.404 | -0.254 | vref_amp, vref_core | met |
+| model_noise_100 | -10 to 10 | % | -1.17 | -1.1 | -1.24 | vref_amp, vref_core | met |
+| model_noise_1k | -10 to 10 | % | -0.92 | -0.69 | -1.14 | vref_amp, vref_core | met |
+| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9289 | 0.9551 | 0.8682 | vref_amp, vref_core | met |
+| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8864 | 0.8786 | 0.8525 | vref_amp, vref_core | met |
+| startup_ringing | ≤ 10 |  | 3 | 3 | 2 | vref_amp, vref_core | met |
+| startup_final_error | ≤ 0.012 | V | 0.0002415 | 0.00156 | 0.0004607 | vref_amp, vref_core | met |
+| trimmed_seeds_corners | -1 to 1 | mV |  | -0.7132 to 0.6655 (10 seeds) | -0.7025 to 0.5279 (10 seeds) | vref_amp, vref_core | met |
+| startup_seeds_corners | ≤ 50 | us | 13.7 to 17.62 (10 seeds) | 18.46 to 26.68 (10 seeds) | 10.52 to 13.27 (10 seeds) | vref_amp, vref_core | met |
+| startup_trimmed_seeds | ≤ 100 | us |  | 18.46 to 26.68 (10 seeds) |  | vref_amp, vref_core | met |
+| startup_trimmed_ringing | ≤ 10 |  |  | 2 to 5 (10 seeds) |  | vref_amp, vref_core | met |
+| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9476 to 0.9605 (10 seeds) |  | vref_amp, vref_core | met |
+| supply_current_corners | ≤ 200 | uA |  | 71.99 | 108.8 | vref_amp, vref_core | met |
 <!-- end of results -->
 
 Corners: tt is 3.3 V and 27 °C; slow is ss, 3.0 V, −20 °C with worst-case passives; fast is
