@@ -20,8 +20,11 @@ class NoiseReadError(Exception):
     pass
 
 
-def read_raw(text):
-    """One-point ASCII raw file from ngspice's write: {vector name: value}."""
+def read_raw(text, signed=False):
+    """One-point ASCII raw file from ngspice's write: {vector name: value}.
+
+    Noise powers are never negative; an operating point's voltages may be (signed=True).
+    """
     lines = text.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -46,7 +49,7 @@ def read_raw(text):
     table = {}
     for name, value in zip(names, values):
         number = float(value)
-        if not math.isfinite(number) or number < 0:
+        if not math.isfinite(number) or (number < 0 and not signed):
             raise NoiseReadError(f"{name} is {value}")
         table.setdefault(name, number)
     return table

@@ -518,11 +518,11 @@ the curves are as new as the last ``make datasheet``.
 
 .. figure:: datasheet/startup.png
 
-   VREF on a 10 µs and a 1 ms AVDD ramp at code 32 (benches startup and startup_slow). AVDD
-   is drawn as the source's ramp in each run's deck. On the fast ramp VREF rises above
-   1.200 V by about 150 mV when the main loop takes over from the start-up block, and
-   settles within about 2 µs; during start-up the buffer's inputs see VREF above its final
-   value.
+   VREF on a 10 µs and a 1 ms AVDD ramp at the corner's trimmed code (benches startup and
+   startup_slow, which trim first). AVDD is drawn as the source's ramp in each run's deck.
+   On the fast ramp VREF rises above 1.200 V by 87, 82 and 18 mV (tt, slow, fast) when the
+   main loop takes over from the start-up block, and is back within 1 % in about 1.3 µs;
+   during start-up the buffer's inputs see VREF above its final value.
 
 Trim procedure
 --------------
@@ -561,7 +561,7 @@ range, not the RSS. The budget's last run:
 
 lizard-vref error budget at tt, 3.3 V, 27 C, mid-code
 
-Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each term's sigma at VREF.
+Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each term's sigma at VREF, and its ratio to the sigma of the 40-seed Monte Carlo.
 
 .. list-table::
    :header-rows: 1
@@ -573,20 +573,23 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - From
      - sigma mV
      - 3 sigma mV
+     - Term/MC
    * - V\_BE mismatch
      - Q1 (32) against Q2 (256), npn13G2 area
      - unit V\_BE 2.73 mV
-     - Q1 11.69, Q2 8.67 V/V
+     - Q1 11.70, Q2 8.67 V/V
      - simulation: offset at the bases
-     - 5.830
+     - 5.831
      - 17.49
+     - 1.059
    * - V\_BE mismatch
      - bias replica Q3 (8 units)
      - V\_BE 0.946 mV
-     - 1.875 V/V
+     - 1.877 V/V
      - simulation: offset at Q3's bases
-     - 1.774
-     - 5.32
+     - 1.776
+     - 5.33
+     - 0.323
    * - resistor mismatch
      - R1 against R\_PTAT (R2a and ladder)
      - R\_PTAT/R1 0.318 %
@@ -594,6 +597,7 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - hand: V\_PTAT·δ\_RR·VREF/VBG
      - 1.419
      - 4.26
+     - 0.258
    * - resistor mismatch
      - divider R\_top/R\_bot (3/20 units)
      - unit 0.609 %
@@ -601,6 +605,7 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - hand: VREF·R\_top/(R\_top+R\_bot)
      - 0.589
      - 1.77
+     - 0.107
    * - resistor mismatch
      - I\_b degeneration RS1/RS2
      - I\_b 0.072 %
@@ -608,20 +613,23 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - simulation: current at F1
      - 0.449
      - 1.35
+     - 0.082
    * - transistor mismatch
      - I\_b sources MB1/MB2
      - I\_b 0.032 %
      - 0.508 V x I\_b/I\_C 1.225
      - simulation: current at F1
-     - 0.200
+     - 0.201
      - 0.60
+     - 0.036
    * - transistor mismatch
      - cascodes MC1/MC2
-     - V\_G 2.224 mV
+     - V\_G 1.589 mV
      - 0.0017 V/V
      - simulation: offset at MC1's gate
-     - 0.004
+     - 0.003
      - 0.01
+     - 0.000
    * - transistor mismatch
      - driver MN
      - V\_G 0.748 mV
@@ -629,6 +637,7 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - simulation: offset at MN's gate
      - 0.000
      - 0.00
+     - 0.000
    * - transistor mismatch
      - output mirror MPD against MP (5)
      - V\_G 1.794 mV
@@ -636,34 +645,39 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
      - simulation: offset at MPD's gate
      - 0.004
      - 0.01
+     - 0.001
    * - folding attenuation
      - mirror MM1/MM2 after K\_I = 0.225
-     - I\_D 0.290 %
+     - I\_D 0.289 %
      - K\_I x 0.508 V
      - hand: K\_I·δ\_mirror·S\_F, S\_F simulated
      - 0.331
      - 0.99
+     - 0.060
    * - resistor absolute tolerance
      - all rppd together (res wcs against bcs)
      - kit res corners
      -
      - simulation: res corners, 27 C, 3.3 V
-     - 0.916
+     - 0.917
      - 2.75
+     -
    * - total
      - RSS of the mismatch terms
      -
      -
      - budget
-     - 6.312
+     - 6.314
      - 18.94
+     - 1.147
    * - total
      - Monte Carlo, vref bench, 40 seeds
      -
      -
      - signoff sim, tt
-     - 5.615
-     - 16.84
+     - 5.505
+     - 16.51
+     - 1.000
 
 Measured shares: the vref bench over the same 40 seeds with mismatch on one group of devices only (mm\_ok=0 on every other), all leaves from their schematics.
 
@@ -675,12 +689,12 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
      - Measured sigma mV
      - Measured/budget
    * - q1\_q2
-     - 5.830
-     - 5.208
+     - 5.831
+     - 5.209
      - 0.89
    * - q3
-     - 1.774
-     - 1.872
+     - 1.776
+     - 1.875
      - 1.06
    * - core\_resistors
      - 1.419
@@ -695,23 +709,23 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
      - 0.490
      - 1.00
    * - cascodes
-     - 0.004
      - 0.003
+     - 0.002
      - 0.86
    * - mirror
      - 0.331
-     - 0.322
+     - 0.323
      - 0.97
    * - rest
      - 0.004
      - 0.005
      - 1.33
    * - all groups, RSS
-     - 6.312
-     - 5.782
+     - 6.314
+     - 5.783
      - 0.92
 
-Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (-1.31 mV); the trim must reach the mismatch 3 sigma of the budget (18.9 mV) and the package offset (±8 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
+Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (-1.68 mV); the trim must reach the mismatch 3 sigma of the budget (18.9 mV) and the package offset (±8 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -724,80 +738,80 @@ Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus
      - Ladder down mV
      - Margin mV
    * - tt
-     - -2.62
-     - 29.6
+     - -2.97
+     - 29.9
      - 46.9
-     - 24.3
+     - 24.0
      - 48.5
-     - +17.4
+     - +17.0
    * - res\_wcs
-     - -5.25
-     - 32.2
+     - -5.60
+     - 32.5
      - 46.9
-     - 21.7
+     - 21.3
      - 48.5
-     - +14.7
+     - +14.4
    * - res\_bcs
-     - +0.25
-     - 26.7
+     - -0.10
+     - 27.0
      - 46.9
-     - 27.2
-     - 48.4
-     - +20.2
+     - 26.8
+     - 48.5
+     - +19.9
    * - hbt\_wcs
-     - +6.88
-     - 20.1
+     - +6.53
+     - 20.4
      - 46.9
-     - 33.8
+     - 33.5
      - 48.5
-     - +14.6
+     - +15.0
    * - hbt\_bcs
-     - -9.88
-     - 36.8
+     - -10.23
+     - 37.2
      - 46.9
-     - 17.1
+     - 16.7
      - 48.4
-     - +10.1
+     - +9.8
    * - mos\_ss
-     - -2.61
-     - 29.5
+     - -2.96
+     - 29.9
      - 46.9
-     - 24.3
-     - 48.4
-     - +17.4
+     - 24.0
+     - 48.5
+     - +17.0
    * - mos\_ff
-     - -2.64
-     - 29.6
+     - -2.99
+     - 29.9
      - 46.9
-     - 24.3
+     - 23.9
      - 48.5
-     - +17.4
+     - +17.0
    * - slow\_trim
-     - +4.27
-     - 22.7
+     - +3.92
+     - 23.0
      - 46.9
-     - 31.2
+     - 30.9
      - 48.5
-     - +17.2
+     - +17.6
    * - fast\_trim
-     - -7.03
-     - 34.0
+     - -7.38
+     - 34.3
      - 46.9
-     - 19.9
+     - 19.6
      - 48.4
-     - +13.0
+     - +12.6
 
-Needed: up 36.8 mV (hbt\_bcs), down 33.8 mV (hbt\_wcs); the ladder reaches up 46.9 and down 48.5 mV at tt; least margin +10.1 mV (hbt\_bcs).
+Needed: up 37.2 mV (hbt\_bcs), down 33.5 mV (hbt\_wcs); the ladder reaches up 46.9 and down 48.5 mV at tt; least margin +9.8 mV (hbt\_bcs).
 
 Notes
 
 - The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.63 and +2.87 mV).
 - The resistor term is V\_PTAT·δ\_RR alone. R1 also sets I\_C, so Q1's V\_BE falls by n·V\_T·δR1 as well; that adds 5.3 % to the term and is left out.
-- S\_F = 0.508 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1144 V per unit mirror error, against K\_I·S\_F = 0.1143 V.
-- The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.290 % at 4.68 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
+- S\_F = 0.508 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1146 V per unit mirror error, against K\_I·S\_F = 0.1145 V.
+- The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.289 % at 4.69 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
 - The bias mirror (MD, RD against MB, RS) and the replica cascode move both I\_b sources alike: they change K\_I, not the balance of the collectors, and have no term; their share is in group rest.
 
-Run: python3 -m budget run, 865 s.
+Run: python3 -m budget run, 696 s.
 
 .. end of generated budget
 
@@ -839,35 +853,35 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 0.103
      - 2.15
      - 0.384
-     - 0.455
-     - 0.603
-     - 0.587
-     - 0.0108
-     - 0.0092
-     - 1.337
+     - 0.456
+     - 0.604
+     - 0.588
+     - 0.0077
+     - 0.0066
+     - 1.338
      - 1.341
    * - 0.25
      - 0.225
-     - 4.68
-     - 0.290
-     - 0.993
-     - 0.993
-     - 0.967
-     - 0.0111
-     - 0.0095
-     - 1.475
-     - 1.470
+     - 4.69
+     - 0.289
+     - 0.994
+     - 0.994
+     - 0.968
+     - 0.0079
+     - 0.0068
+     - 1.476
+     - 1.471
    * - 0.5
-     - 0.468
-     - 9.74
+     - 0.469
+     - 9.75
      - 0.219
-     - 2.066
-     - 1.566
-     - 1.524
-     - 0.0119
-     - 0.0104
-     - 1.752
-     - 1.730
+     - 2.068
+     - 1.567
+     - 1.525
+     - 0.0084
+     - 0.0073
+     - 1.753
+     - 1.731
 
 .. list-table::
    :header-rows: 1
@@ -883,10 +897,10 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - Fold empties at, σ
    * - 0.125
      - 4.5:1
-     - 22.95
-     - 18.87
-     - 17.54
-     - 1198.49
+     - 22.96
+     - 18.88
+     - 16.52
+     - 1198.43
      - 97.8
      - 70.3
      - 2.6
@@ -894,19 +908,19 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 5:1
      - 25.49
      - 18.94
-     - 17.52
-     - 1198.47
-     - 102.6
-     - 73.9
+     - 16.54
+     - 1198.42
+     - 102.7
+     - 73.8
      - 5.2
    * - 0.5
      - 6:1
-     - 30.55
+     - 30.56
      - 19.01
-     - 17.44
-     - 1198.52
+     - 16.52
+     - 1198.47
      - 112.2
-     - 81.0
+     - 80.9
      - 9.0
 
 Notes
@@ -914,7 +928,7 @@ Notes
 - From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.61 in the measured shares.
 - 'Fold empties at' is the replica draw, in sigmas of Q3's own V\_BE spread (0.946 mV at K\_I = 0.25), that takes I\_MC to zero: K\_I over dK\_I/dV\_BE3 from the ±1 mV offset runs, a linear estimate. Beyond it the cascodes cut off and the amplifier no longer balances the collectors.
 
-Run: python3 -m budget ki-study (make ki\_study), 1291 s.
+Run: python3 -m budget ki-study (make ki\_study), 1036 s.
 
 .. end of generated ki_study
 
@@ -1199,7 +1213,7 @@ figures are in the design notes.
 
 .. generated records: written by scripts/datasheet.py; do not edit
 
-Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.312 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
+Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.314 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -1224,14 +1238,14 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 100.00 %
      - 16 to 49
      - 0
-     - -0.757 mV
+     - +0.757 mV
    * - tt
      - +8 mV
      - 10000
      - 100.00 %
      - 11 to 44
      - 0
-     - -0.757 mV
+     - +0.757 mV
    * - slow
      - -8 mV
      - 10000
@@ -1245,7 +1259,7 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 100.00 %
      - 12 to 45
      - 0
-     - +0.757 mV
+     - -0.757 mV
    * - slow
      - +8 mV
      - 10000
@@ -1273,7 +1287,7 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 100.00 %
      - 13 to 44
      - 0
-     - -0.757 mV
+     - +0.757 mV
 
 .. list-table::
    :header-rows: 1
@@ -1282,14 +1296,14 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - Noise 0.1 to 10 Hz, rms
      - Peak to peak (6.6 σ)
    * - tt
-     - 4.71 µV
-     - 31.1 µV
+     - 4.72 µV
+     - 31.2 µV
    * - slow
-     - 4.16 µV
-     - 27.4 µV
+     - 4.17 µV
+     - 27.5 µV
    * - fast
-     - 5.40 µV
-     - 35.7 µV
+     - 5.42 µV
+     - 35.8 µV
 
 .. end of generated records
 

@@ -67,10 +67,10 @@ def budget_sigma_mv(path):
     return sigma
 
 
-def read_rawfile(path):
+def read_rawfile(path, signed=False):
     """{vector: value} of a one-point ASCII rawfile."""
     try:
-        return read_raw(Path(path).read_text())
+        return read_raw(Path(path).read_text(), signed)
     except (OSError, ValueError, NoiseReadError) as error:
         raise RecordError(f"{path}: {error}") from None
 
@@ -96,7 +96,8 @@ def model_reads(folder, name, card, codes, offsets):
     # write takes few vectors by name: write all, and pick the parts' nodes
     body += [".control", "set filetype=ascii", "op", f"write {name}.raw all", ".endc"]
     run_deck(folder, name, card, body)
-    found = read_rawfile(folder / f"{name}.raw")
+    # the model's inner states sit near zero and may be slightly negative
+    found = read_rawfile(folder / f"{name}.raw", signed=True)
     try:
         return numpy.array([found[f"v(part{index})"] for index in range(len(codes))])
     except KeyError as error:

@@ -61,6 +61,14 @@ def test_garbled_file_fails():
         noise_shares.read_raw(GOOD.replace("\t3.0e-09\n", "\tnan\n", 1))
 
 
+def test_negative_value_fails_unless_signed():
+    negative = GOOD.replace("\t3.0e-09\n", "\t-3.0e-33\n", 1)
+    assert negative != GOOD
+    with pytest.raises(NoiseReadError):
+        noise_shares.read_raw(negative)
+    assert -3.0e-33 in noise_shares.read_raw(negative, signed=True).values()
+
+
 def test_no_device_contributions_fails():
     # a noise analysis without its points-per-summary argument gives only the totals
     lines = [
