@@ -604,6 +604,18 @@ With the cascodes changed, two of the 10 seeds at ss, 3.6 V and −20 °C aborte
 1e12`` (1 pA per volt from each node to ground); every seed there then settled, 17.9 to
 27.6 µs (``signoff sim benches/crossings.toml startup --corner slow_cold_high --samples 10``).
 
+Datasheet and records after the pending reasons
+-----------------------------------------------
+
+Once every drawn leaf had its layout key in every configuration, the run of
+``signoff/vref_core.toml`` held a DRC and an LVS item for vref_amp as well as for
+vref_core, and ``make datasheet_tables`` stopped on "2 drc items". The layout table now takes
+the item named after each leaf, and a test holds a report whose items name only a sibling.
+
+The model records then stopped on a model state of −3·10⁻³³ V: they read their operating
+point through the noise bench's rawfile reader, which refuses negative values, as a noise
+power must. The reader takes ``signed=True`` for operating points, and the model records use it.
+
 Noise from 0.1 to 10 Hz
 -----------------------
 
