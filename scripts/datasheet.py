@@ -264,20 +264,14 @@ def trim_steps():
 def layout_size(gds):
     """(width, height) in µm of the single top cell's bounding box."""
     try:
-        import klayout.db as db
+        from tools.gds import GdsError, load_top
     except ImportError as error:
         raise DatasheetError(f"KLayout's Python module is missing ({error})") from None
-    if not Path(gds).is_file():
-        raise DatasheetError(f"{gds}: no such file (make layout)")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise DatasheetError(f"{gds}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise DatasheetError(f"{gds}: {len(tops)} top cells")
-    box = tops[0].dbbox()
+        _, top = load_top(gds)
+    except GdsError as error:
+        raise DatasheetError(f"{gds}: {error} (make layout)") from None
+    box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise DatasheetError(f"{gds}: empty top cell")
     return box.width(), box.height()

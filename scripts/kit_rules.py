@@ -8,6 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.gds import GdsError, load_top  # noqa: E402
+
 # GDS layers from the kit's layer table
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -37,32 +41,6 @@ WIDE_METAL = [
     ("M5", (67, 0), [(f"M5.{rule}", *values) for rule, *values in METAL_N]),
     ("TM2", (134, 0), [("TM2.bR", 5.0, 50.0, 5.0)]),
 ]
-
-
-class CheckError(Exception):
-    pass
-
-
-def load_top(path, cell_name):
-    if not Path(path).is_file():
-        raise CheckError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"not a readable layout ({str(error).splitlines()[0]})")
-
-    if cell_name:
-        if not layout.has_cell(cell_name):
-            raise CheckError(f"no cell {cell_name}")
-        return layout, layout.cell(cell_name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"several top cells ({names}): name one with --cell")
-    return layout, tops[0]
 
 
 def region(layout, cell, layer):
@@ -160,8 +138,9 @@ def check_file(path, cell_name):
     """Print one line per rule and layer; return True when all ran clean."""
     try:
         layout, cell = load_top(path, cell_name)
-    except CheckError as error:
-        print(f"{path}: cannot check: {error}")
+    except GdsError as error:
+        hint = ": name one with --cell" if str(error).startswith("several top cells") else ""
+        print(f"{path}: cannot check: {error}{hint}")
         return False
 
     clean = True

@@ -29,6 +29,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.gds import GdsError, load_top  # noqa: E402
+
 # um: two steps of the 5 nm grid. The smallest slip in the core, one Q2 unit
 # exchanged with its Q1 neighbour, moves Q2's centroid by 6.3 um / 256 = 25 nm.
 TOLERANCE_UM = 0.01
@@ -141,17 +145,10 @@ def _device_instances(layout, cell, trans, found):
 def read_leaf(path):
     """Units, terminal nets and port labels of the one top cell in a GDS file."""
     path = Path(path)
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such GDS file (make layout builds it)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlacementError(f"{path}: not a readable GDS file: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PlacementError(f"{path}: {len(tops)} top cells, not one")
-    top = tops[0]
+        layout, top = load_top(path)
+    except GdsError as error:
+        raise PlacementError(f"{path}: {error} (make layout builds it)") from None
     dbu = layout.dbu
 
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

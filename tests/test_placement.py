@@ -309,14 +309,14 @@ def test_mos_terminals_traced(tmp_path):
 # missing or garbled inputs
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(PlacementError, match="no such GDS"):
+    with pytest.raises(PlacementError, match="no such file"):
         placement.read_leaf(tmp_path / "none.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "bad.gds"
     path.write_bytes(b"not a GDS file at all")
-    with pytest.raises(PlacementError, match="not a readable GDS"):
+    with pytest.raises(PlacementError, match="not a readable layout"):
         placement.read_leaf(path)
 
 
@@ -355,7 +355,7 @@ def test_command_fails_on_missing_gds(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "placement.py"), str(tmp_path / "none.gds")],
                          capture_output=True, text=True)
     assert run.returncode == 1
-    assert "no such GDS" in run.stderr
+    assert "no such file" in run.stderr
 
 
 # ---------------------------------------------------------------------------
