@@ -705,7 +705,7 @@ def read_model_card(path):
             parameters[name] = float(value)
         except ValueError:
             raise DatasheetError(f"{path}: unreadable parameter {word!r}") from None
-    for name in ("noise_white", "noise_flicker"):
+    for name in ("noise_white", "noise_flicker", "noise_exponent"):
         if name not in parameters or not math.isfinite(parameters[name]) or parameters[name] < 0:
             raise DatasheetError(f"{path}: no usable {name}")
     return parameters
@@ -773,8 +773,8 @@ def plot_noise(runs, axes):
         frequency, (density,) = read_wrdata(run_folder(runs, "noise_spectrum", corner) / "noise_spectrum.txt", 1)
         axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=f"{corner}, transistors")
         card = read_model_card(run_folder(runs, "model", corner) / "lizard_vref_fit.model")
-        exponent = card.get("noise_exponent", 1.0)
-        model = [1e9 * math.sqrt(card["noise_white"] + card["noise_flicker"] / value**exponent) for value in frequency]
+        model = [1e9 * math.sqrt(card["noise_white"] + card["noise_flicker"] / value ** card["noise_exponent"])
+                 for value in frequency]
         axes.loglog(frequency, model, "--", linewidth=0.8, color=COLOURS[corner], label=f"{corner}, model")
     axes.axvline(1e3, color="grey", linewidth=0.6)
     axes.set_xlabel("Frequency (Hz)")

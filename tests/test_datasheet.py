@@ -455,7 +455,7 @@ def test_garbled_model_log_fails(tmp_path, change):
 
 
 @pytest.mark.parametrize("change", [("noise_white=", "noise_wide="), ("vbe_ref=0.6539753476", "vbe_ref=0.65x"),
-                                    (".model", "* .model")])
+                                    (".model", "* .model"), ("noise_exponent=", "noise_power=")])
 def test_garbled_model_card_fails(tmp_path, change):
     path = tmp_path / "card.model"
     path.write_text((CASES / "datasheet_model_card.model").read_text().replace(*change))
