@@ -83,10 +83,11 @@ records: setup netlist layout own_extract
 
 # Crossings of the specification's ranges, outside sign-off: each block's
 # shortest bench once at each crossing of benches/crossings.toml, and the 10 us
-# start-up ramp over CROSSING_SEEDS fixed seeds at each seed's trimmed code. Every run
-# goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
+# start-up ramp over CROSSING_SEEDS fixed seeds at each seed's trimmed code. The seeds'
+# run also gives the nominal ramp and its rows, so startup is not in CROSSING_BENCHES.
+# Every run goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
 CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
-CROSSING_BENCHES := vref trim drift noise psrr loop startup startup_slow stuck_high
+CROSSING_BENCHES := vref trim drift noise psrr loop startup_slow stuck_high
 CROSSING_SEEDS := 10
 JOBS ?= 2
 # bias_ratio probes device currents by schematic name, so it runs on the schematics

@@ -240,6 +240,8 @@ def fit_ripple(frequency, gain, line):
     zeros = left_half(numpy.roots(numerator[::-1]))
     poles = left_half(numpy.roots(numpy.concatenate([poles[::-1], [1.0]])))
     real_zeros = sorted((zero for zero in zeros if abs(zero.imag) <= 1e-9 * abs(zero)), key=abs)
+    if not real_zeros:
+        raise FitError("supply fit: no real zero for the loop's second pole")
     second = real_zeros[0]
     rest = list(zeros)
     rest.remove(second)
