@@ -86,8 +86,10 @@ The column of
 extracted leaves names those that every simulation of the row took from their layout
 (capacitance only), as the run's netlists say; the other leaves, which are not drawn, are
 simulated from their schematics, so signoff itself reports each row as met "on the schematic". A
-figure over seeds gives its range or statistic and the number of fixed mismatch seeds. A missed stretch row gates nothing;
-every other row not met stands in `signoff/pending` with its reason.
+figure over seeds gives its range or statistic and the number of fixed mismatch seeds. Every
+row not met stands in `signoff/pending` with its reason, and so do the parts of the
+specification not built yet (the later release's curvature correction and package-shift
+offset). A missed stretch row is listed there too, but gates nothing.
 
 Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and the two
 start-up benches (`benches/startup_ramp.py`), which trim each corner or seed at 27 °C and 3.3 V
