@@ -142,8 +142,8 @@ The small-signal figures are taken at mid-code and the corner's temperature and 
 psrr and noise benches run. Their results are the model rows of the results table above.
 
 The model's supply term is linear in AVDD and the transistors' VREF bends with it, so the two
-supply terms differ by up to 41 µV at the ends of the range (fast, 85 °C, 3.0 V); the bench
-prints both.
+supply terms differ by up to 43 µV away from 3.3 V (slow, 3.6 V, 42 °C, in the model bench of
+the last sign-off run); the bench prints both at every compared point.
 `make model_records` uses the model for records too long for CI: trim yield over virtual parts
 drawn from the error budget's sigma with a package offset of ±8 mV, and the output noise from
 0.1 to 10 Hz (figures in the datasheet, with their run).
@@ -225,8 +225,9 @@ margin for the amplifier. A kind-analog row holds on the extracted netlists of e
 bench simulates (`signoff help spec`), and vref_bias, vref_out, vref_startup, vref_trim and
 vref_trimdec are not drawn yet, so both rows stand in `signoff/pending` with that reason until
 every leaf is drawn, and both configurations end SIGNOFF OPEN. Their items `ROW/schematic`, which
-simulate the extracted leaves, must pass: 1193.1 to 1203.5 mV for the core, 68.6 to 73.1° for the
-amplifier.
+simulate the extracted leaves, must pass: 1193.1 to 1203.5 mV for the core and 69.6 to 74.0° for
+the amplifier, at tt, slow and fast (`signoff run signoff/vref_core.toml` and
+`signoff/vref_amp.toml`).
 
 ## Using it
 
