@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools.trim_procedure import SimulationError, parse_vref, run_ngspice, trim
+from tools.trim_procedure import SimulationError, parse_vref, run_ngspice, trim_for_package
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "cells" / "lizard_vref.spice"
@@ -16,6 +16,9 @@ TESTER_TEMP = 27
 TESTER_SUPPLY = 3.3
 NOMINAL_VREF = 1.200
 TRIM_BITS = 6
+OFFSET_BITS = 4
+# OFFSET code of 0 mV
+OFFSET_ZERO_CODE = 8
 # the specification's junction temperatures, in the drift and model benches' steps
 SWEEP_TEMPERATURES = list(range(-20, 86, 5))
 
@@ -72,12 +75,15 @@ def write_spiceinit(directory):
     Path(directory, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False):
+def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False,
+               offset=OFFSET_ZERO_CODE):
     # The header carries the corner's .temp and vdd. A later .temp wins in ngspice
     # (.options temp does not), and the supply and trim levels are written as numbers
     # rather than {vdd}, so the tester's 27 C and 3.3 V hold at every corner.
     if not 0 <= code < 2**TRIM_BITS:
         raise ValueError(f"trim code {code} out of range")
+    if not 0 <= offset < 2**OFFSET_BITS:
+        raise ValueError(f"offset code {offset} out of range")
     lines = [
         f"* lizard-vref {name}",
         f".include {setup.header}",
@@ -91,11 +97,11 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=
         f".include {FIXTURE}",
         "",
         "* start guess of the operating point; a sweep sets its temperature with alterparam and reset",
-        f".param guess_code={code} guess_supply={supply} guess_temp={temperature}",
+        f".param guess_code={code} guess_offset={offset} guess_supply={supply} guess_temp={temperature}",
         f".include {START_GUESS}",
         "",
         f"vsupply supply 0 dc {supply} ac 1" if supply_ac else f"vsupply supply 0 {supply}",
-        f"xbench supply vref vref_fixture code={code} supply={supply}",
+        f"xbench supply vref vref_fixture code={code} supply={supply} offset={offset}",
         "",
         ".control",
         *control,
@@ -113,18 +119,21 @@ def check_temperatures(log, expected):
         raise SimulationError(f"analyses ran at {found} C, expected {list(expected)} C")
 
 
-def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False):
-    deck = write_deck(setup, name, code, supply, control, temperature, klu, supply_ac)
+def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False,
+             offset=OFFSET_ZERO_CODE):
+    deck = write_deck(setup, name, code, supply, control, temperature, klu, supply_ac, offset)
     return run_ngspice(deck, setup.directory)
 
 
-def read_vref(setup, name, code, supply, temperature=TESTER_TEMP):
-    log = simulate(setup, name, code, supply, ["op", "let vref_v = v(vref)", "print vref_v"], temperature)
+def read_vref(setup, name, code, supply, temperature=TESTER_TEMP, offset=OFFSET_ZERO_CODE):
+    log = simulate(setup, name, code, supply, ["op", "let vref_v = v(vref)", "print vref_v"], temperature,
+                   offset=offset)
     check_temperatures(log, [temperature])
     return parse_vref(log)
 
 
-def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",), supply_gain=False):
+def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",), supply_gain=False,
+                      offset=OFFSET_ZERO_CODE):
     """{node: [V at each temperature]} of nodes of the macro (vref, or xbench.xdut.NAME).
 
     With supply_gain, also "supply_gain": AVDD to VREF (V/V) at each operating
@@ -147,7 +156,7 @@ def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",), 
         if supply_gain:
             control += [f"ac lin 1 {SUPPLY_GAIN_HZ:g} {SUPPLY_GAIN_HZ:g}", f"let gain_{index} = real(v(vref))",
                         f"print gain_{index}"]
-    log = simulate(setup, name, code, supply, control, supply_ac=supply_gain)
+    log = simulate(setup, name, code, supply, control, supply_ac=supply_gain, offset=offset)
     # the AC run reports its temperature too
     check_temperatures(log, [temperature for temperature in temperatures for _ in range(1 + supply_gain)])
     found = {node: [parse_vref(log, f"node{position}_{index}") for index in range(len(temperatures))]
@@ -157,17 +166,43 @@ def sweep_temperature(setup, name, code, supply, temperatures, nodes=("vref",), 
     return found
 
 
-def trim_on_tester(setup):
+def trim_on_tester(setup, shift_mv=0.0):
     # Every read is a separate run of the same netlist in which only the trim
     # sources change, so each run draws the same mismatch from the header's seed.
     # The reads are numbered, so that a verifying read at code 16 or 48 keeps its own log.
     reads = []
 
-    def read_at_tester(code):
+    def read_at_tester(code, offset):
         reads.append(code)
-        return read_vref(setup, f"trim_read{len(reads)}_code{code}", code, TESTER_SUPPLY)
+        return read_vref(setup, f"trim_read{len(reads)}_code{code}", code, TESTER_SUPPLY, offset=offset)
 
-    return trim(read_at_tester)
+    return trim_for_package(read_at_tester, shift_mv)
+
+
+def drift_terms(values, temperatures, nominal=NOMINAL_VREF):
+    """Linear (ppm/C) and quadratic (ppm/C2) terms of VREF over the box, about its centre.
+
+    About the centre, a pure bow has no linear term, so the linear term is the
+    tilt that no curvature correction removes.
+    """
+    if len(values) != len(temperatures) or len(values) < 3:
+        raise ValueError("need one VREF per temperature, at three temperatures or more")
+    centre = (max(temperatures) + min(temperatures)) / 2
+    offsets = [temperature - centre for temperature in temperatures]
+    rows = [[1.0, x, x * x] for x in offsets]
+    # normal equations of the least-squares fit, solved by Gaussian elimination
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    vector = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(3)]
+    for pivot in range(3):
+        for below in range(pivot + 1, 3):
+            factor = matrix[below][pivot] / matrix[pivot][pivot]
+            matrix[below] = [a - factor * b for a, b in zip(matrix[below], matrix[pivot])]
+            vector[below] -= factor * vector[pivot]
+    terms = [0.0, 0.0, 0.0]
+    for row in reversed(range(3)):
+        known = sum(matrix[row][j] * terms[j] for j in range(row + 1, 3))
+        terms[row] = (vector[row] - known) / matrix[row][row]
+    return terms[1] / nominal * 1e6, terms[2] / nominal * 1e6
 
 
 def box_drift_ppm(values, temperatures, nominal=NOMINAL_VREF):
