@@ -11,7 +11,7 @@ VENV_STAMP := $(VENV)/requirements.txt
 SYSTEM_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(SYSTEM_PATH)
 
-CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec
+CELLS := vref_core vref_bias vref_amp vref_out vref_startup vref_trim vref_trimdec vref_offset vref_offsetdec
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist model model_records schematics guess setup test placement signoff readme records crossings layout_rules clean
@@ -87,7 +87,7 @@ records: setup netlist layout own_extract
 # run also gives the nominal ramp and its rows, so startup is not in CROSSING_BENCHES.
 # Every run goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
 CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
-CROSSING_BENCHES := vref trim drift noise psrr loop startup_slow stuck_high
+CROSSING_BENCHES := vref trim drift offset_ladder noise psrr loop startup_slow stuck_high
 CROSSING_SEEDS := 10
 JOBS ?= 2
 # bias_ratio probes device currents by schematic name, so it runs on the schematics

@@ -8,7 +8,7 @@
 
 * code, and the start guess of the operating point at that code; both the
 * code and the guess's temperature are set from the control block below
-.param guess_code=0 guess_supply={vdd} guess_temp=27
+.param guess_code=0 guess_offset=8 guess_supply={vdd} guess_temp=27
 .include benches/start_guess.spice
 
 vsupply supply 0 {vdd}

@@ -6,13 +6,13 @@
 vsupply AVDD 0 {vdd}
 
 * start guess of the operating point at mid-code; its temperature is the run's own, below
-.param guess_code=32 guess_supply={vdd} guess_temp=27
+.param guess_code=32 guess_offset=8 guess_supply={vdd} guess_temp=27
 .include benches/loop_guess.spice
 
 xcore VBG F1 F2 C3 E PT 0 vref_core
 xbias AVDD 0 VBG E IBP VCP C3 vref_bias
 xamp AVDD 0 IBP VCP F1 F2 EAO vref_amp
-xout AVDD 0 EAOB PG VREF VBG vref_out
+xout AVDD 0 EAOB PG VREF VBG OB vref_out
 xstart AVDD 0 PG VBG vref_startup
 xtrim PT
 + SEL[63] SEL[62] SEL[61] SEL[60] SEL[59] SEL[58] SEL[57] SEL[56] SEL[55] SEL[54] SEL[53] SEL[52] SEL[51] SEL[50] SEL[49] SEL[48]
@@ -26,6 +26,19 @@ xdecode AVDD 0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + SEL[31] SEL[30] SEL[29] SEL[28] SEL[27] SEL[26] SEL[25] SEL[24] SEL[23] SEL[22] SEL[21] SEL[20] SEL[19] SEL[18] SEL[17] SEL[16]
 + SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
 + vref_trimdec
+xoffset OB
++ OSEL[15] OSEL[14] OSEL[13] OSEL[12] OSEL[11] OSEL[10] OSEL[9] OSEL[8]
++ OSEL[7] OSEL[6] OSEL[5] OSEL[4] OSEL[3] OSEL[2] OSEL[1] OSEL[0]
++ 0 vref_offset
+xoffsetdecode AVDD 0 OFFSET3 OFFSET2 OFFSET1 OFFSET0
++ OSEL[15] OSEL[14] OSEL[13] OSEL[12] OSEL[11] OSEL[10] OSEL[9] OSEL[8]
++ OSEL[7] OSEL[6] OSEL[5] OSEL[4] OSEL[3] OSEL[2] OSEL[1] OSEL[0]
++ vref_offsetdec
+* OFFSET code 8
+voffset3 OFFSET3 0 {vdd}
+voffset2 OFFSET2 0 0
+voffset1 OFFSET1 0 0
+voffset0 OFFSET0 0 0
 vtrim5 TRIM5 0 {vdd}
 vtrim4 TRIM4 0 0
 vtrim3 TRIM3 0 0

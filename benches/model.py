@@ -7,7 +7,8 @@ tangents of VREF against AVDD at the same points; ripple(s) from an AC run at
 mid-code; the noise from three densities. The transistors are trimmed
 at 27 C and 3.3 V by the production procedure, and agree_mv is the largest
 difference of VREF at that code, at temperatures between the fit points and at
-both ends, at 3.0, 3.3 and 3.6 V. The code that the model's own trim picks is
+both ends, at 3.0, 3.3 and 3.6 V, and at OFFSET codes 0 and 15 (-8 and +7 mV)
+at 27 C and 3.3 V. The code that the model's own trim picks is
 printed beside it. The supply rejection and the noise density are compared at
 frequencies that the fits never see, as signed differences, model less
 transistors, at mid-code and the corner's temperature and supply, as the psrr and
@@ -29,6 +30,7 @@ from tools.bench_deck import (
     TESTER_SUPPLY,
     TESTER_TEMP,
     BenchSetup,
+    read_vref,
     simulate,
     sweep_temperature,
     trim_on_tester,
@@ -42,6 +44,8 @@ FIT_CODES = (0, 63)
 COMPARE_TEMPERATURES = [-20, -7, 17, 42, 70, 85]
 COMPARE_SUPPLIES = (3.0, 3.3, 3.6)
 MID_CODE = 32
+# OFFSET's end codes, judged at the trimmed code, 27 C and 3.3 V
+OFFSET_JUDGED = (0, 15)
 NODES = ("vref", "xbench.xdut.vbg", "xbench.xdut.e")
 
 # AC sweep of the psrr bench's density, from below the loop's dominant pole
@@ -178,6 +182,17 @@ def model_agreement(setup, parameters, code):
             for index, supply in enumerate(COMPARE_SUPPLIES)}
 
 
+def model_offsets(setup, parameters, code):
+    """{offset: VREF} of the model at one code, 27 C and 3.3 V, at OFFSET_JUDGED."""
+    lines = [f"vsupply avdd 0 {TESTER_SUPPLY:g}"]
+    for offset in OFFSET_JUDGED:
+        lines.append(f"nmodel{offset} avdd 0 vref{offset} lizard_vref_fit code={code} offset={offset}")
+    lines += [".control", "op", *[f"let vref_offset{offset} = v(vref{offset})" for offset in OFFSET_JUDGED],
+              *[f"print vref_offset{offset}" for offset in OFFSET_JUDGED], ".endc"]
+    log = model_deck(setup, f"model_offsets_code{code}", parameters, lines, TESTER_TEMP)
+    return {offset: parse_vref(log, f"vref_offset{offset}") for offset in OFFSET_JUDGED}
+
+
 def model_small_signal(setup, parameters, temperature):
     lines = [f"vsupply avdd 0 dc {setup.supply:g} ac 1", f"nmodel avdd 0 vref lizard_vref_fit code={MID_CODE}",
              ".control", AC_SWEEP, *rejection_lines("model"), *noise_lines("model"), ".endc"]
@@ -222,6 +237,9 @@ def main():
         transistors = {supply: sweep_temperature(setup, f"transistors_agreement_code{code}_{millivolts(supply)}",
                                                  code, supply, COMPARE_TEMPERATURES)["vref"]
                        for supply in COMPARE_SUPPLIES}
+        transistor_offsets = {offset: read_vref(setup, f"transistors_offset{offset}_code{code}", code, TESTER_SUPPLY,
+                                                TESTER_TEMP, offset=offset)
+                              for offset in OFFSET_JUDGED}
 
         # block runs for the parameters
         points = fit_runs(setup)
@@ -232,13 +250,20 @@ def main():
 
         # the model at the transistors' code, its own trim, its small-signal figures
         model = model_agreement(setup, parameters, code)
+        model_offset_values = model_offsets(setup, parameters, code)
         own_trim = model_trim(setup, parameters)
         model_rejections, model_densities = model_small_signal(setup, parameters, temperature)
 
         agree, worst = model_fit.largest_difference([transistors[supply] for supply in COMPARE_SUPPLIES],
                                                     [model[supply] for supply in COMPARE_SUPPLIES])
-        worst_supply = COMPARE_SUPPLIES[worst // len(COMPARE_TEMPERATURES)]
-        worst_temperature = COMPARE_TEMPERATURES[worst % len(COMPARE_TEMPERATURES)]
+        worst_place = (f"{COMPARE_TEMPERATURES[worst % len(COMPARE_TEMPERATURES)]} C and "
+                       f"{COMPARE_SUPPLIES[worst // len(COMPARE_TEMPERATURES)]:.1f} V")
+        offset_agree, offset_worst = model_fit.largest_difference(
+            [transistor_offsets[offset] for offset in OFFSET_JUDGED],
+            [model_offset_values[offset] for offset in OFFSET_JUDGED])
+        if offset_agree > agree:
+            agree = offset_agree
+            worst_place = f"OFFSET code {OFFSET_JUDGED[offset_worst]}, {TESTER_TEMP} C and {TESTER_SUPPLY:.1f} V"
         rejection_differences = [model_rejection - measured
                                  for model_rejection, measured in zip(model_rejections, rejections)]
         noise_differences = [model_fit.noise_difference_pct(model_densities[frequency], densities[frequency])
@@ -253,8 +278,12 @@ def main():
         for temperature_c, measured, modelled in zip(COMPARE_TEMPERATURES, transistors[supply], model[supply]):
             print(f"curve {supply:.1f} V {temperature_c:4d} C  {measured:.6f} V  {modelled:.6f} V  "
                   f"{1e3 * (modelled - measured):+.3f} mV")
+    for offset in OFFSET_JUDGED:
+        measured, modelled = transistor_offsets[offset], model_offset_values[offset]
+        print(f"offset code {offset:2d} {TESTER_TEMP} C {TESTER_SUPPLY:.1f} V  {measured:.6f} V  {modelled:.6f} V  "
+              f"{1e3 * (modelled - measured):+.3f} mV")
     print()
-    print(f"largest difference at {worst_temperature} C and {worst_supply:.1f} V")
+    print(f"largest difference at {worst_place}")
     print(" supply term from 3.3 V   transistors   model")
     for supply in COMPARE_SUPPLIES:
         if supply == TESTER_SUPPLY:

@@ -11,7 +11,7 @@ from pathlib import Path
 from budget.values import BudgetInputError
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("vref_core", "vref_bias", "vref_amp", "vref_out", "vref_startup", "vref_trim", "vref_trimdec")
+CELLS = ("vref_core", "vref_bias", "vref_amp", "vref_out", "vref_startup", "vref_trim", "vref_trimdec", "vref_offset", "vref_offsetdec")
 KIT_DEVICES = ("npn13G2", "rppd", "sg13_hv_nmos", "sg13_hv_pmos")
 PRODUCT_CONFIG = ROOT / "signoff" / "lizard_vref.toml"
 LIMITS = "signoff/lizard_vref.limits.toml"

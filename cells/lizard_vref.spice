@@ -1,6 +1,7 @@
 * lizard_vref top level (hand-written)
 
-.subckt lizard_vref AVDD AVSS TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF
+.subckt lizard_vref AVDD AVSS TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
++ OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0] VREF
 
 * core and bias
 xcore VBG F1 F2 C3 E PT AVSS vref_core
@@ -8,7 +9,7 @@ xbias AVDD AVSS VBG E IBP VCP C3 vref_bias
 
 * error amplifier and output
 xamp AVDD AVSS IBP VCP F1 F2 EAO vref_amp
-xout AVDD AVSS EAO PG VREF VBG vref_out
+xout AVDD AVSS EAO PG VREF VBG OB vref_out
 xstart AVDD AVSS PG VBG vref_startup
 
 * trim
@@ -32,5 +33,15 @@ xdecode AVDD AVSS TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 + SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8]
 + SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
 + vref_trimdec
+
+* package-shift offset: value trim at the bottom of R_bot
+xoffset OB
++ OSEL[15] OSEL[14] OSEL[13] OSEL[12] OSEL[11] OSEL[10] OSEL[9] OSEL[8]
++ OSEL[7] OSEL[6] OSEL[5] OSEL[4] OSEL[3] OSEL[2] OSEL[1] OSEL[0]
++ AVSS vref_offset
+xoffsetdecode AVDD AVSS OFFSET[3] OFFSET[2] OFFSET[1] OFFSET[0]
++ OSEL[15] OSEL[14] OSEL[13] OSEL[12] OSEL[11] OSEL[10] OSEL[9] OSEL[8]
++ OSEL[7] OSEL[6] OSEL[5] OSEL[4] OSEL[3] OSEL[2] OSEL[1] OSEL[0]
++ vref_offsetdec
 
 .ends lizard_vref

@@ -56,8 +56,18 @@ C {lab_pin.sym} 400 220 0 0 {name=l13 lab=E2,r1n[1:8]}
 C {lab_pin.sym} 400 280 0 0 {name=l14 lab=r1n[1:8],E}
 T {9 units of 2 x 2 um, 2.65 kohm: 20 uA a side at 27 C.
 Every core and ladder resistor is 2 um long, so all share one head fraction} 460 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R2A[0:24] w=2e-6 l=2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 220 0 0 {name=l15 lab=E,r2n[1:24]}
-C {lab_pin.sym} 0 280 0 0 {name=l16 lab=r2n[1:24],PT}
-T {25 units, 7.35 kohm: with the ladder at code 32 it puts the
-zero-TC point near 27 C (R_PTAT about 8.4 kohm)} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R2A[0:21] w=2e-6 l=2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 220 0 0 {name=l15 lab=E,r2n[1:21]}
+C {lab_pin.sym} 0 280 0 0 {name=l16 lab=r2n[1:21],R2P}
+T {22 units in series and a parallel quad, 6.54 kohm: with the ladder at code 32
+the corrected core trims to 1.200 V at 27 C (R_PTAT about 8.0 kohm)} 60 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 250 0 0 {name=R2AP[0:3] w=2e-6 l=2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 220 0 0 {name=l23 lab=R2P,R2P,R2P,R2P}
+C {lab_pin.sym} 200 280 0 0 {name=l24 lab=RS,RS,RS,RS}
+T {A quarter unit as four in parallel, so that every R2a unit is alike} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RSIL[0:10] w=1e-6 l=4e-6 model=rsil body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 420 0 0 {name=l21 lab=RS,rsn[1:10]}
+C {lab_pin.sym} 0 480 0 0 {name=l22 lab=rsn[1:10],PT}
+T {Curvature correction: 11 rsil units of 1 x 4 um, 0.40 kohm, 5 % of R_PTAT.
+rsil's TC1 (+3100 ppm/K against some +40 for the 2 um rppd units) makes R_PTAT/R1 rise
+by about 150 ppm/K, sized from the trimmed macro's quadratic drift term} 60 410 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {iopin.sym} -300 -40 0 0 {name=p3 lab=EAO}
 C {iopin.sym} -300 -10 0 0 {name=p4 lab=PG}
 C {iopin.sym} -300 20 0 0 {name=p5 lab=VREF}
 C {iopin.sym} -300 50 0 0 {name=p6 lab=VBG}
+C {iopin.sym} -300 80 0 0 {name=p7 lab=OB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPD l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -44,11 +45,12 @@ so C_comp of 21.6 pF sets a unity gain near 0.7 MHz. Without it C_comp would be 
 C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RT[0:2] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 20 0 0 {name=l15 lab=VREF,rtn[1:2]}
 C {lab_pin.sym} 400 80 0 0 {name=l16 lab=rtn[1:2],VBG}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RB[0:19] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 170 0 0 {name=l17 lab=VBG,rbn[1:19]}
-C {lab_pin.sym} 400 230 0 0 {name=l18 lab=rbn[1:19],AVSS}
-T {Divider of one 1 x 8 um unit: R_top/R_bot = 3/20 gives
-1.200 V from the 1.045 V zero-TC VBG, 25 uA in all} 460 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RB[0:15] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 170 0 0 {name=l17 lab=VBG,rbn[1:15]}
+C {lab_pin.sym} 400 230 0 0 {name=l18 lab=rbn[1:15],OB}
+T {Divider of one 1 x 8 um unit: R_top is 3 units, R_bot 16 units here and the rest in
+vref_offset, 1.33 units at OFFSET code 8. VREF/VBG = 1.1723 gives 1.200 V from the
+corrected core's 1.024 V zero-TC VBG, 27.5 uA in all} 460 100 0 0 0.2 0.2 {}
 C {capa.sym} 800 200 0 0 {name=CW1 value=30f}
 C {lab_pin.sym} 800 170 0 0 {name=l19 lab=VREF}
 C {lab_pin.sym} 800 230 0 0 {name=l20 lab=AVSS}

@@ -4,7 +4,8 @@
 Magic writes rppd without EXTBlock, which the kit's deck and Magic's own GDS
 reader both need to see a resistor. The kit's rppd cell draws EXTBlock over
 the resistor's pSD and SalBlock, so this does the same in each cell that holds
-rppd poly (PolyRes 128/0).
+rppd poly (PolyRes 128/0). rsil poly lies under RES (24/0) and gets its
+EXTBlock from Magic, so it is left alone.
 """
 
 import argparse
@@ -15,6 +16,7 @@ import klayout.db as db
 PSD = (14, 0)
 SALBLOCK = (28, 0)
 POLYRES = (128, 0)
+RES = (24, 0)
 EXTBLOCK = (111, 0)
 
 
@@ -30,7 +32,7 @@ def add_extblock(layout):
     target = layout.layer(*EXTBLOCK)
     count = 0
     for cell in layout.each_cell():
-        resistors = region(layout, cell, POLYRES)
+        resistors = region(layout, cell, POLYRES) - region(layout, cell, RES)
         if resistors.is_empty():
             continue
         implant = region(layout, cell, PSD) + region(layout, cell, SALBLOCK)

@@ -1,4 +1,4 @@
-# vref_core layout: npn13G2 array (Q1, Q2, the bias replica Q3) and the R1/R2a resistor row
+# vref_core layout: npn13G2 array (Q1, Q2, the bias replica Q3), the R1/R2a and rsil rows
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vref_core.tcl
 # Writes build/layout/vref_core_magic.gds; layout/extblock.py adds EXTBlock after it.
 # Units: um. Origin: emitter of the array's bottom-left dummy.
@@ -172,20 +172,32 @@ foreach net {VBG C1 C2 C3} {
 }
 
 # ---------------------------------------------------------------------------
-# Resistor row: 37 rppd units of 2 x 2 um at positions -18 to 18.
-# R1 (9) and R2a (25) both have their centroid at position 0; the middle
-# (0) and the two ends are dummies.
+# Resistor row: 37 rppd units of 2 x 2 um at positions -18 to 18, dummies at
+# both ends. R1 (9) and R2a (26: 22 in series and the parallel quad) both
+# have their centroid at position 0.
+# Below it, the rsil row: 13 units of 1 x 4 um at positions -6 to 6 on the
+# same pitch and axis, dummies at both ends.
 # ---------------------------------------------------------------------------
 set r_pitch 2.9
 set r_centre [expr {($columns - 1) * $pitch_x / 2}]
 set r_y -14.0
-set r1_positions {-16 -12 -8 -4 1 4 7 12 16}
-set dummy_positions {-18 0 18}
+set r1_positions {-16 -12 -8 -4 0 4 8 12 16}
+set quad_positions {-2 -1 1 2}
+set dummy_positions {-18 18}
+# rsil unit length: the rows, heads and tracks below follow it
+set s_length 4
+set s_half [expr {$s_length / 2.0}]
+set s_y [expr {$r_y - 7.5 - $s_half}]
+set s_last 6
 
 box values 0 0 0 0
 magic::gencell sg13g2::rppd runit w 2 l 2 m 1 nx 1 guard 0 bar 0
 set rdef [instance list celldef runit]
 select cell runit
+delete
+magic::gencell sg13g2::rsil sunit w 1 l $s_length m 1 nx 1 guard 0 bar 0
+set sdef [instance list celldef sunit]
+select cell sunit
 delete
 
 proc r_x {k} {
@@ -206,46 +218,81 @@ for {set k -18} {$k <= 18} {incr k} {
         rect m1 [expr {$x - 0.3}] [expr {$r_y - 2.4}] [expr {$x + 0.3}] [expr {$r_y - 1.3}]
     } elseif {[lsearch $r1_positions $k] >= 0} {
         lappend r1 $k
-    } else {
+    } elseif {[lsearch $quad_positions $k] < 0} {
         lappend r2a $k
     }
 }
 
-# Guard ring: substrate ties around the row
+# rsil chain from the right end, so that PT leaves on the left
+set rsil {}
+for {set k $s_last} {$k >= -$s_last} {incr k -1} {
+    set x [r_x $k]
+    box values $x $s_y $x $s_y
+    getcell $sdef child 0 0 parent $x $s_y
+    identify S_[expr {$k + $s_last}]
+    if {abs($k) == $s_last} {
+        # dummy: both heads to the guard ring
+        rect m1 [expr {$x - 0.3}] [expr {$s_y + $s_half + 0.1}] [expr {$x + 0.3}] [expr {$s_y + $s_half + 1.4}]
+        rect m1 [expr {$x - 0.3}] [expr {$s_y - $s_half - 1.4}] [expr {$x + 0.3}] [expr {$s_y - $s_half - 0.1}]
+    } else {
+        lappend rsil $k
+    }
+}
+
+# Guard rings: substrate ties around each row
+proc ring {left low right high} {
+    foreach {x1 y1 x2 y2} [list \
+            $left $low $right [expr {$low + 0.3}] \
+            $left [expr {$high - 0.3}] $right $high \
+            $left $low [expr {$left + 0.3}] $high \
+            [expr {$right - 0.3}] $low $right $high] {
+        rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        rect psc $x1 $y1 $x2 $y2
+    }
+}
 set g_left [expr {[r_x -18] - 2.1}]
 set g_right [expr {[r_x 18] + 2.1}]
 set g_low [expr {$r_y - 2.4}]
 set g_high [expr {$r_y + 2.4}]
-foreach {x1 y1 x2 y2} [list \
-        $g_left $g_low $g_right [expr {$g_low + 0.3}] \
-        $g_left [expr {$g_high - 0.3}] $g_right $g_high \
-        $g_left $g_low [expr {$g_left + 0.3}] $g_high \
-        [expr {$g_right - 0.3}] $g_low $g_right $g_high] {
-    rect psd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    rect psc $x1 $y1 $x2 $y2
+ring $g_left $g_low $g_right $g_high
+set s_left [expr {[r_x -$s_last] - 2.1}]
+set s_right [expr {[r_x $s_last] + 2.1}]
+set s_high [expr {$s_y + $s_half + 1.4}]
+ring $s_left [expr {$s_y - $s_half - 1.4}] $s_right $s_high
+# the rsil ring to the row's ring on Metal1, at both ends
+foreach xs [list [expr {$s_left + 0.15}] [expr {$s_right - 0.15}]] {
+    rect m1 [expr {$xs - 0.25}] [expr {$s_high - 0.3}] [expr {$xs + 0.25}] [expr {$g_low + 0.3}]
 }
 
-# Series chains, zig-zag: units n and n+1 join at the bottom for odd n and
-# at the top for even n. Tracks on Metal3, stubs from the heads on Metal2.
+# Series chains, zig-zag: units n and n+1 join at the bottom for even n and
+# at the top for odd n. Tracks on Metal3, stubs from the heads on Metal2.
 set track [dict create R2a_top [expr {$r_y + 3.25}] R1_top [expr {$r_y + 4.25}] \
-        R2a_bottom [expr {$r_y - 3.25}] R1_bottom [expr {$r_y - 4.25}]]
+        R2P [expr {$r_y + 5.25}] \
+        R2a_bottom [expr {$r_y - 3.25}] R1_bottom [expr {$r_y - 4.25}] \
+        RS [expr {$r_y - 5.25}] PT [expr {$s_y - $s_half - 2.25}]]
 set track_h 0.5
 
-proc stub {k side track_y} {
-    global r_y
-    set x [r_x $k]
+# Metal2 from a head (reach from the row's axis) to a track, via2 on the track
+proc stub {x row_y reach side track_y} {
     if {$side eq "top"} {
-        rect m2 [expr {$x - 0.2}] [expr {$r_y + 1.2}] [expr {$x + 0.2}] [expr {$track_y + 0.25}]
+        rect m2 [expr {$x - 0.2}] [expr {$row_y + $reach}] [expr {$x + 0.2}] [expr {$track_y + 0.25}]
     } else {
-        rect m2 [expr {$x - 0.2}] [expr {$track_y - 0.25}] [expr {$x + 0.2}] [expr {$r_y - 1.2}]
+        rect m2 [expr {$x - 0.2}] [expr {$track_y - 0.25}] [expr {$x + 0.2}] [expr {$row_y - $reach}]
     }
     cut via2 $x $track_y
+}
+
+proc r_stub {k side track_y} {
+    global r_y
+    stub [r_x $k] $r_y 1.2 $side $track_y
 }
 
 proc segment {x1 x2 track_y} {
     rect m3 [expr {$x1 - 0.25}] [expr {$track_y - 0.25}] [expr {$x2 + 0.25}] [expr {$track_y + 0.25}]
 }
 
+# Joins a chain; its free ends are the first unit's top head and the last
+# one's top head for an even count, bottom head for an odd one.
 proc chain {units name} {
     global track
     set top [dict get $track ${name}_top]
@@ -260,13 +307,14 @@ proc chain {units name} {
             set side top
             set y $top
         }
-        stub $a $side $y
-        stub $b $side $y
+        r_stub $a $side $y
+        r_stub $b $side $y
         segment [r_x $a] [r_x $b] $y
     }
-    # free ends: the first unit's top head and the last one's bottom head
-    stub [lindex $units 0] top $top
-    stub [lindex $units end] bottom $bottom
+}
+
+proc free_side {units} {
+    return [expr {[llength $units] % 2 == 0 ? "top" : "bottom"}]
 }
 
 chain $r1 R1
@@ -275,22 +323,54 @@ chain $r2a R2a
 # E2: R1's first unit, left along its top track and up to the E2 trunk
 set e2_x 2.0
 set y [dict get $track R1_top]
+r_stub [lindex $r1 0] top $y
 segment $e2_x [r_x [lindex $r1 0]] $y
 set yb [dict get $trunk_bottom E2]
 rect m3 [expr {$e2_x - 0.2}] $y [expr {$e2_x + 0.2}] [expr {$yb + $trunk_h}]
 cut via3 $e2_x [expr {$yb + $trunk_h / 2}]
 
-# E: both chains' last units, right along the bottom tracks and up to the E trunk
+# E: R1's last unit along its bottom track, R2a's along its top track (22
+# units end on top), right to the E line and up to the E trunk
 set e_x [expr {$g_right + 0.8}]
+r_stub [lindex $r1 end] [free_side $r1] [dict get $track R1_bottom]
 segment [r_x [lindex $r1 end]] $e_x [dict get $track R1_bottom]
-segment [r_x [lindex $r2a end]] $e_x [dict get $track R2a_bottom]
+r_stub [lindex $r2a end] [free_side $r2a] [dict get $track R2a_top]
+segment [r_x [lindex $r2a end]] $e_x [dict get $track R2a_top]
 set yb [dict get $trunk_bottom E]
 rect m3 [expr {$e_x - 0.2}] [expr {[dict get $track R1_bottom] - 0.25}] [expr {$e_x + 0.2}] [expr {$yb + $trunk_h}]
 cut via3 $e_x [expr {$yb + $trunk_h / 2}]
 
-# PT: R2a's first unit, left along its top track
+# R2P: R2a's first unit and the quad's top heads on a track above R1's
+set y [dict get $track R2P]
+r_stub [lindex $r2a 0] top $y
+foreach k $quad_positions {
+    r_stub $k top $y
+}
+segment [r_x [lindex $r2a 0]] [r_x [lindex $quad_positions end]] $y
+
+# RS: the quad's bottom heads and the rsil chain's first unit, on a track
+# between the rows
+set y [dict get $track RS]
+foreach k $quad_positions {
+    r_stub $k bottom $y
+}
+stub [r_x [lindex $rsil 0]] $s_y [expr {$s_half + 0.2}] top $y
+segment [r_x [lindex $quad_positions 0]] [r_x [lindex $rsil 0]] $y
+
+# rsil chain: neighbours joined head to head on Metal2, at the bottom for
+# even n and at the top for odd n
+for {set n 0} {$n < [llength $rsil] - 1} {incr n} {
+    set xa [r_x [lindex $rsil $n]]
+    set xb [r_x [lindex $rsil [expr {$n + 1}]]]
+    set yh [expr {$n % 2 == 0 ? $s_y - $s_half - 0.2 : $s_y + $s_half + 0.2}]
+    rect m2 [expr {min($xa, $xb) - 0.43}] [expr {$yh - 0.145}] [expr {max($xa, $xb) + 0.43}] [expr {$yh + 0.145}]
+}
+
+# PT: the rsil chain's last unit, left along a track below the rsil row
 set pt_x [expr {$g_left + 0.5}]
-segment $pt_x [r_x [lindex $r2a 0]] [dict get $track R2a_top]
+set y [dict get $track PT]
+stub [r_x [lindex $rsil end]] $s_y [expr {$s_half + 0.2}] [free_side $rsil] $y
+segment $pt_x [r_x [lindex $rsil end]] $y
 
 # bottom trunks
 rect m4 [expr {$e2_x - 0.2}] [dict get $trunk_bottom E2] [expr {$last_x + 0.5 + 0.2}] [expr {[dict get $trunk_bottom E2] + $trunk_h}]
@@ -309,7 +389,7 @@ pin C1 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C1] [expr {$first_x - 1.
 pin C2 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C2] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C2] + $trunk_h}]
 pin C3 m4 [expr {$first_x - 2.25}] [dict get $trunk_top C3] [expr {$first_x - 1.25}] [expr {[dict get $trunk_top C3] + $trunk_h}]
 pin E m4 [expr {$e_x - 0.2}] [dict get $trunk_bottom E] [expr {$e_x + 0.2}] [expr {[dict get $trunk_bottom E] + $trunk_h}]
-pin PT m3 [expr {$pt_x - 0.25}] [expr {[dict get $track R2a_top] - 0.25}] [expr {$pt_x + 0.75}] [expr {[dict get $track R2a_top] + 0.25}]
+pin PT m3 [expr {$pt_x - 0.25}] [expr {[dict get $track PT] - 0.25}] [expr {$pt_x + 0.75}] [expr {[dict get $track PT] + 0.25}]
 pin AVSS m1 $g_left [expr {$g_high - 0.3}] [expr {$g_left + 0.3}] $g_high
 # E2 is inner, but the benches probe xcore.e2: a label keeps its name
 box values [expr {$e2_x - 0.2}] [dict get $trunk_bottom E2] [expr {$e2_x + 0.2}] [expr {[dict get $trunk_bottom E2] + $trunk_h}]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the trim ladder and its decoder as xschem schematics."""
+"""Type out the trim ladder, the offset ladder and their decoders as xschem schematics."""
 
 import sys
 from pathlib import Path
@@ -21,6 +21,24 @@ UNIT_WIDTH = 21.0
 UNIT_LENGTH = 2.0
 SWITCH_WIDTH = 144.0
 SWITCH_FINGERS = 24
+
+# offset ladder: a value trim at the bottom of R_bot, 1 mV of VREF a code
+OFFSET_BITS = 4
+OFFSET_CODES = 16
+OFFSET_ZERO_CODE = 8
+OFFSET_STEP = 1.0e-3
+NOMINAL_VREF = 1.200
+# VREF/VBG at code 8, centred on the corrected core's zero-TC VBG by the drift bench's linear term
+DIVIDER_RATIO = 1.1723
+# R_top and R_bot's units in vref_out: rppd 1 x 8 um
+DIVIDER_UNIT_WIDTH = 1.0
+DIVIDER_UNIT_LENGTH = 8.0
+TOP_UNITS = 3
+BOTTOM_UNITS = 16
+OFFSET_SWITCH_WIDTH = 64.0
+OFFSET_SWITCH_FINGERS = 8
+# on resistance at 3.3 V, tt, 27 C; it is part of R_bot at every code
+OFFSET_SWITCH_OHMS = 23.0
 
 # decoder devices
 GATE_LENGTH = 0.45
@@ -86,10 +104,10 @@ class Schematic:
         if note:
             self.text(x - 40, y + 45, note, 0.15)
 
-    def resistor(self, name, x, y, plus, minus, note=None):
+    def resistor(self, name, x, y, plus, minus, note=None, width=UNIT_WIDTH, length=UNIT_LENGTH):
         # The body goes to AVSS, because a sub! node inside a subcircuit is local and floats.
         properties = (
-            f"name={name} w={number(UNIT_WIDTH)}e-6 l={number(UNIT_LENGTH)}e-6 "
+            f"name={name} w={number(width)}e-6 l={number(length)}e-6 "
             "model=rppd body=AVSS spiceprefix=X b=0 m=1"
         )
         self.instance("sg13g2_pr/rppd.sym", x, y, properties)
@@ -103,10 +121,18 @@ class Schematic:
         path.write_text("\n".join(header + self.lines) + "\n")
 
 
+def rppd_resistance(width, length):
+    """Ohms of an rppd of width x length um: the kit's model at 27 C, heads 70 ohm um, 260 ohm/sq."""
+    return (70.0 + 260.0 * length) / (width + 0.0116)
+
+
+def rppd_width(resistance, length):
+    """Width (um, to 0.01) of an rppd of the given length and resistance."""
+    return round((70.0 + 260.0 * length) / resistance - 0.0116, 2)
+
+
 def unit_resistance():
-    width = UNIT_WIDTH * 1e-6
-    length = UNIT_LENGTH * 1e-6
-    return 70.0e-6 / width + 260.0 * length / (width + 6.0e-9)
+    return rppd_resistance(UNIT_WIDTH, UNIT_LENGTH)
 
 
 def trim_ladder(folder):
@@ -133,6 +159,44 @@ def trim_ladder(folder):
     sheet.write(folder / "vref_trim.sch")
 
 
+def bottom_resistance(code):
+    """R_bot from VBG to AVSS at an OFFSET code, so that code k gives (k - 8) mV of VREF."""
+    top = TOP_UNITS * rppd_resistance(DIVIDER_UNIT_WIDTH, DIVIDER_UNIT_LENGTH)
+    ratio = DIVIDER_RATIO * (1 + (code - OFFSET_ZERO_CODE) * OFFSET_STEP / NOMINAL_VREF)
+    return top / (ratio - 1)
+
+
+def offset_ladder(folder):
+    sheet = Schematic()
+    sheet.text(0, -460, GENERATED, 0.3)
+    sheet.text(0, -410, "Code k closes switch k: R_bot ends at tap k, and VREF moves by (k - 8) mV at a fixed VBG.", 0.25)
+    sheet.text(0, -370, "Every segment is 8 um long, as R_bot's units, so all share one head fraction and R_top/R_bot has no TC.", 0.25)
+    sheet.text(0, -330, f"Segments are sized for exact 1 mV steps from VREF/VBG = {DIVIDER_RATIO:g} at code 8.", 0.25)
+
+    # port order is the order of the pin instances
+    sheet.port("iopin", 0, -250, "OB")
+    sheet.port("ipin", 0, -210, f"SEL[{OFFSET_CODES - 1}:0]")
+    sheet.port("iopin", 0, -170, "AVSS")
+
+    top = OFFSET_CODES - 1
+    main = BOTTOM_UNITS * rppd_resistance(DIVIDER_UNIT_WIDTH, DIVIDER_UNIT_LENGTH)
+    centre = bottom_resistance(top) - OFFSET_SWITCH_OHMS - main
+    width = rppd_width(centre, DIVIDER_UNIT_LENGTH)
+    sheet.resistor("RCENTRE", 0, 0, "OB", f"O[{top}]", f"{centre:.0f} ohm: R_bot to code 15 with vref_out's {BOTTOM_UNITS} units",
+                   width, DIVIDER_UNIT_LENGTH)
+    switch_note = f"{OFFSET_SWITCH_OHMS:.0f} ohm on at 3.3 V, tt, 27 C: under 0.1 % of R_bot"
+    for k in reversed(range(OFFSET_CODES)):
+        x = ((top - k) % 8) * 450
+        y = ((top - k) // 8 + 1) * 300
+        if k > 0:
+            segment = bottom_resistance(k - 1) - bottom_resistance(k)
+            width = rppd_width(segment, DIVIDER_UNIT_LENGTH)
+            sheet.resistor(f"RSEGMENT{k}", x, y, f"O[{k}]", f"O[{k - 1}]", f"{segment:.1f} ohm", width, DIVIDER_UNIT_LENGTH)
+        sheet.mos("nmos", f"MSWITCH{k}", x + 200, y, OFFSET_SWITCH_WIDTH, OFFSET_SWITCH_FINGERS,
+                  f"O[{k}]", f"SEL[{k}]", "AVSS", "AVSS", switch_note)
+    sheet.write(folder / "vref_offset.sch")
+
+
 class Decoder:
     def __init__(self, sheet):
         self.sheet = sheet
@@ -155,49 +219,63 @@ class Decoder:
             self.sheet.text(x - 40, y + 185, note, 0.15)
 
 
-def trim_decoder(folder):
+def decoder(folder, cell, port, bits, switch_note):
+    """Static decoder, BITS to 2**BITS: two predecoders of BITS/2 and one slice per output."""
+    outputs = 2**bits
+    half = bits // 2
+    group = 2**half
+    gate = {2: "NAND2", 3: "NAND3"}[half]
     sheet = Schematic()
     decoder = Decoder(sheet)
     sheet.text(0, -520, GENERATED, 0.3)
-    sheet.text(0, -470, "SEL[k] is high for TRIM = k only. Static CMOS on AVDD, so the only supply current is leakage.", 0.25)
-    sheet.text(0, -430, "Input inverters give BIT_N and BIT, two NAND3 predecoders give LOW[7:0] from TRIM[2:0] and HIGH[7:0]", 0.25)
-    sheet.text(0, -395, "from TRIM[5:3], and SEL[k] = HIGH[k / 8] and LOW[k % 8] through a NAND2 and an inverter.", 0.25)
+    sheet.text(0, -470, f"SEL[k] is high for {port} = k only. Static CMOS on AVDD, so the only supply current is leakage.", 0.25)
+    sheet.text(0, -430, f"Input inverters give BIT_N and BIT, two {gate} predecoders give LOW[{group - 1}:0] from {port}[{half - 1}:0] and HIGH[{group - 1}:0]", 0.25)
+    sheet.text(0, -395, f"from {port}[{bits - 1}:{half}], and SEL[k] = HIGH[k / {group}] and LOW[k % {group}] through a NAND2 and an inverter.", 0.25)
     sheet.text(0, -355, "L = 0.45 um on every device: the kit's minimum for hv nmos, 0.05 um above it for hv pmos.", 0.25)
 
     # port order is the order of the pin instances
     sheet.port("iopin", 0, -300, "AVDD")
     sheet.port("iopin", 0, -260, "AVSS")
-    sheet.port("ipin", 0, -220, f"TRIM[{BITS - 1}:0]")
-    sheet.port("opin", 0, -180, f"SEL[{UNITS - 1}:0]")
+    sheet.port("ipin", 0, -220, f"{port}[{bits - 1}:0]")
+    sheet.port("opin", 0, -180, f"SEL[{outputs - 1}:0]")
 
     # true and complement
-    for bit in range(BITS):
+    for bit in range(bits):
         x = bit * 400
-        decoder.inverter(f"COMPLEMENT{bit}", x, 0, f"TRIM[{bit}]", f"BIT_N[{bit}]",
-                         note="minimum size, one gate on TRIM")
-        decoder.inverter(f"TRUE{bit}", x + 180, 0, f"BIT_N[{bit}]", f"BIT[{bit}]", note="minimum size, 4 NAND3 loads")
+        decoder.inverter(f"COMPLEMENT{bit}", x, 0, f"{port}[{bit}]", f"BIT_N[{bit}]",
+                         note=f"minimum size, one gate on {port}")
+        decoder.inverter(f"TRUE{bit}", x + 180, 0, f"BIT_N[{bit}]", f"BIT[{bit}]",
+                         note=f"minimum size, {group // 2} {gate} loads")
 
     # predecoders
-    for group, name, first in ((0, "LOW", 0), (1, "HIGH", 3)):
-        for value in range(8):
+    for index, (name, first) in enumerate((("LOW", 0), ("HIGH", half))):
+        for value in range(group):
             x = value * 800
-            y = 400 + group * 400
+            y = 400 + index * 400
             inputs = []
-            for bit in reversed(range(3)):
+            for bit in reversed(range(half)):
                 true = value >> bit & 1
                 inputs.append(f"BIT[{first + bit}]" if true else f"BIT_N[{first + bit}]")
             decoder.nand(f"{name}{value}", x, y, inputs, f"{name}_N[{value}]", "minimum size, static")
             decoder.inverter(f"{name}DRIVE{value}", x + 500, y, f"{name}_N[{value}]", f"{name}[{value}]",
-                             note="minimum size, 8 NAND2 loads")
+                             note=f"minimum size, {group} NAND2 loads")
 
-    # final stage
-    driver_note = f"pmos {number(DRIVER_PMOS_WIDTH)}u pulls the switch gate (0.25 pF) to AVDD"
-    for k in range(UNITS):
+    # final stage: one slice per output
+    driver_note = f"pmos {number(DRIVER_PMOS_WIDTH)}u pulls the switch gate ({switch_note}) to AVDD"
+    for k in range(outputs):
         x = (k % 8) * 800
         y = 1300 + (k // 8) * 400
-        decoder.nand(f"SELECT{k}", x, y, [f"HIGH[{k // 8}]", f"LOW[{k % 8}]"], f"SEL_N[{k}]", "minimum size, static")
+        decoder.nand(f"SELECT{k}", x, y, [f"HIGH[{k // group}]", f"LOW[{k % group}]"], f"SEL_N[{k}]", "minimum size, static")
         decoder.inverter(f"DRIVE{k}", x + 400, y, f"SEL_N[{k}]", f"SEL[{k}]", DRIVER_PMOS_WIDTH, driver_note)
-    sheet.write(folder / "vref_trimdec.sch")
+    sheet.write(folder / f"{cell}.sch")
+
+
+def trim_decoder(folder):
+    decoder(folder, "vref_trimdec", "TRIM", BITS, "0.25 pF")
+
+
+def offset_decoder(folder):
+    decoder(folder, "vref_offsetdec", "OFFSET", OFFSET_BITS, "0.11 pF")
 
 
 if __name__ == "__main__":
@@ -206,3 +284,5 @@ if __name__ == "__main__":
     output.mkdir(parents=True, exist_ok=True)
     trim_ladder(output)
     trim_decoder(output)
+    offset_ladder(output)
+    offset_decoder(output)

@@ -2,13 +2,14 @@
 """Centroids of the matched device groups of a drawn leaf, read from its GDS.
 
 The units come from what is drawn: every instance of the kit's npn13G2 cell,
-every instance of a generated MOS cell, and every rppd body (PolyRes). Each
-unit's terminals are traced through the conductors (GatPoly, Cont, Metal1 to
-TopMetal1 and their vias) to the nets that the top cell's labels name:
+every instance of a generated MOS cell, and every poly resistor body
+(PolyRes): rppd, or rsil where RES covers the body. Each unit's terminals are
+traced through the conductors (GatPoly, Cont, Metal1 to TopMetal1 and their
+vias) to the nets that the top cell's labels name:
 
 - npn13G2: C, B and E where the kit cell's own text (TEXT, 63/0) puts them;
 - MOS: the gate poly, and each Metal1 strip over Activ (source or drain);
-- rppd: the GatPoly head at each end of the body.
+- rppd and rsil: the GatPoly head at each end of the body.
 
 A unit whose terminals all sit on one net is a dummy. The groups follow from
 the nets that the terminals reach, named by the top cell's labels, as each
@@ -41,6 +42,8 @@ TOLERANCE_UM = 0.01
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 POLYRES = (128, 0)
+# rsil's body is PolyRes under RES, with no pSD
+RES = (24, 0)
 KIT_TEXT = (63, 0)
 CONTACT = (6, 0)
 # conductors from the bottom up, each with the cut to the next
@@ -67,7 +70,7 @@ class PlacementError(Exception):
 
 @dataclass(eq=False)
 class Unit:
-    kind: str  # npn, mos or resistor
+    kind: str  # npn, mos, resistor (rppd) or rsil
     x: float  # um
     y: float
     terminals: dict  # name to net id; a MOS unit has gate, sd0, sd1
@@ -239,14 +242,17 @@ def read_leaf(path):
             units.append(Unit("mos", centre.x * dbu, centre.y * dbu, terminals))
 
     heads = db.Region(top.begin_shapes_rec(_layer(layout, GATPOLY))).merged()
+    silicided = db.Region(top.begin_shapes_rec(_layer(layout, RES))).merged()
     for body in db.Region(top.begin_shapes_rec(_layer(layout, POLYRES))).merged().each():
+        kind = "rsil" if silicided.interacting(db.Region(body)).count() else "resistor"
+        model = "rsil" if kind == "rsil" else "rppd"
         ends = heads.interacting(db.Region(body).sized(1))
         centre = body.bbox().center()
         where = f"{centre.x * dbu:.3f}, {centre.y * dbu:.3f} um"
         if ends.count() != 2:
-            raise PlacementError(f"{path}: rppd body at {where}: {ends.count()} heads, not two")
+            raise PlacementError(f"{path}: {model} body at {where}: {ends.count()} heads, not two")
         terminals = {f"head{index}": probe(["gatpoly"], _inside_point(head)) for index, head in enumerate(ends.each())}
-        units.append(Unit("resistor", centre.x * dbu, centre.y * dbu, terminals))
+        units.append(Unit(kind, centre.x * dbu, centre.y * dbu, terminals))
 
     if not units:
         raise PlacementError(f"{path}: no device units found")
@@ -279,23 +285,29 @@ def mos(gate, sd):
     return select
 
 
-def chain(start, end):
-    """Resistor units in series from one net to another, through nets that no other device reaches."""
+RESISTORS = ("resistor", "rsil")
+
+
+def chain(start, end, kind="resistor"):
+    """Resistor units of one kind in series from one net to another, through nets that no other device
+    reaches. The chain may hold units of either kind, and units in parallel (all from one net to one
+    other) as one step; those of the kind asked for are returned."""
     def select(leaf, units):
         here, goal = start(leaf), end(leaf)
-        resistors = [unit for unit in units if unit.kind == "resistor" and not unit.dummy]
+        resistors = [unit for unit in units if unit.kind in RESISTORS and not unit.dummy]
         path = []
         while here != goal:
             steps = [unit for unit in resistors if here in unit.nets and unit not in path]
-            if len(steps) != 1:
+            after = {net for unit in steps for net in unit.nets - {here}}
+            if len(after) != 1:
                 raise PlacementError(f"{leaf.name}: the resistor chain from {leaf.net_name(start(leaf))} "
                                      f"to {leaf.net_name(goal)} {'ends' if not steps else 'branches'} "
                                      f"at {leaf.net_name(here)}")
-            path.append(steps[0])
-            (here,) = steps[0].nets - {here}
+            path.extend(steps)
+            (here,) = after
         if not path:
             raise PlacementError(f"{leaf.name}: the resistor chain starts at its end")
-        return path
+        return [unit for unit in path if unit.kind == kind]
     return select
 
 
@@ -312,9 +324,11 @@ CORE = [
     Rule("Q1", "npn", "array", npn(port("C1")), 32),
     Rule("Q2", "npn", "array", npn(port("C2")), 256),
     Rule("Q3", "npn", "array", npn(port("C3")), 8),
-    # R1 runs from Q2's emitters (E2) to E, R2a from PT to E
+    # R1 runs from Q2's emitters (E2) to E; from PT, the rsil segment runs
+    # to RS, R2a's parallel quad to R2P and its series units to E
     Rule("R1", "resistor", "row", chain(port("E2"), port("E")), 9),
-    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 25),
+    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 26),
+    Rule("RSIL", "rsil", "row", chain(port("PT"), port("E"), "rsil"), 11),
 ]
 
 # DM, S1 and S2 are inner nets, labelled in the layout for this measure

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tools.bench_deck import write_spiceinit  # noqa: E402
 
-CELLS = ("vref_core", "vref_bias", "vref_amp", "vref_out", "vref_startup", "vref_trim", "vref_trimdec")
+CELLS = ("vref_core", "vref_bias", "vref_amp", "vref_out", "vref_startup", "vref_trim", "vref_trimdec", "vref_offset", "vref_offsetdec")
 
 # process, supply, temperature, res/cap/hbt, as in signoff/corners.toml
 CORNERS = {

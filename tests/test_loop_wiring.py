@@ -41,9 +41,9 @@ def top_level():
 
 
 def bench_name(node):
-    bit = re.fullmatch(r"TRIM\[(\d)\]", node)
+    bit = re.fullmatch(r"(TRIM|OFFSET)\[(\d)\]", node)
     if bit:
-        return f"TRIM{bit.group(1)}"
+        return f"{bit.group(1)}{bit.group(2)}"
     return PORTS.get(node, node)
 
 
@@ -61,5 +61,5 @@ def test_loop_bench_wiring_matches_the_top_level():
         assert bench[name] == (expected, cell), f"{name} in {LOOP.name} differs from {TOP_LEVEL.name}"
 
 
-def test_top_level_has_the_seven_blocks():
-    assert len(top_level()) == 7
+def test_top_level_has_the_nine_blocks():
+    assert len(top_level()) == 9

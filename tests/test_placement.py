@@ -27,8 +27,8 @@ BUILT = ROOT / "build" / "layout"
 TOLERANCE = placement.TOLERANCE_UM
 
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-GATPOLY, CONT, ACTIV, POLYRES = (5, 0), (6, 0), (1, 0), (128, 0)
-LABEL3 = (30, 25)
+GATPOLY, CONT, ACTIV, POLYRES, RES = (5, 0), (6, 0), (1, 0), (128, 0), (24, 0)
+LABEL1, LABEL3 = (8, 25), (30, 25)
 
 
 # ---------------------------------------------------------------------------
@@ -264,6 +264,70 @@ def test_resistor_chain_that_ends_short_fails(tmp_path):
         placement.measure(path, rules)
 
 
+# rppd and rsil in one chain: P, one rppd unit, an rppd pair in parallel, one rsil unit
+# on a row of its own, Q; a dummy of each kind at each end of its row
+
+def mixed_chain(path, rsil_x=0.0):
+    drawing = Drawing()
+
+    def body(x, y, rsil=False):
+        drawing.box(POLYRES, x - 1, y - 1, x + 1, y + 1)
+        if rsil:
+            drawing.box(RES, x - 1, y - 1, x + 1, y + 1)
+        for sign in (1, -1):
+            drawing.box(GATPOLY, x - 1, y + sign * 1.0, x + 1, y + sign * 1.4)
+
+    def pad(x, y):
+        drawing.box(CONT, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        drawing.box(METAL1, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+    for x, y, rsil in ((-6, 0, False), (6, 0, False), (-4, -10, True), (4, -10, True)):
+        body(x, y, rsil)
+        drawing.box(METAL1, x - 0.2, y - 1.4, x + 0.2, y + 1.4)
+        for sign in (1, -1):
+            drawing.box(CONT, x - 0.1, y + sign * 1.2 - 0.1, x + 0.1, y + sign * 1.2 + 0.1)
+    for x in (-3, 0, 3):
+        body(x, 0)
+        for sign in (1, -1):
+            pad(x, sign * 1.2)
+    body(rsil_x, -10, rsil=True)
+    for sign in (1, -1):
+        pad(rsil_x, -10 + sign * 1.2)
+    drawing.text(LABEL1, "P", -3, 1.2)
+    # the first unit's bottom to both of the pair's bottoms; the pair's tops joined
+    drawing.box(METAL1, -3.3, -1.35, 3.3, -1.05)
+    drawing.box(METAL1, -0.3, 1.05, 3.3, 1.35)
+    # the pair's top down on Metal2, across the bottom join, to the rsil unit's top
+    drawing.box(VIA1, 2.9, 1.1, 3.1, 1.3)
+    drawing.box(METAL2, 2.85, -7.65, 3.15, 1.35)
+    drawing.box(VIA1, 2.9, -7.6, 3.1, -7.4)
+    drawing.box(METAL1, rsil_x - 0.15, -7.65, 3.15, -7.35)
+    drawing.box(METAL1, rsil_x - 0.15, -8.8, rsil_x + 0.15, -7.35)
+    drawing.text(LABEL1, "Q", rsil_x, -11.2)
+    return drawing.write(path)
+
+
+MIXED_RULES = [Rule("R", "resistor", "row", chain(port("P"), port("Q")), 3),
+               Rule("S", "rsil", "row", chain(port("P"), port("Q"), "rsil"), 1)]
+
+
+def test_rsil_and_parallel_units_in_a_chain(tmp_path):
+    leaf, found = placement.measure(mixed_chain(tmp_path / "m.gds"), MIXED_RULES)
+    kinds = sorted((unit.kind, unit.x, unit.y) for unit in leaf.units)
+    assert kinds == [("resistor", x, 0.0) for x in (-6, -3, 0, 3, 6)] + [("rsil", x, -10.0) for x in (-4, 0, 4)]
+    assert sorted(unit.x for unit in leaf.groups["R"]) == [-3, 0, 3]
+    assert [(unit.x, unit.y) for unit in leaf.groups["S"]] == [(0.0, -10.0)]
+    assert placement.failures(found) == []
+
+
+def test_rsil_row_judged_on_its_own(tmp_path):
+    # the rsil unit 1 um right of its row's centre; the rppd row is unchanged
+    found = measured(mixed_chain(tmp_path / "m.gds", rsil_x=1.0), MIXED_RULES)
+    assert found["S"][1:] == pytest.approx((1.0, 0.0), abs=1e-6)
+    assert found["R"][1:] == pytest.approx((0.0, 0.0), abs=1e-6)
+    assert placement.failures(found) == ["S"]
+
+
 # MOS: a generated cell's gate poly over Activ and one Metal1 strip a side
 
 def test_mos_terminals_traced(tmp_path):
@@ -363,7 +427,7 @@ def test_command_fails_on_missing_gds(tmp_path):
 # ---------------------------------------------------------------------------
 
 UNITS = {
-    "vref_core": {"Q1": 32, "Q2": 256, "Q3": 8, "R1": 9, "R2a": 25},
+    "vref_core": {"Q1": 32, "Q2": 256, "Q3": 8, "R1": 9, "R2a": 26, "RSIL": 11},
     "vref_amp": {"MB1": 8, "MB2": 8, "MC1": 4, "MC2": 4, "MM1": 2, "MM2": 2, "RS1": 6, "RS2": 6},
 }
 

@@ -7,15 +7,17 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools import bench_deck
-from tools.bench_deck import BenchSetup, box_drift_ppm, read_vref
+from tools.bench_deck import BenchSetup, box_drift_ppm, drift_terms, read_vref
 from tools.trim_procedure import (
     SimulationError,
     TrimError,
     check_log,
     compute_code,
+    offset_code,
     parse_vref,
     run_ngspice,
     trim,
+    trim_for_package,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -282,9 +284,54 @@ def test_deck_reads_code_supply_and_temperature(tmp_path, monkeypatch):
     assert read_vref(fake_setup(tmp_path), "read", 16, 3.0) == 1.19949999
     deck = decks[0]
     assert "vsupply supply 0 3.0" in deck
-    assert "vref_fixture code=16 supply=3.0" in deck
-    assert ".param guess_code=16 guess_supply=3.0 guess_temp=27" in deck
+    assert "vref_fixture code=16 supply=3.0 offset=8" in deck
+    assert ".param guess_code=16 guess_offset=8 guess_supply=3.0 guess_temp=27" in deck
     assert ".temp 27" in deck
+
+
+def test_deck_reads_at_an_offset_code(tmp_path, monkeypatch):
+    good = read_case("trim_vref_good.txt")
+    decks = []
+
+    def simulator(deck, cwd):
+        decks.append(deck.read_text())
+        return good
+
+    monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
+    read_vref(fake_setup(tmp_path), "read", 16, 3.3, offset=15)
+    assert "vref_fixture code=16 supply=3.3 offset=15" in decks[0]
+    assert ".param guess_code=16 guess_offset=15 " in decks[0]
+
+
+def test_offset_code_out_of_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bench_deck.write_deck(fake_setup(tmp_path), "read", 32, 3.3, ["op"], offset=16)
+
+
+@pytest.mark.parametrize("shift, code", [(0, 8), (-5, 13), (7, 1), (-7, 15), (0.4, 8), (-0.6, 9), (-8, 15)])
+def test_offset_code_is_the_step_nearest_the_negative_shift(shift, code):
+    assert offset_code(shift) == code
+
+
+@pytest.mark.parametrize("shift", [-8.01, 7.01, 20, float("nan")])
+def test_offset_code_refuses_a_shift_outside_its_range(shift):
+    with pytest.raises(TrimError, match="outside -8 to \\+7 mV"):
+        offset_code(shift)
+
+
+@pytest.mark.parametrize("shift", [-8.0, -5.0, 0.0, 7.0])
+def test_package_trim_sets_offset_then_trims_to_the_shifted_target(shift):
+    reads = []
+
+    def read(code, offset):
+        reads.append((code, offset))
+        return 1.150 + 1.5e-3 * code + 1.0e-3 * (offset - 8)
+
+    result = trim_for_package(read, shift)
+    assert result.offset == offset_code(shift)
+    assert {offset for _, offset in reads} == {result.offset}
+    assert result.target == pytest.approx(1.200 - shift * 1e-3)
+    assert abs(result.vref - result.target) <= 0.75e-3
 
 
 def test_code_out_of_range_fails(tmp_path):
@@ -299,3 +346,16 @@ def test_failed_read_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
     with pytest.raises(SimulationError, match="operating point failed"):
         read_vref(fake_setup(tmp_path), "read", 16, 3.3)
+
+
+def test_drift_terms_of_a_known_curve():
+    temperatures = list(range(-20, 86, 5))
+    values = [1.2 + 2.4e-6 * (t - 32.5) + 3.6e-7 * (t - 32.5) ** 2 for t in temperatures]
+    linear, quadratic = drift_terms(values, temperatures)
+    assert linear == pytest.approx(2.0, rel=1e-6)
+    assert quadratic == pytest.approx(0.3, rel=1e-6)
+
+
+def test_drift_terms_need_three_temperatures():
+    with pytest.raises(ValueError):
+        drift_terms([1.2, 1.2], [0, 50])

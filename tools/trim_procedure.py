@@ -11,6 +11,12 @@ TOLERANCE = 1.0e-3
 CODES = 64
 READ_CODES = (16, 48)
 
+# package shift: OFFSET moves VREF by 1 mV a code, code 8 at 0 mV
+OFFSET_CODES = 16
+OFFSET_ZERO_CODE = 8
+OFFSET_STEP_MV = 1.0
+SHIFT_RANGE_MV = (-8.0, 7.0)
+
 # an operating point that falls back to a transient op is not settled DC
 LOG_FAILURES = re.compile(r"\berror\b|timestep too small|no convergence|transient op", re.IGNORECASE)
 LOG_SINGULAR = re.compile(r"singular", re.IGNORECASE)
@@ -31,6 +37,21 @@ class TrimResult:
     step: float
     vref: float
     readings: dict = field(default_factory=dict)
+    offset: int = OFFSET_ZERO_CODE
+    target: float = TARGET
+
+
+def offset_code(shift_mv):
+    """OFFSET code for a package shift of shift_mv: the code whose step is nearest -shift_mv.
+
+    A shift of -8 mV needs +8 mV, one code past the top; that last millivolt
+    falls to the PTAT trim.
+    """
+    low, high = SHIFT_RANGE_MV
+    if not low <= shift_mv <= high:
+        raise TrimError(f"package shift {shift_mv:g} mV is outside {low:g} to {high:+g} mV")
+    code = OFFSET_ZERO_CODE + math.floor(-shift_mv / OFFSET_STEP_MV + 0.5)
+    return min(max(code, 0), OFFSET_CODES - 1)
 
 
 def compute_code(code_a, vref_a, code_b, vref_b, target=TARGET, codes=CODES):
@@ -61,6 +82,19 @@ def trim(read_vref, target=TARGET, tolerance=TOLERANCE, read_codes=READ_CODES, c
             f"limit {tolerance * 1e3:.3f} mV"
         )
     return TrimResult(code=code, step=step, vref=vref, readings=readings)
+
+
+def trim_for_package(read_vref, shift_mv=0.0, tolerance=TOLERANCE, read_codes=READ_CODES, codes=CODES):
+    """Set OFFSET for the package shift, then trim TRIM to 1.200 V less the shift.
+
+    read_vref(code, offset) reads VREF at TRIM code and OFFSET offset.
+    """
+    offset = offset_code(shift_mv)
+    target = TARGET - shift_mv * 1e-3
+    result = trim(lambda code: read_vref(code, offset), target, tolerance, read_codes, codes)
+    result.offset = offset
+    result.target = target
+    return result
 
 
 def parse_vref(text, name="vref_v"):
