@@ -104,7 +104,7 @@ def compose(sigmas, point, process, monte_carlo, shares=None, seeds=20, samples=
         "",
         f"Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean",
         f"shift ({mc_shift * 1e3:+.2f} mV); the trim must reach the mismatch 3 sigma of the budget"
-        f" ({3 * total * 1e3:.1f} mV) and the package offset (±{budget_terms.PACKAGE_OFFSET_V * 1e3:.0f} mV) beyond it,",
+        f" ({3 * total * 1e3:.1f} mV) and the package shift that OFFSET leaves to it (±{budget_terms.PACKAGE_OFFSET_V * 1e3:.0f} mV) beyond it,",
         "and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.",
         "",
         markdown(["Corner", "Centre - 1.200 V, mV", "Need up mV", "Ladder up mV", "Need down mV", "Ladder down mV",

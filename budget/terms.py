@@ -20,7 +20,9 @@ POINT_NAMES = (
     "bottom_units", "output_units",
 )
 PROCESS_CORNERS = ("tt", "res_wcs", "res_bcs", "hbt_wcs", "hbt_bcs", "mos_ss", "mos_ff", "slow_trim", "fast_trim")
-PACKAGE_OFFSET_V = 8e-3
+# the part of a package shift that OFFSET leaves to the PTAT trim: a shift of -8 mV
+# needs one code past OFFSET's top, and any other shift leaves at most half a code
+PACKAGE_OFFSET_V = 1e-3
 # npn13G2 forward emission coefficient (model nf) times kT/q at 27 C
 THERMAL_VOLTAGE = 1.018 * 8.617333e-5 * 300.15
 TARGET_V = 1.200

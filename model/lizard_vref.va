@@ -1,11 +1,15 @@
 // lizard_vref: behavioural model of the trimmed bandgap reference
 //
-//   VREF = gain * (V_BE(T) + V_PTAT(T, code)) + V_base(T) + V_supply + offset
+//   VREF = divider(offset) * (V_BE(T) + V_PTAT(T, code)) + V_base(T) + V_supply + shift
 //
+//   divider(offset) = gain * (1 + offset_step * (offset - offset_zero))
+//                    (OFFSET[3:0] ends R_bot at one of 16 taps: 1 mV of VREF a code, code 8 at 0)
 //   V_BE(T)        = vg0 - (vg0 - vbe_ref) * T/tref - xti * VT * ln(T/tref)
 //   V_PTAT(T,code) = VT * ln(8) * (ratio(code) + ratio_tc(code) * (T - tref))
 //   ratio(code)    = ratio_base + ratio_step * code          (R_PTAT over R1, times two)
 //   ratio_tc(code) = ratio_tc_base + ratio_tc_step * code
+//                    (ratio_tc_base carries the curvature correction: R_PTAT's rsil part
+//                    rises against R1, and VT * ratio_tc * (T - tref) is the quadratic term)
 //   V_base(T)      = base_ref + base_tc1 * (T - tref) + base_tc2 * (T - tref)^2
 //                    (the core's base current in R_top: VREF is not gain * VBG)
 //   V_supply       = (line(T) + ripple(s)) * (AVDD - supply_ref)
@@ -35,7 +39,9 @@ module lizard_vref(avdd, avss, vref);
 
   // OpenVAF makes a parameter a model parameter unless it is marked as an instance parameter.
   (*type="instance"*) parameter real code = 32 from [0:63];
-  (*type="instance"*) parameter real offset = 0;
+  (*type="instance"*) parameter real offset = 8 from [0:15];
+  // a virtual part's error at VREF (V): its mismatch and package shift
+  (*type="instance"*) parameter real shift = 0;
 
   // V_BE of Q1
   parameter real tref = 300.15 from (0:inf);
@@ -49,8 +55,10 @@ module lizard_vref(avdd, avss, vref);
   parameter real ratio_tc_base = 0.0;
   parameter real ratio_tc_step = 0.0;
 
-  // divider and base current in R_top
-  parameter real gain = 1.15 from (0:inf);
+  // divider at OFFSET code offset_zero, its step a code, and base current in R_top
+  parameter real gain = 1.1723 from (0:inf);
+  parameter real offset_zero = 8;
+  parameter real offset_step = 8.333333e-4;
   parameter real base_ref = 0.0;
   parameter real base_tc1 = 0.0;
   parameter real base_tc2 = 0.0;
@@ -75,7 +83,7 @@ module lizard_vref(avdd, avss, vref);
   parameter real noise_exponent = 1.0 from (0:inf);
   parameter real rout = 100.0 from (0:inf);
 
-  real temp, vt, vbe, ratio, ratio_tc, vptat, vbase, vtarget;
+  real temp, vt, vbe, ratio, ratio_tc, vptat, vbase, divider, vtarget;
   real supply, line, w_loop, w_upper, feed, ripple;
 
   analog begin
@@ -110,7 +118,8 @@ module lizard_vref(avdd, avss, vref);
              + (upper_hz / upper_zero_hz) * (upper_hz / upper_zero_hz)
                * (feed - V(upper_state) - V(upper_rate) / upper_q);
 
-    vtarget = gain * (vbe + vptat) + vbase + line * supply + ripple + offset;
+    divider = gain * (1 + offset_step * (offset - offset_zero));
+    vtarget = divider * (vbe + vptat) + vbase + line * supply + ripple + shift;
 
     // Norton output; the noise current gives its density across rout
     I(vref, avss) <+ (V(vref, avss) - vtarget) / rout;

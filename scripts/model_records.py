@@ -2,9 +2,13 @@
 """Records too long for CI, from the Verilog-A model at each corner.
 
 Trim yield: virtual parts whose untrimmed VREF is offset by a draw from the
-error budget's sigma plus a package shift of -8, 0 or +8 mV are trimmed by the
-production procedure at 27 C and 3.3 V; a part passes when it ends within
-+-1.0 mV of 1.200 V. Noise: the model's output noise from 0.1 to 10 Hz.
+error budget's sigma are trimmed by the production procedure at 27 C and 3.3 V
+for a package shift of -8, 0 or +7 mV: OFFSET takes the shift, and TRIM trims
+the die to 1.200 V less it. A die passes when it ends within +-1.0 mV of that
+target. Packaging then adds the shift and its random part, 4 or 8 mV (3 sigma,
+"Voltage Shift in Plastic-Packaged Bandgap References", section III.C), and
+the record gives the share of packaged parts within +-1.0 mV of 1.200 V.
+Noise: the model's output noise from 0.1 to 10 Hz.
 
 The model's parameters are those that the model bench fitted at each corner
 in a sign-off run (spec/model/CORNER/lizard_vref_fit.model).
@@ -26,10 +30,12 @@ sys.path.insert(0, str(ROOT))
 from benches.noise_shares import NoiseReadError, read_raw  # noqa: E402
 from budget.table import read_csv  # noqa: E402
 from budget.values import BudgetInputError  # noqa: E402
-from tools.trim_procedure import READ_CODES, TARGET, TOLERANCE, TrimError, compute_code  # noqa: E402
+from tools.trim_procedure import READ_CODES, TARGET, TOLERANCE, TrimError, compute_code, offset_code  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-SHIFTS_MV = (-8.0, 0.0, 8.0)
+SHIFTS_MV = (-8.0, 0.0, 7.0)
+# random part of the package shift, 3 sigma
+PACKAGE_RANDOM_3SIGMA_MV = (4.0, 8.0)
 TESTER_TEMP = 27
 TESTER_SUPPLY = 3.3
 OSDI = ROOT / "build" / "model" / "lizard_vref.osdi"
@@ -37,10 +43,11 @@ BAND = (0.1, 10.0)
 # peak to peak of Gaussian noise, taken as 6.6 sigma
 PEAK_TO_PEAK = 6.6
 ASSUMPTIONS = (
-    "Trim yield assumes: a part's mismatch and package shift move its VREF alone, normal with the budget's sigma;",
+    "Trim yield assumes: a part's mismatch moves its VREF alone, normal with the budget's sigma;",
     "its trim step, slope and curvature are those of the corner's model card; the tester reads VREF exactly.",
     "The model is linear in the code, so a part lands within half a step whenever its code stays within 0 to 63:",
     "the yield tests the trim range alone, not a step error, a reading error or a non-linear ladder.",
+    "The package's random part is normal and independent of the die; the shift's own TC is not in these figures.",
 )
 
 
@@ -88,11 +95,12 @@ def run_deck(folder, name, card, body):
         raise RecordError(f"ngspice failed on {deck}; see {name}.log")
 
 
-def model_reads(folder, name, card, codes, offsets):
-    """VREF of each virtual part at its code, 27 C and 3.3 V."""
+def model_reads(folder, name, card, codes, errors, offset):
+    """VREF of each virtual part at its TRIM code and the OFFSET code, 27 C and 3.3 V."""
     body = [f".temp {TESTER_TEMP}", f"vsupply avdd 0 {TESTER_SUPPLY}"]
-    for index, (code, offset) in enumerate(zip(codes, offsets)):
-        body.append(f"npart{index} avdd 0 part{index} lizard_vref_fit code={int(code)} offset={offset:.9g}")
+    for index, (code, error) in enumerate(zip(codes, errors)):
+        body.append(f"npart{index} avdd 0 part{index} lizard_vref_fit code={int(code)} offset={offset} "
+                    f"shift={error:.9g}")
     # write takes few vectors by name: write all, and pick the parts' nodes
     body += [".control", "set filetype=ascii", "op", f"write {name}.raw all", ".endc"]
     run_deck(folder, name, card, body)
@@ -104,21 +112,26 @@ def model_reads(folder, name, card, codes, offsets):
         raise RecordError(f"{name}.raw lacks {error}") from None
 
 
-def trim_parts(folder, corner, card, offsets):
-    """Codes and final VREF of every part after the production trim on the model."""
+def trim_parts(folder, corner, card, errors, shift_mv):
+    """OFFSET code, TRIM codes and final die VREF of every part after the production trim on the model."""
     low, high = READ_CODES
-    parts = len(offsets)
+    parts = len(errors)
+    try:
+        offset = offset_code(shift_mv)
+    except TrimError as error:
+        raise RecordError(str(error)) from None
+    target = TARGET - shift_mv * 1e-3
     readings = model_reads(folder, f"{corner}_read", card, [low] * parts + [high] * parts,
-                           numpy.concatenate([offsets, offsets]))
+                           numpy.concatenate([errors, errors]), offset)
     codes = []
     for index in range(parts):
         try:
-            _, code = compute_code(low, readings[index], high, readings[parts + index])
+            _, code = compute_code(low, readings[index], high, readings[parts + index], target)
         except TrimError as error:
             raise RecordError(f"{corner} part {index}: {error}") from None
         codes.append(code)
-    final = model_reads(folder, f"{corner}_verify", card, codes, offsets)
-    return numpy.array(codes), final
+    final = model_reads(folder, f"{corner}_verify", card, codes, errors, offset)
+    return offset, target, numpy.array(codes), final
 
 
 def band_noise(folder, corner, card):
@@ -153,20 +166,25 @@ def main():
             card = read_card(Path(args.run) / "spec" / "model" / corner / "lizard_vref_fit.model")
             generator = numpy.random.default_rng([args.seed, CORNERS.index(corner)])
             mismatch = generator.normal(0.0, sigma * 1e-3, args.parts)
+            # one draw of the package's random part for every part, scaled to each 3 sigma
+            package = generator.normal(0.0, 1.0, args.parts)
             for shift in SHIFTS_MV:
-                offsets = mismatch + shift * 1e-3
-                codes, final = trim_parts(out, f"{corner}_shift{shift:+.0f}".replace("+", "p").replace("-", "m"),
-                                          card, offsets)
-                error = final - TARGET
+                offset, target, codes, final = trim_parts(
+                    out, f"{corner}_shift{shift:+.0f}".replace("+", "p").replace("-", "m"), card, mismatch, shift)
+                error = final - target
                 passed = numpy.abs(error) <= TOLERANCE
                 ends = (codes == 0) | (codes == 63)
-                rows.append({
-                    "corner": corner, "shift_mv": shift, "parts": args.parts,
+                row = {
+                    "corner": corner, "shift_mv": shift, "offset_code": offset, "parts": args.parts,
                     "yield_pct": 100 * passed.mean(),
                     "at_range_end": int(ends.sum()),
                     "worst_error_mv": 1e3 * error[numpy.argmax(numpy.abs(error))],
                     "code_min": int(codes.min()), "code_max": int(codes.max()),
-                })
+                }
+                for spread in PACKAGE_RANDOM_3SIGMA_MV:
+                    packaged = final + shift * 1e-3 + package * spread / 3 * 1e-3
+                    row[f"packaged_{spread:.0f}mv_pct"] = 100 * (numpy.abs(packaged - TARGET) <= TOLERANCE).mean()
+                rows.append(row)
             noise[corner] = band_noise(out, corner, card)
     except RecordError as error:
         print(f"model records failed: {error}", file=sys.stderr)
@@ -178,13 +196,17 @@ def main():
         "",
         *ASSUMPTIONS,
         "",
-        "| Corner | Package shift | Parts | Within +-1.0 mV | Codes used | At a range end | Worst error |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Package shift | OFFSET | Parts | Die within +-1.0 mV | Codes used | At a range end | Worst die error "
+        + "".join(f"| Packaged within +-1.0 mV, random {spread:.0f} mV 3 sigma " for spread in PACKAGE_RANDOM_3SIGMA_MV)
+        + "|",
+        "|---|---|---|---|---|---|---|---|" + "---|" * len(PACKAGE_RANDOM_3SIGMA_MV),
     ]
     for row in rows:
-        lines.append(f"| {row['corner']} | {row['shift_mv']:+.0f} mV | {row['parts']} | {row['yield_pct']:.2f} % | "
-                     f"{row['code_min']} to {row['code_max']} | {row['at_range_end']} | "
-                     f"{row['worst_error_mv']:+.3f} mV |")
+        lines.append(f"| {row['corner']} | {row['shift_mv']:+.0f} mV | {row['offset_code']} | {row['parts']} | "
+                     f"{row['yield_pct']:.2f} % | {row['code_min']} to {row['code_max']} | {row['at_range_end']} | "
+                     f"{row['worst_error_mv']:+.3f} mV "
+                     + "".join(f"| {row[f'packaged_{spread:.0f}mv_pct']:.1f} % " for spread in PACKAGE_RANDOM_3SIGMA_MV)
+                     + "|")
     lines += ["", f"| Corner | Output noise {BAND[0]:g} to {BAND[1]:g} Hz, rms | peak to peak ({PEAK_TO_PEAK} sigma) |",
               "|---|---|---|"]
     for corner in CORNERS:

@@ -51,7 +51,7 @@ def test_ptat_fit_needs_two_codes():
 
 def test_base_fit_is_vref_less_divided_vbg():
     vbg = numpy.full(5, 1.042)
-    vref = 1.15 * vbg + model_fit.base_curve(KELVIN, 4.8e-4, 4.6e-6, 7.5e-9)
+    vref = model_fit.DIVIDER_GAIN * vbg + model_fit.base_curve(KELVIN, 4.8e-4, 4.6e-6, 7.5e-9)
     assert model_fit.fit_base(KELVIN, vref, vbg) == pytest.approx((4.8e-4, 4.6e-6, 7.5e-9), rel=1e-6)
 
 
@@ -172,5 +172,20 @@ def test_compiled_model_takes_the_code_on_its_instance(compiled):
     lines = ["vsupply avdd 0 dc 3.3", "nlow avdd 0 low lizard_vref_fit code=31", "nhigh avdd 0 high lizard_vref_fit code=32",
              ".control", "op", "let value_step = v(high) - v(low)", "print value_step", ".endc"]
     values = run_model(compiled, lines)
-    # 1.15 VT ln 8 ratio_step at 27 C
-    assert values["value_step"] == pytest.approx(1.515e-3, rel=1e-3)
+    # gain VT ln 8 ratio_step at 27 C
+    step = KNOWN.gain * model_fit.thermal_voltage(model_fit.TREF) * math.log(8) * KNOWN.ratio_step
+    assert values["value_step"] == pytest.approx(step, rel=1e-5)
+
+
+def test_compiled_model_takes_the_offset_code_on_its_instance(compiled):
+    lines = ["vsupply avdd 0 dc 3.3", "nlow avdd 0 low lizard_vref_fit code=32 offset=0",
+             "nzero avdd 0 zero lizard_vref_fit code=32", "nhigh avdd 0 high lizard_vref_fit code=32 offset=15",
+             ".control", "op", "let value_low = v(low)", "let value_zero = v(zero)", "let value_high = v(high)",
+             "print value_low", "print value_zero", "print value_high", ".endc"]
+    values = run_model(compiled, lines)
+    kelvin = numpy.array([model_fit.TREF])
+    for name, offset in (("low", 0), ("zero", 8), ("high", 15)):
+        expected = model_fit.vref_curve(KNOWN, kelvin, 32, 3.3, offset)[0]
+        assert values[f"value_{name}"] == pytest.approx(expected, abs=1e-6)
+    # about 1 mV a code
+    assert values["value_high"] - values["value_zero"] == pytest.approx(7e-3, rel=0.02)

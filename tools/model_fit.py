@@ -12,13 +12,16 @@ from dataclasses import asdict, dataclass
 
 import numpy
 
+from scripts.make_trim_schematics import DIVIDER_RATIO, NOMINAL_VREF, OFFSET_STEP, OFFSET_ZERO_CODE
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 TREF = 27 + KELVIN
 EMITTER_RATIO = 8
-# R_top over R_bot is 3 over 20 units of one rppd size
-DIVIDER_GAIN = 23 / 20
+# VREF over VBG at OFFSET code 8, and its relative step a code, as the offset ladder is sized
+DIVIDER_GAIN = DIVIDER_RATIO
+OFFSET_GAIN_STEP = OFFSET_STEP / NOMINAL_VREF
 
 
 class FitError(Exception):
@@ -53,6 +56,8 @@ class ModelParameters:
     noise_flicker: float
     noise_exponent: float
     gain: float = DIVIDER_GAIN
+    offset_zero: float = OFFSET_ZERO_CODE
+    offset_step: float = OFFSET_GAIN_STEP
     tref: float = TREF
 
     def card(self, name="lizard_vref_fit"):
@@ -324,12 +329,13 @@ def fit_noise(frequencies, densities):
     return white, flicker, exponent
 
 
-def vref_curve(parameters, kelvin, code, supply):
+def vref_curve(parameters, kelvin, code, supply, offset=OFFSET_ZERO_CODE):
     """VREF of the model's DC equations, as model/lizard_vref.va gives it."""
     p = parameters
     core = vbe_curve(kelvin, p.vbe_ref, p.vg0, p.xti, p.tref) + ptat_curve(
         kelvin, code, p.ratio_base, p.ratio_step, p.ratio_tc_base, p.ratio_tc_step, p.tref)
-    return (p.gain * core + base_curve(kelvin, p.base_ref, p.base_tc1, p.base_tc2, p.tref)
+    divider = p.gain * (1 + p.offset_step * (offset - p.offset_zero))
+    return (divider * core + base_curve(kelvin, p.base_ref, p.base_tc1, p.base_tc2, p.tref)
             + line_curve(kelvin, p.line_ref, p.line_tc1, p.line_tc2, p.tref) * (supply - p.supply_ref))
 
 

@@ -33,7 +33,8 @@ The mirror's current error passes the cascode into the collector, where the loop
 against I_b, so it reaches the core as K_I·δ_mirror; the same run with current drawn at EAO
 confirms the factor. The absolute tolerance moves every part alike. It is not added to the
 mismatch RSS but enters the trim range with the other process corners: the trim must reach the
-mismatch 3σ and the ±8 mV package offset beyond each corner's mid-code VREF.
+mismatch 3σ and the ±1 mV of package shift that OFFSET leaves to the PTAT trim beyond each
+corner's mid-code VREF.
 
 The measured shares repeat the Monte Carlo on the schematics with the mismatch of one group of
 devices only (`mm_ok=0` on every other instance), so each group's sigma is seen apart.
