@@ -6,18 +6,33 @@ DATASHEET_BENCHES := drift ladder noise psrr loop startup startup_slow model noi
 # the sign-off run whose figures fill the tables
 DATASHEET_RUN ?= build/signoff/lizard_vref
 
-.PHONY: datasheet datasheet_tables
+.PHONY: datasheet datasheet_tables first_release_drift
+
+# The first release, before the curvature correction, for the drift plot's comparison:
+# its drift bench at the three corners, run in a worktree of that commit. The worktree
+# borrows this tree's virtual environment, which -o keeps it from remaking.
+FIRST_RELEASE := 91820a5
+FIRST_RELEASE_TREE := build/first_release
+first_release_drift: setup
+	rm -rf $(FIRST_RELEASE_TREE) build/datasheet/first_release
+	git worktree prune
+	git worktree add --force --detach $(FIRST_RELEASE_TREE) $(FIRST_RELEASE)
+	mkdir -p $(FIRST_RELEASE_TREE)/build
+	ln -s $(CURDIR)/$(VENV) $(FIRST_RELEASE_TREE)/build/venv
+	$(MAKE) -C $(FIRST_RELEASE_TREE) -o $(VENV_STAMP) netlist layout own_extract
+	cd $(FIRST_RELEASE_TREE) && signoff sim signoff/lizard_vref.toml drift --corner tt,slow,fast --samples 0 \
+	    -j $(JOBS) --out $(CURDIR)/build/datasheet/first_release
 
 # plot runs without mismatch, the model's records from their model cards, then the
 # PNGs and the tables; the error budget's plot comes from make budget
-datasheet: setup netlist model layout own_extract build/budget/budget.csv
+datasheet: setup netlist model layout own_extract build/budget/budget.csv first_release_drift
 	rm -rf build/datasheet/runs
 	signoff sim benches/plots.toml $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j $(JOBS) \
 	    --out build/datasheet/runs
 	$(PYTHON) scripts/model_records.py --run build/datasheet/runs --budget build/budget/budget.csv \
 	    --out build/model_records
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --plots build/datasheet/runs --budget build/budget/budget.csv \
-	    --records build/model_records
+	    --records build/model_records --first-release build/datasheet/first_release
 
 # the tables alone, from the last sign-off run
 datasheet_tables:

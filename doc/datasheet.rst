@@ -16,6 +16,11 @@ the core divided by four. A PMOS output stage drives VREF through a divider that
 on the core's bases. A 64-tap rppd ladder in the PTAT resistor, one switch per tap, trims the PTAT
 term, so the one trim at 27 °C sets both the value and, to first order, the slope.
 
+The curvature correction draws 5 % of the PTAT resistor in rsil (TC1 +3100 ppm/K) in place of
+rppd, so the PTAT term rises by about 150 ppm/K over the core's own and cancels the bow of
+V_BE; it adds no device and no current. OFFSET[3:0] moves the divider's bottom tap for the
+package shift that the part will see, 1 mV of VREF a code, without tilting the die.
+
 Block diagram
 -------------
 
@@ -29,9 +34,11 @@ Block diagram
      VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
           │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
           │                    │ F1 = C1  F2 = C2                                  VBG ─┤─► bases
-     vref_core: Q1 (32), Q2 (256) + R1, R2a from E to PT                             R_bot
-     vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │
-     vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD         AVSS
+     vref_core: Q1 (32), Q2 (256), Q3 (8) + R1, R2a, rsil from E to PT                R_bot
+     vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │ OB
+     vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD    vref_offset:
+     vref_offsetdec: OFFSET[3:0] → one-hot SEL[15:0], the same slices           16 taps, a switch
+                                                                                each to AVSS
 
 Pins
 ----
@@ -53,6 +60,10 @@ Pins
      - input
      - static CMOS levels referred to AVDD and AVSS, held by fuses outside the macro; code 32
        is nominal and VREF rises with the code
+   * - OFFSET[3:0]
+     - input
+     - static CMOS levels, held by fuses outside the macro; code 8 is 0 mV, and each code
+       moves VREF by 1 mV at a fixed TRIM code, from −8 mV (code 0) to +7 mV (code 15)
    * - VREF
      - output
      - 1.200 V after trim, into the gates of the ADC reference buffer, no DC load
@@ -76,7 +87,7 @@ Operating conditions
    * - VREF load
      - gate capacitance only
      - the benches load VREF with two sg13_hv_nmos gates of 10 µm × 5 µm (about 0.5 pF)
-   * - TRIM[5:0]
+   * - TRIM[5:0], OFFSET[3:0]
      - static, 0 or AVDD
      - held by the fuses outside the macro
    * - Trim insertion
@@ -148,7 +159,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - VREF at mid-code (TRIM = 32), no mismatch
      - tt
      -
-     - 1198.7
+     - 1199.6
      -
      - mV
      - 1197 to 1203
@@ -158,9 +169,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vref_trimmed``
      - VREF - 1.200 V at 27 C and the corner's supply, after the trim procedure at 27 C and 3.3 V, nominal devices
      - tt, slow, fast
-     - -0.4821
-     - 0.2179
-     - 0.3486
+     - -0.7825
+     - -0.4189
+     - -0.4189
      - mV
      - -1 to 1
      - met
@@ -170,7 +181,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - sigma of the untrimmed VREF at mid-code over 40 seeds, typical corner, 27 C (3 sigma at most 25 mV)
      - tt, sigma of 40 samples
      -
-     - σ = 5.505, 3σ = 16.51
+     - σ = 5.579, 3σ = 16.74
      -
      - mV
      - ≤ 8.333
@@ -180,9 +191,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds``
      - VREF - 1.200 V after the trim procedure, every one of 40 seeds, typical corner, 27 C, 3.3 V
      - tt, 40 seeds
-     - -0.7074
+     - -0.7936
      -
-     - 0.7425
+     - 0.6902
      - mV
      - -1 to 1
      - met
@@ -191,9 +202,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trim_monotonic``
      - smallest VREF step between adjacent trim codes over all 63 steps, at 27 C
      - tt, slow, fast
-     - 1.267
-     - 1.514
-     - 1.823
+     - 1.291
+     - 1.543
+     - 1.858
      - mV
      - ≥ 0.1
      - met
@@ -202,9 +213,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift``
      - box method, -20 to 85 C, after the trim procedure at 27 C
      - tt, slow, fast
-     - 10.28
-     - 11.16
-     - 11.16
+     - 0.71
+     - 1.315
+     - 3.616
      - ppm/C
      - ≤ 50; stretch ≤ 25
      - met; stretch met
@@ -213,9 +224,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``noise``
      - output noise density at 1 kHz from .noise
      - tt, slow, fast
-     - 95.88
-     - 102.6
-     - 110.3
+     - 93.18
+     - 100.2
+     - 108.4
      - nV/rtHz
      - ≤ 200; stretch ≤ 100
      - met; stretch missed
@@ -224,9 +235,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``psrr``
      - AVDD to VREF rejection at 10 kHz
      - tt, slow, fast
-     - 66.74
-     - 68.03
-     - 68.08
+     - 66.82
+     - 68.14
+     - 68.22
      - dB
      - ≥ 40
      - met
@@ -235,9 +246,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``loop_phase_margin``
      - phase margin of the regulation loop with the reference buffer's gate load
      - tt, slow, fast
-     - 69.61
-     - 69.61
-     - 74.02
+     - 69.01
+     - 69.01
+     - 71.93
      - deg
      - ≥ 45
      - met
@@ -246,9 +257,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_fast``
      - from the start of a 10 us AVDD ramp until VREF stays within 1% of 1.200 V
      - tt, slow, fast
-     - 11.48
-     - 14.35
-     - 20.13
+     - 11.97
+     - 15.42
+     - 21.51
      - us
      - ≤ 100
      - met
@@ -257,9 +268,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_slow``
      - VREF error 100 us after the end of a 1 ms AVDD ramp (no stuck state)
      - tt, slow, fast
-     - -0.13
-     - 0.02008
-     - 0.03842
+     - -0.07983
+     - -0.033
+     - -0.033
      - \%
      - -1 to 1
      - met
@@ -268,9 +279,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_fast_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8682
-     - 0.9289
-     - 0.9551
+     - 0.8826
+     - 0.9381
+     - 0.9541
      - V
      - ≤ 1.5
      - met
@@ -279,9 +290,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_slow_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.8525
-     - 0.8864
-     - 0.8864
+     - 0.858
+     - 0.8921
+     - 0.8921
      - V
      - ≤ 1.5
      - met
@@ -291,7 +302,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - settled AVDD current, taken from the transient
      - tt
      -
-     - 87.79
+     - 91.51
      -
      - uA
      - ≤ 200
@@ -301,9 +312,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_agreement``
      - largest difference between the model's and the transistors' trimmed VREF over -20 to 85 C
      - tt, slow, fast
-     - 0.0293
-     - 0.0293
-     - 0.0708
+     - 0.0332
+     - 0.0349
+     - 0.0789
      - mV
      - ≤ 1.5
      - met
@@ -312,9 +323,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1k``
      - model's AVDD to VREF rejection at 1 kHz less the transistors'
      - tt, slow, fast
-     - -0.384
-     - -0.159
-     - -0.003
+     - -0.707
+     - -0.32
+     - -0.008
      - dB
      - -2 to 2
      - met
@@ -323,9 +334,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_10k``
      - model's AVDD to VREF rejection at 10 kHz less the transistors'
      - tt, slow, fast
-     - -0.022
-     - -0.022
-     - -0.021
+     - -0.025
+     - -0.025
+     - -0.02
      - dB
      - -2 to 2
      - met
@@ -334,9 +345,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1m``
      - model's AVDD to VREF rejection at 1 MHz less the transistors'
      - tt, slow, fast
-     - -0.404
-     - -0.36
-     - -0.254
+     - -0.347
+     - -0.319
+     - -0.22
      - dB
      - -2 to 2
      - met
@@ -347,7 +358,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - tt, slow, fast
      - -1.24
      - -1.17
-     - -1.1
+     - -1.09
      - \%
      - -10 to 10
      - met
@@ -357,19 +368,107 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - model's output noise density at 1 kHz over the transistors', less one
      - tt, slow, fast
      - -1.14
-     - -0.92
-     - -0.69
+     - -0.91
+     - -0.67
      - \%
      - -10 to 10
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench model
      - model against the transistors (extracted vref_amp and vref_core, other blocks schematic)
+   * - ``drift_corrected``
+     - box drift of VREF over -20 to 85 C after the trim at 27 C and 3.3 V, package shift 0
+     - tt, slow, fast
+     - 0.71
+     - 1.315
+     - 3.616
+     - ppm/C
+     - ≤ 5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench drift
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``drift_shift_low``
+     - box drift of VREF over -20 to 85 C after the trim for a package shift of -8 mV
+     - tt, slow, fast
+     - 0.846
+     - 3.155
+     - 3.76
+     - ppm/C
+     - ≤ 5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench drift_shift_low
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``drift_shift_high``
+     - box drift of VREF over -20 to 85 C after the trim for a package shift of +7 mV
+     - tt, slow, fast
+     - 0.639
+     - 1.249
+     - 3.542
+     - ppm/C
+     - ≤ 5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench drift_shift_high
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trimmed_shift_low``
+     - VREF - (1.200 V + 8 mV) after the trim for a package shift of -8 mV, every one of 10 seeds
+     - tt, 10 seeds
+     - -0.6568
+     -
+     - 0.5235
+     - mV
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim_shift_low
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trimmed_shift_high``
+     - VREF - (1.200 V - 7 mV) after the trim for a package shift of +7 mV, every one of 10 seeds
+     - tt, 10 seeds
+     - -0.6728
+     -
+     - 0.7656
+     - mV
+     - -1 to 1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim_shift_high
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``offset_step_min``
+     - smallest VREF step between neighbouring OFFSET codes, TRIM at mid-code; 1 mV by design
+     - tt, slow, fast
+     - 0.9918
+     - 0.9975
+     - 1.003
+     - mV
+     - ≥ 0.9
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench offset_ladder
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``offset_step_max``
+     - largest VREF step between neighbouring OFFSET codes, TRIM at mid-code; 1 mV by design
+     - tt, slow, fast
+     - 0.9928
+     - 0.9983
+     - 1.004
+     - mV
+     - ≤ 1.1
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench offset_ladder
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trim_step``
+     - mean VREF step a TRIM code between codes 16 and 48 at 27 C and 3.3 V, from the trim procedure's reads
+     - tt, slow, fast
+     - 1.543
+     - 1.543
+     - 1.543
+     - mV
+     - 1.2 to 1.7
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench trim
+     - extracted vref_amp and vref_core, other blocks schematic
    * - ``vce_replica_fast_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8682
-     - 0.9289
-     - 0.9551
+     - 0.8826
+     - 0.9381
+     - 0.9541
      - V
      - ≤ 1.5
      - met
@@ -378,9 +477,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_replica_slow_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.8525
-     - 0.8864
-     - 0.8864
+     - 0.858
+     - 0.8921
+     - 0.8921
      - V
      - ≤ 1.5
      - met
@@ -390,8 +489,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - turns of VREF by more than 20 mV after the 10 us ramp ends, at the trimmed code
      - tt, slow, fast
      - 2
-     - 3
-     - 3
+     - 2
+     - 2
      -
      - ≤ 10
      - met
@@ -400,9 +499,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_final_error``
      - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at the trimmed code
      - tt, slow, fast
-     - 0.0002415
-     - 0.0002415
-     - 0.00156
+     - 0.0003964
+     - 0.0003964
+     - 0.000958
      - V
      - ≤ 0.012
      - met
@@ -411,9 +510,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds_corners``
      - VREF - 1.200 V after the trim procedure, every one of 10 seeds, slow and fast corners
      - slow, 10 seeds; fast, 10 seeds
-     - -0.7132
+     - -0.6911
      -
-     - 0.6655
+     - 0.6782
      - mV
      - -1 to 1
      - met
@@ -422,9 +521,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_seeds_corners``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds, every corner
      - tt, 10 seeds; slow, 10 seeds; fast, 10 seeds
-     - 10.52
+     - 11.82
      -
-     - 26.68
+     - 28.07
      - us
      - ≤ 50
      - met
@@ -433,9 +532,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_trimmed_seeds``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 18.46
+     - 18.82
      -
-     - 26.68
+     - 28.07
      - us
      - ≤ 100
      - met
@@ -455,9 +554,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_trimmed_seeds``
      - largest Vce of any npn13G2 in the 10 us ramp at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 0.9476
+     - 0.95
      -
-     - 0.9605
+     - 0.962
      - V
      - ≤ 1.5
      - met
@@ -466,9 +565,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``supply_current_corners``
      - settled AVDD current, taken from the transient, slow and fast corners
      - slow, fast
-     - 71.99
+     - 75.44
      -
-     - 108.8
+     - 112.9
      - uA
      - ≤ 200
      - met
@@ -528,23 +627,35 @@ Trim procedure
 --------------
 
 VREF rises with the code, one ladder unit a code (see the ladder plot and the row
-``trim_monotonic``). The production test trims each part once:
+``trim_monotonic``). OFFSET takes the package shift first, as a value trim on the divider
+that leaves the die at its zero-TC point; TRIM then trims the die to 1.200 V less the shift.
+A shift of −8 mV needs +8 mV, one code past OFFSET's top, so that last millivolt falls to the
+PTAT trim and tilts the die by about 2.8 ppm/°C (rows ``drift_shift_low`` and
+``trimmed_shift_low``). The production test trims each part once:
 
 .. generated trim: written by scripts/datasheet.py; do not edit
 
+#. Take the package shift s that packaging will add to VREF, in mV (-8 to +7 mV; 0 when none is known). A shift outside that range is refused.
+#. Set OFFSET to 8 − s / 1 mV, rounded to the nearest integer and held within 0 to 15. The target is V\ :sub:`T` = 1.200 V − s.
 #. Hold the part at 27 °C with AVDD at 3.3 V.
 #. Set TRIM to 16 and read VREF (V\ :sub:`16`), then set 48 and read V\ :sub:`48`.
 #. The step is (V\ :sub:`48` − V\ :sub:`16`) / 32. It must be positive.
-#. The code is 16 + (1.200 V − V\ :sub:`16`) / step, rounded to the nearest integer and held within 0 to 63.
-#. Set that code and read VREF again. The part passes when VREF lies within ±1.0 mV of 1.200 V.
-#. The fuses outside the macro then hold the code on TRIM[5:0].
+#. The code is 16 + (V\ :sub:`T` − V\ :sub:`16`) / step, rounded to the nearest integer and held within 0 to 63.
+#. Set that code and read VREF again. The part passes when VREF lies within ±1.0 mV of V\ :sub:`T`.
+#. The fuses outside the macro then hold the codes on TRIM[5:0] and OFFSET[3:0].
 
 .. end of generated trim
 
-The procedure is ``tools/trim_procedure.py``. The sign-off benches trim and drift run it on the
-simulated macro, so rows ``vref_trimmed``, ``trimmed_seeds`` and ``drift`` hold a part trimmed
-exactly this way. A part trimmed at 3.3 V and used at 3.0 or 3.6 V is covered by
-``vref_trimmed``, which reads VREF at each corner's own supply.
+The procedure is ``tools/trim_procedure.py`` (``trim_for_package``). The sign-off benches
+trim and drift run it on the simulated macro, so rows ``vref_trimmed``, ``trimmed_seeds`` and
+``drift`` hold a part trimmed exactly this way at a shift of 0, and rows ``trimmed_shift_low``,
+``trimmed_shift_high``, ``drift_shift_low`` and ``drift_shift_high`` at −8 and +7 mV. A part
+trimmed at 3.3 V and used at 3.0 or 3.6 V is covered by ``vref_trimmed``, which reads VREF at
+each corner's own supply.
+
+The package shift has a temperature coefficient of its own, about +0.044 mV/°C (σ 0.012 mV/°C,
+"Voltage Shift in Plastic-Packaged Bandgap References", section V), some 37 ppm/°C of 1.2 V.
+It belongs to the package, is not compensated, and adds to the die's drift in the table above.
 
 Error budget
 ------------
@@ -946,16 +1057,19 @@ Model
 ``model/lizard_vref.va`` is a Verilog-A model of the macro for the chip's own simulations
 (``make model`` compiles it with OpenVAF into ``build/model/lizard_vref.osdi``; load it with
 ``pre_osdi`` in ngspice). Its pins are AVDD, AVSS and VREF, and its instance parameters are
-the trim code ``code`` (0 to 63) and ``offset``, a part's own offset at VREF. It gives
+the trim code ``code`` (0 to 63), the OFFSET code ``offset`` (0 to 15, 8 at 0 mV) and
+``shift``, a part's own error at VREF. It gives
 
 .. math::
 
-   V_{REF} = G\,\bigl(V_{BE}(T) + V_T \ln 8\,(r(c) + r_T(c)\,(T - T_0))\bigr)
+   V_{REF} = G\,(1 + g_o\,(o - 8))\,\bigl(V_{BE}(T) + V_T \ln 8\,(r(c) + r_T(c)\,(T - T_0))\bigr)
              + V_B(T) + \bigl(l(T) + R(s)\bigr)\,(V_{AVDD} - V_{AVDD,0})
 
 with :math:`V_{BE}(T) = V_{G0} - (V_{G0} - V_{BE0})\,T/T_0 - X_{TI} V_T \ln(T/T_0)`, the PTAT
-gain :math:`r(c)` and its slope :math:`r_T(c)` linear in the code, the divider's gain
-:math:`G = 23/20`, the base current of the core in R_top as :math:`V_B(T)`, a quadratic in
+gain :math:`r(c)` and its slope :math:`r_T(c)` linear in the code (:math:`r_T` carries the
+curvature correction, rsil's TC in R_PTAT against R1, so :math:`V_T r_T (T - T_0)` is its
+quadratic term), the divider's gain :math:`G = 1.1723` at OFFSET code 8 with a step
+:math:`g_o` of 1 mV over 1.200 V a code :math:`o`, the base current of the core in R_top as :math:`V_B(T)`, a quadratic in
 temperature, and the supply term: :math:`l(T)`, the DC gain from AVDD to VREF, quadratic in
 temperature, and
 
@@ -969,7 +1083,7 @@ loop's dominant pole, steepens at the loop's second pole :math:`\omega_2`, and e
 closed loop's poles :math:`P_l` and the upper section :math:`Z_u/P_u`. Its output noise is
 :math:`N_w + N_f/f^n` (V²/Hz). The model is continuous in time; it holds no start-up, no
 large-signal loop dynamics, no bend of VREF against AVDD beyond the linear term, and no mismatch
-other than ``offset``.
+other than ``shift``.
 
 The model bench (``benches/model.py``, a bench of ``signoff/lizard_vref.toml``) fits the
 parameters at each corner from runs of the transistors at that corner (decks named
@@ -1011,15 +1125,15 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``xti``
      - curvature of V_BE (times VT ln T/T0)
      -
-     - 2.986
+     - 2.987
      - 2.975
      - 2.990
    * - ``ratio_base``
      - PTAT gain 2 R_PTAT/R1 at code 0
      -
-     - 6.4299
-     - 6.4292
-     - 6.4300
+     - 6.0757
+     - 6.0807
+     - 6.0691
    * - ``ratio_step``
      - PTAT gain added by one code
      -
@@ -1029,9 +1143,9 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``ratio_tc_base``
      - PTAT gain's slope at code 0
      - ppm/K of 1
-     - 1108
-     - 1100
-     - 1108
+     - 2121
+     - 2128
+     - 2105
    * - ``ratio_tc_step``
      - PTAT gain's slope added by one code
      - ppm/K of 1
@@ -1041,141 +1155,141 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``gain``
      - divider gain (R_top + R_bot)/R_bot
      -
-     - 1.1500
-     - 1.1500
-     - 1.1500
+     - 1.1723
+     - 1.1723
+     - 1.1723
    * - ``base_ref``
      - base current in R_top at 27 °C
      - mV
-     - 0.480
-     - 0.845
-     - 0.263
+     - 0.469
+     - 0.832
+     - 0.253
    * - ``base_tc1``
      - its slope
      - µV/K
-     - 4.57
-     - 8.08
-     - 2.49
+     - 4.23
+     - 7.72
+     - 2.17
    * - ``line_ref``
      - AVDD to VREF at DC, 27 °C
      - µV/V
-     - -26.93
-     - 117.23
-     - -12.70
+     - -17.99
+     - 127.26
+     - -3.75
    * - ``line_tc1``
      - its slope
      - µV/V/K
-     - 0.457
-     - 0.730
-     - -0.429
+     - 0.373
+     - 0.895
+     - -0.371
    * - ``line_tc2``
      - its curvature
      - µV/V/K²
-     - 0.0223
-     - -0.0091
-     - -0.0016
+     - 0.0207
+     - -0.0114
+     - -0.0015
    * - ``second_hz``
      - loop's second pole
      - kHz
-     - 173.3
-     - 106.5
-     - 213.6
+     - 177.1
+     - 116.8
+     - 216.1
    * - ``rise_hz``
      - supply gain's rise extended to 0 dB
      - MHz
-     - 25.33
-     - 21.74
-     - 25.59
+     - 25.58
+     - 21.94
+     - 25.90
    * - ``loop_hz``
      - closed loop's poles
      - kHz
-     - 539.8
-     - 458.0
-     - 592.0
+     - 528.5
+     - 455.9
+     - 579.5
    * - ``loop_q``
      - their quality factor
      -
-     - 1.204
-     - 1.130
-     - 1.260
+     - 1.185
+     - 1.126
+     - 1.241
    * - ``upper_hz``
      - upper poles
      - MHz
-     - 3.817
-     - 3.366
-     - 4.227
+     - 3.920
+     - 3.430
+     - 4.356
    * - ``upper_q``
      - their quality factor
      -
-     - 1.124
-     - 1.072
-     - 1.199
+     - 1.090
+     - 1.034
+     - 1.158
    * - ``upper_zero_hz``
      - upper zeros
      - MHz
-     - 1.918
-     - 1.793
-     - 2.167
+     - 1.877
+     - 1.729
+     - 2.133
    * - ``upper_zero_q``
      - their quality factor
      -
-     - 0.397
-     - 0.487
-     - 0.399
+     - 0.414
+     - 0.498
+     - 0.416
    * - ``noise_white``
      - white noise
      - nV/√Hz
-     - 85.8
-     - 82.0
-     - 89.8
+     - 83.7
+     - 79.5
+     - 88.1
    * - ``noise_flicker``
      - 1/f noise at 1 Hz
      - nV/√Hz
-     - 2193
-     - 1934
-     - 2515
+     - 2146
+     - 1886
+     - 2474
    * - ``noise_exponent``
      - exponent of the 1/f part
      -
-     - 1.070
-     - 1.068
-     - 1.073
+     - 1.069
+     - 1.067
+     - 1.072
    * -
      - trimmed code of the transistors
      -
-     - 33
-     - 28
-     - 36
+     - 32
+     - 27
+     - 35
    * -
      - code of the model's own trim
      -
-     - 33
-     - 28
-     - 36
+     - 32
+     - 27
+     - 35
    * - ``agree_mv``
      - largest difference, −20 to 85 °C, 3.0 to 3.6 V
      - mV
-     - 0.0293
-     - 0.0708
-     - 0.0346
+     - 0.0349
+     - 0.0789
+     - 0.0332
    * - ``psrr_1k_difference_db``
      - rejection at 1 kHz, model less transistors
      - dB
-     - -0.16
-     - -0.38
-     - -0.00
+     - -0.32
+     - -0.71
+     - -0.01
    * - ``psrr_10k_difference_db``
      - rejection at 10 kHz, model less transistors
      - dB
-     - -0.02
+     - -0.03
      - -0.02
      - -0.02
    * - ``psrr_1m_difference_db``
      - rejection at 1 MHz, model less transistors
      - dB
-     - -0.36
-     - -0.40
-     - -0.25
+     - -0.32
+     - -0.35
+     - -0.22
    * - ``noise_100_difference_pct``
      - noise at 100 Hz, model over transistors less one
      - %
@@ -1203,11 +1317,14 @@ Records of the model
 Two records are too long for CI and use the model (``scripts/model_records.py``, run by
 ``make datasheet`` on the model cards of its plot runs). Trim yield: each virtual part's
 untrimmed VREF is offset by a normal draw with the error budget's sigma (the RSS of its
-mismatch terms) plus a package shift of −8, 0 or +8 mV, and the part is trimmed by the
-production procedure on the model at 27 °C and 3.3 V. The offset moves VREF alone, not the
-trim step, and the model is linear in the code, so a part lands within half a step unless its
-code would leave 0 to 63. The yield therefore tests the trim range alone, not a step error, a
-reading error or a non-linear ladder. Noise: the model's output noise integrated from 0.1 to 10 Hz at mid-code; the
+mismatch terms), and the part is trimmed by the production procedure on the model at 27 °C and
+3.3 V for a package shift of −8, 0 or +7 mV: OFFSET takes the shift, and TRIM trims the die to
+1.200 V less it. The draw moves VREF alone, not the trim step, and the model is linear in the
+code, so a part lands within half a step unless its code would leave 0 to 63. The die's yield
+therefore tests the trim range alone, not a step error, a reading error or a non-linear ladder.
+Packaging then adds the shift and its random part, 4 or 8 mV at 3σ ("Voltage Shift in
+Plastic-Packaged Bandgap References", section III.C), drawn once a part; the packaged columns
+give the share within ±1.0 mV of 1.200 V, which the package's random part, not the trim, sets. Noise: the model's output noise integrated from 0.1 to 10 Hz at mid-code; the
 plot bench noise_spectrum integrates the transistors' ``.noise`` over the same band, and its
 figures are in the design notes.
 
@@ -1311,9 +1428,10 @@ Layout
 ------
 
 Two leaves are drawn in Magic (``make layout``): vref_core (the npn13G2 array in common
-centroid with its ring of dummies, and the interdigitated R1 and R2a) and vref_amp (the matched
-pairs of the error amplifier and C_comp). vref_bias, vref_out, vref_startup, vref_trim and
-vref_trimdec are not drawn, so there is no layout of the whole macro yet and no outline or pin
+centroid with its ring of dummies, the interdigitated R1 and R2a, and the rsil row of the
+curvature correction beneath them) and vref_amp (the matched pairs of the error amplifier and
+C_comp). vref_bias, vref_out, vref_startup, vref_trim, vref_trimdec, vref_offset and
+vref_offsetdec are not drawn, so there is no layout of the whole macro yet and no outline or pin
 placement to give. The size is the bounding box of the top cell in ``build/layout/LEAF.gds``,
 and each leaf's own configuration judges its DRC with the kit's deck and its LVS:
 
@@ -1331,10 +1449,10 @@ and each leaf's own configuration judges its DRC with the kit's deck and its LVS
      - Run
    * - vref_core
      - 113.8
-     - 165.2
-     - 0.0188
+     - 174.7
+     - 0.0199
      - no violation
-     - 330 devices and 7 ports match
+     - 342 devices and 7 ports match
      - ``signoff run signoff/vref_core.toml``
    * - vref_amp
      - 269.0

@@ -250,9 +250,9 @@ Crossings of the specification's ranges
 ``make crossings`` runs each block's shortest bench once at six crossings of process,
 supply, temperature and passives that the three sign-off corners leave out
 (``benches/crossings.toml``), with no mismatch at mid-code, and the 10 µs ramp over 10
-seeds at each seed's trimmed code; the start-up benches trim first. The last run, on the
-start-up's second cut with vref_core and vref_amp extracted (``bias_ratio`` on the schematics, since it
-probes device currents by name), printed:
+seeds at each seed's trimmed code; the start-up and drift benches trim first. The last run, on
+the curvature-corrected macro with vref_core and vref_amp extracted (``bias_ratio`` on the
+schematics, since it probes device currents by name), printed:
 
 .. list-table::
    :header-rows: 1
@@ -261,6 +261,9 @@ probes device currents by name), printed:
      - VREF mV
      - trim mV
      - drift ppm/°C
+     - linear ppm/°C
+     - quadratic ppm/°C²
+     - OFFSET step mV
      - noise nV/√Hz
      - PSRR dB
      - PM °
@@ -271,92 +274,144 @@ probes device currents by name), printed:
      - Q3 Vce min V
      - stuck-high Vce Q1 / Q2 / Q3 V
    * - ss, 3.6 V, −20 °C, wcs
-     - 1203.5
-     - −0.47
-     - 10.5
-     - 95.9
-     - 65.9
-     - 68.0
-     - 19.0
-     - 17.9 to 27.6
-     - 1.05 / 1.01
+     - 1205.7
+     - −0.76
+     - 0.42
+     - −0.49
+     - +0.0027
+     - 1.003 to 1.004
+     - 93.2
+     - 66.0
+     - 67.7
+     - 20.3
+     - 19.8 to 24.8
+     - 1.05 / 1.02
      - 1.226
-     - 0.84
-     - 1.15 / 1.35 / 1.15
+     - 0.85
+     - 1.15 / 1.36 / 1.14
    * - ff, 3.0 V, 85 °C, bcs
-     - 1193.1
-     - +0.36
-     - 10.9
-     - 110.1
-     - 69.3
-     - 86.9
-     - 10.7
-     - 10.5 to 15.1
-     - 0.66 / 0.64
-     - 1.223
-     - 0.53
+     - 1193.4
+     - −0.70
+     - 3.78
+     - −3.94
+     - −0.0107
+     - 0.992 to 0.993
+     - 108.2
+     - 69.2
+     - 83.6
+     - 11.8
+     - 11.6 to 14.4
+     - 0.79 / 0.64
+     - 1.224
+     - 0.54
      - 0.96 / 1.09 / 0.96
    * - ss, 3.0 V, −20 °C, bcs
-     - 1194.1
-     - +0.38
-     - 11.0
-     - 89.1
-     - 69.8
-     - 81.2
-     - 14.4
-     - 13.7 to 19.8
-     - 0.92 / 0.86
+     - 1195.6
+     - −0.68
+     - 3.61
+     - −3.78
+     - −0.0068
+     - 0.995 to 0.995
+     - 86.5
+     - 69.9
+     - 77.0
+     - 15.4
+     - 13.4 to 19.1
+     - 0.94 / 0.87
      - 1.222
-     - 0.39
-     - 1.12 / 1.21 / 1.02
-   * - ff, 3.6 V, 85 °C, wcs
-     - 1206.9
-     - −0.50
-     - 10.3
-     - 118.9
-     - 64.8
-     - 67.3
-     - 14.4
-     - 13.7 to 16.9
-     - 0.92 / 0.87
-     - 1.226
-     - 0.87
-     - 0.98 / 1.20 / 1.12
-   * - ss, 3.0 V, 85 °C, wcs
-     - 1206.9
-     - −0.48
-     - 10.3
-     - 119.3
-     - 66.4
-     - 77.8
-     - 17.0
-     - 15.5 to 22.9
-     - 0.81 / 0.73
-     - 1.223
      - 0.41
-     - 1.04 / 1.12 / 0.94
+     - 1.11 / 1.22 / 1.02
+   * - ff, 3.6 V, 85 °C, wcs
+     - 1208.5
+     - +0.75
+     - 3.92
+     - +3.79
+     - +0.0019
+     - 1.004 to 1.005
+     - 117.0
+     - 64.9
+     - 67.2
+     - 15.3
+     - 14.1 to 18.3
+     - 0.93 / 0.88
+     - 1.226
+     - 0.88
+     - 0.99 / 1.22 / 1.11
+   * - ss, 3.0 V, 85 °C, wcs
+     - 1208.5
+     - −0.78
+     - 0.71
+     - −0.85
+     - +0.0008
+     - 1.004 to 1.005
+     - 117.4
+     - 66.4
+     - 76.7
+     - 16.8
+     - 16.1 to 22.3
+     - 0.82 / 0.73
+     - 1.223
+     - 0.43
+     - 1.05 / 1.12 / 0.94
    * - ff, 3.6 V, −20 °C, bcs
-     - 1194.1
-     - +0.35
-     - 11.0
-     - 88.6
-     - 68.6
-     - 72.8
-     - 11.0
-     - 10.3 to 18.2
-     - 1.03 / 1.02
+     - 1195.6
+     - −0.70
+     - 3.62
+     - −3.76
+     - −0.0069
+     - 0.995 to 0.995
+     - 86.0
+     - 68.7
+     - 71.4
+     - 11.8
+     - 11.3 to 16.4
+     - 1.07 / 1.03
      - 1.225
-     - 0.85
-     - 1.05 / 1.28 / 1.20
+     - 0.86
+     - 1.05 / 1.28 / 1.19
+
+
+The drift bench's terms at the sign-off corners, from the same design in the last sign-off
+run, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trimmed code, verified VREF
+     - drift ppm/°C
+     - linear ppm/°C
+     - quadratic ppm/°C²
+   * - tt
+     - 32, 1.199581 V
+     - 1.315
+     - −1.44
+     - −0.0034
+   * - slow
+     - 27, 1.199237 V
+     - 0.710
+     - −0.85
+     - +0.0008
+   * - fast
+     - 35, 1.199301 V
+     - 3.616
+     - −3.76
+     - −0.0069
+
+The quadratic term, −0.18 ppm/°C² on the first release, is now within ±0.011 ppm/°C²
+everywhere, and what is left is tilt: the trim's rounding (2.86 ppm/°C per mV of the verified
+VREF's error) and the V_BE shift of the HBT corners, which the PTAT trim turns into slope
+through α. The drift stays at or under 3.92 ppm/°C at every crossing, against the own row's
+5 ppm/°C.
 
 Every row of the sign-off configuration that these benches feed was met at every crossing
 but two: the stretch noise row (100 nV/√Hz) at the three hot crossings, as at the fast
-corner, and the typical-corner row vref_mid_tt, which holds at tt only and reads 1193.1 to
-1206.9 mV here (the trim covers it: trim error at most 0.50 mV). I_b/I_C stays at 1.22 or
-more everywhere, and the replica's least Vce is 0.39 V (ss, 3.0 V, −20 °C, best-case
-passives). Every seed of the ramp settles within 27.6 µs, and every npn13G2 stays at least
-0.14 V under the 1.5 V limit: Q2 reaches 1.353 V in the stuck-high release at ss, 3.6 V and
-−20 °C, and 1.07 V in the ramps.
+corner, and the typical-corner row vref_mid_tt, which holds at tt only and reads 1193.4 to
+1208.5 mV here (the trim covers it: trim error at most 0.78 mV). I_b/I_C stays at 1.22 or
+more everywhere, and the replica's least Vce is 0.41 V (ss, 3.0 V, −20 °C, best-case
+passives). Every seed of the ramp settles within 24.8 µs, and every npn13G2 stays at least
+0.14 V under the 1.5 V limit: Q2 reaches 1.356 V in the stuck-high release at ss, 3.6 V and
+−20 °C, and 1.05 V in the ramps.
 
 The first run, on the schematics with estimated wire loads and the mirror at 20/20 µm, gave
 the same picture but for one miss, mended in the next entry.
@@ -654,3 +709,56 @@ had no tolerance, exited 0 whatever the offsets, and no longer had the functions
 instead of by tracing from a group found before. On the built leaves every group is centred
 (0.0000 µm); with the planted patch Q1 lies 1.68 µm below the array's centre and Q2 0.21 µm
 above it, and both fail (``make placement``).
+
+Tilt of the first release
+-------------------------
+
+The drift bench's fit terms (``benches/drift.py``, about the box's centre at 32.5 °C) on the
+first release, with its 23/20 divider and no correction, gave a linear term of 10.06, 8.97 and
+9.80 ppm/°C and a quadratic term of −0.182, −0.179 and −0.183 ppm/°C² at tt, slow and fast
+(``signoff sim signoff/lizard_vref.toml drift``, core and amplifier extracted). The box drift of
+10.3 to 11.2 ppm/°C was therefore mostly a tilt, the same at every corner: the divider put the
+trimmed VBG about 3.6 mV of VREF above its zero-TC point. The bow alone, some 0.6 mV at the
+box's ends, is about 5 ppm/°C. The divider of the corrected core is therefore centred by the
+bench's linear term, not by a formula.
+
+Correction sized before the divider
+-----------------------------------
+
+A first cut of 12 rsil units of 1 × 4 µm (0.44 kΩ, 5.3 % of R_PTAT) with the 23/20 divider left
+a quadratic term of +0.025 ppm/°C² (over-corrected by about 14 %) and a linear term of
++70.7 ppm/°C at tt (``signoff sim`` on the schematics): the correction adds V_PTAT·α, some
+65 µV/K, to the slope at VREF, so the zero-TC VBG falls by about 20 mV and the divider must rise
+to about 1.174. Cutting R2a to 20 units then moved the trimmed code to 55 and 56 and the linear
+term only to −10.2 ppm/°C: the trim lands on the R_PTAT that gives 1.200 V, so the divider alone
+sets the trimmed state, and R2a only picks the code that reaches it. The correction is now 11
+units (0.40 kΩ), the divider is set from the linear term, and R2a is sized last for the code.
+
+Trim rounding tilts the die
+---------------------------
+
+With the divider at 1.1730 the linear term was −2.85, −2.24 and −5.18 ppm/°C at tt, slow and
+fast, and the fast corner's box drift 5.04 ppm/°C. The verified VREF lay 0.27, 0.62 and 0.55 mV
+below 1.200 V, and every millivolt of trim error is PTAT that tilts the die by about
+2.86 ppm/°C (the PTAT term's slope over its value at 305.65 K, with α). Less the rounding, the
+tilt was −2.08, −0.48 and −3.62 ppm/°C. The divider was lowered by 0.06 % to 1.1723, which
+centres that tilt between the corners (−0.19, +1.38 and −1.70 ppm/°C) and leaves the rounding,
+at most half a step of 1.54 mV or 2.2 ppm/°C, inside the 5 ppm/°C row.
+
+Mid-code over its row
+---------------------
+
+R2a of 22 units and a parallel pair put VREF at mid-code at 1203.6 mV at tt, over the locked
+1203 mV of row vref_mid_tt (trimmed code 30). A quarter unit (four units in parallel) in place
+of the half brings it to 1199.6 mV on the schematics.
+
+Start guess after the correction
+--------------------------------
+
+The first sign-off run of the corrected macro failed bench drift_shift_low at tt: at −10 °C,
+OFFSET code 15 and TRIM code 33, Newton from the start guess ran to NaN, and gmin stepping,
+source stepping and the transient operating point all failed after it. The correction lowers
+VBG by about 18 mV, so the guess's levels for VBG, E, E2, the collectors, EAO, the start-up's
+node X and the replica's collector were 17 to 85 mV off. The levels at 27 °C in
+``scripts/make_start_guess.py`` now come from the vref bench at tt on the corrected macro,
+with the slopes as before, and the bench passes at every corner.

@@ -6,7 +6,7 @@
 .include benches/fixture.spice
 
 * start guess of the operating point at mid-code
-.param guess_code=32 guess_supply={vdd} guess_temp=27
+.param guess_code=32 guess_offset=8 guess_supply={vdd} guess_temp=27
 .include benches/start_guess.spice
 
 vsupply supply 0 {vdd}

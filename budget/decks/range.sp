@@ -5,7 +5,7 @@
 .include benches/fixture.spice
 
 * the code and the start guess at that code are both set from the control block
-.param guess_code=32 guess_supply={vdd} guess_temp=27
+.param guess_code=32 guess_offset=8 guess_supply={vdd} guess_temp=27
 .include benches/start_guess.spice
 
 vsupply supply 0 {vdd}

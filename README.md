@@ -2,8 +2,9 @@
 
 lizard-vref is a trimmed 1.200 V bandgap reference hard macro on IHP SG13G2 for the column
 ADCs of image sensors. It runs from AVDD of 3.0 to 3.6 V, and after one trim of its six-bit
-TRIM[5:0] code at 27 °C holds VREF within ±1.0 mV of 1.200 V. It drives
-the gate capacitance of the ADC reference buffer and nothing else.
+TRIM[5:0] code at 27 °C holds VREF within ±1.0 mV of 1.200 V. Where packaging will shift
+VREF, OFFSET[3:0] and the same trim put the die at 1.200 V less the shift. It drives the gate
+capacitance of the ADC reference buffer and nothing else.
 
 A Brokaw core of npn13G2 units (32 against 256) sets the temperature behaviour. A
 folded-cascode error amplifier in sg13_hv devices forces equal collector currents: each
@@ -12,6 +13,12 @@ K_I·I_C = 0.25·I_C folds through PMOS cascodes into an NMOS mirror, so the mir
 reaches the collectors divided by four. A PMOS output stage drives VREF through a divider that
 closes the loop on the core's bases. A 64-tap rppd ladder in R_PTAT, one switch per tap,
 trims the PTAT term.
+
+A curvature correction draws 5 % of R_PTAT (11 units, 0.40 kΩ) in rsil, whose TC1 of
++3100 ppm/K makes R_PTAT/R1 rise by about 150 ppm/K and cancels V_BE's bow; the divider
+(VREF/VBG = 1.1723) is centred on the corrected core's zero-TC VBG by the drift bench's linear
+term. The package shift is a value trim on the divider: OFFSET[3:0] ends R_bot at one of 16
+rppd taps, one sg13_hv_nmos switch a tap to AVSS, 1 mV of VREF a code, so it adds no slope.
 
 ## Block diagram
 
@@ -24,9 +31,11 @@ trims the PTAT term.
   VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
        │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
        │                    │ F1 = C1  F2 = C2                                  VBG ─┤─► bases
-  vref_core: Q1 (32), Q2 (256), replica Q3 (8) + R1, R2a                        R_bot
-  vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │
-  vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD         AVSS
+  vref_core: Q1 (32), Q2 (256), replica Q3 (8) + R1, R2a, rsil                  R_bot
+  vref_trim: 64 rppd units from PT, one switch per tap to AVSS                       │ OB
+  vref_trimdec: TRIM[5:0] → one-hot SEL[63:0], static sg13_hv CMOS on AVDD    vref_offset:
+  vref_offsetdec: OFFSET[3:0] → one-hot SEL[15:0], the same slices           16 taps, a switch
+                                                                             each to AVSS
 ```
 
 ## Ports
@@ -36,6 +45,7 @@ trims the PTAT term.
 | AVDD | supply | 3.0 to 3.6 V |
 | AVSS | ground | substrate and return |
 | TRIM[5:0] | input | static CMOS levels; code 32 is nominal, VREF rises with the code, about 1.5 mV a code |
+| OFFSET[3:0] | input | static CMOS levels; code 8 is 0 mV, each code moves VREF by 1 mV, −8 mV (code 0) to +7 mV (code 15) |
 | VREF | output | 1.200 V after trim, into the reference buffer's gates (about 0.5 pF), no DC load |
 
 ## Results
@@ -45,38 +55,46 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 
 | Row | Limit | Unit | tt | slow | fast | Extracted leaves | Status |
 |---|---|---|---|---|---|---|---|
-| vref_mid_tt | 1197 to 1203 | mV | 1198.7 |  |  | vref_amp, vref_core | met |
-| vref_trimmed | -1 to 1 | mV | 0.2179 | -0.4821 | 0.3486 | vref_amp, vref_core | met |
-| untrimmed_3sigma | ≤ 8.333 | mV | 5.505 (sigma of 40 samples; 3 sigma 16.51) |  |  | vref_amp, vref_core | met |
-| trimmed_seeds | -1 to 1 | mV | -0.7074 to 0.7425 (40 seeds) |  |  | vref_amp, vref_core | met |
-| trim_monotonic | ≥ 0.1 | mV | 1.514 | 1.267 | 1.823 | vref_amp, vref_core | met |
-| drift | ≤ 50 | ppm/C | 11.16 | 10.28 | 10.99 | vref_amp, vref_core | met |
-| drift_stretch | ≤ 25 | ppm/C | 11.16 | 10.28 | 10.99 | vref_amp, vref_core | met, stretch |
-| noise | ≤ 200 | nV/rtHz | 102.6 | 95.88 | 110.3 | vref_amp, vref_core | met |
-| noise_stretch | ≤ 100 | nV/rtHz | 102.6 | 95.88 | 110.3 | vref_amp, vref_core | missed, stretch |
-| psrr | ≥ 40 | dB | 68.03 | 66.74 | 68.08 | vref_amp, vref_core | met |
-| loop_phase_margin | ≥ 45 | deg | 69.61 | 74.02 | 71.14 | vref_amp, vref_core | met |
-| startup_fast | ≤ 100 | us | 14.35 | 20.13 | 11.48 | vref_amp, vref_core | met |
-| startup_slow | -1 to 1 | % | 0.02008 | -0.13 | 0.03842 | vref_amp, vref_core | met |
-| vce_fast_ramp | ≤ 1.5 | V | 0.9289 | 0.9551 | 0.8682 | vref_amp, vref_core | met |
-| vce_slow_ramp | ≤ 1.5 | V | 0.8864 | 0.8786 | 0.8525 | vref_amp, vref_core | met |
-| supply_current | ≤ 200 | uA | 87.79 |  |  | vref_amp, vref_core | met |
-| model_agreement | ≤ 1.5 | mV | 0.0293 | 0.0708 | 0.0346 | vref_amp, vref_core | met |
-| model_psrr_1k | -2 to 2 | dB | -0.159 | -0.384 | -0.003 | vref_amp, vref_core | met |
-| model_psrr_10k | -2 to 2 | dB | -0.022 | -0.021 | -0.021 | vref_amp, vref_core | met |
-| model_psrr_1m | -2 to 2 | dB | -0.36 | -0.404 | -0.254 | vref_amp, vref_core | met |
-| model_noise_100 | -10 to 10 | % | -1.17 | -1.1 | -1.24 | vref_amp, vref_core | met |
-| model_noise_1k | -10 to 10 | % | -0.92 | -0.69 | -1.14 | vref_amp, vref_core | met |
-| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9289 | 0.9551 | 0.8682 | vref_amp, vref_core | met |
-| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8864 | 0.8786 | 0.8525 | vref_amp, vref_core | met |
-| startup_ringing | ≤ 10 |  | 3 | 3 | 2 | vref_amp, vref_core | met |
-| startup_final_error | ≤ 0.012 | V | 0.0002415 | 0.00156 | 0.0004607 | vref_amp, vref_core | met |
-| trimmed_seeds_corners | -1 to 1 | mV |  | -0.7132 to 0.6655 (10 seeds) | -0.7025 to 0.5279 (10 seeds) | vref_amp, vref_core | met |
-| startup_seeds_corners | ≤ 50 | us | 13.7 to 17.62 (10 seeds) | 18.46 to 26.68 (10 seeds) | 10.52 to 13.27 (10 seeds) | vref_amp, vref_core | met |
-| startup_trimmed_seeds | ≤ 100 | us |  | 18.46 to 26.68 (10 seeds) |  | vref_amp, vref_core | met |
+| vref_mid_tt | 1197 to 1203 | mV | 1199.6 |  |  | vref_amp, vref_core | met |
+| vref_trimmed | -1 to 1 | mV | -0.4189 | -0.7825 | -0.7023 | vref_amp, vref_core | met |
+| untrimmed_3sigma | ≤ 8.333 | mV | 5.579 (sigma of 40 samples; 3 sigma 16.74) |  |  | vref_amp, vref_core | met |
+| trimmed_seeds | -1 to 1 | mV | -0.7936 to 0.6902 (40 seeds) |  |  | vref_amp, vref_core | met |
+| trim_monotonic | ≥ 0.1 | mV | 1.543 | 1.291 | 1.858 | vref_amp, vref_core | met |
+| drift | ≤ 50 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met |
+| drift_stretch | ≤ 25 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met, stretch |
+| noise | ≤ 200 | nV/rtHz | 100.2 | 93.18 | 108.4 | vref_amp, vref_core | met |
+| noise_stretch | ≤ 100 | nV/rtHz | 100.2 | 93.18 | 108.4 | vref_amp, vref_core | missed, stretch |
+| psrr | ≥ 40 | dB | 68.14 | 66.82 | 68.22 | vref_amp, vref_core | met |
+| loop_phase_margin | ≥ 45 | deg | 69.01 | 71.93 | 70.09 | vref_amp, vref_core | met |
+| startup_fast | ≤ 100 | us | 15.42 | 21.51 | 11.97 | vref_amp, vref_core | met |
+| startup_slow | -1 to 1 | % | -0.033 | -0.05992 | -0.07983 | vref_amp, vref_core | met |
+| vce_fast_ramp | ≤ 1.5 | V | 0.9381 | 0.9541 | 0.8826 | vref_amp, vref_core | met |
+| vce_slow_ramp | ≤ 1.5 | V | 0.8921 | 0.8906 | 0.858 | vref_amp, vref_core | met |
+| supply_current | ≤ 200 | uA | 91.51 |  |  | vref_amp, vref_core | met |
+| model_agreement | ≤ 1.5 | mV | 0.0349 | 0.0789 | 0.0332 | vref_amp, vref_core | met |
+| model_psrr_1k | -2 to 2 | dB | -0.32 | -0.707 | -0.008 | vref_amp, vref_core | met |
+| model_psrr_10k | -2 to 2 | dB | -0.025 | -0.023 | -0.02 | vref_amp, vref_core | met |
+| model_psrr_1m | -2 to 2 | dB | -0.319 | -0.347 | -0.22 | vref_amp, vref_core | met |
+| model_noise_100 | -10 to 10 | % | -1.17 | -1.09 | -1.24 | vref_amp, vref_core | met |
+| model_noise_1k | -10 to 10 | % | -0.91 | -0.67 | -1.14 | vref_amp, vref_core | met |
+| drift_corrected | ≤ 5 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met |
+| drift_shift_low | ≤ 5 | ppm/C | 3.155 | 3.76 | 0.846 | vref_amp, vref_core | met |
+| drift_shift_high | ≤ 5 | ppm/C | 1.249 | 0.639 | 3.542 | vref_amp, vref_core | met |
+| trimmed_shift_low | -1 to 1 | mV | -0.6568 to 0.5235 (10 seeds) |  |  | vref_amp, vref_core | met |
+| trimmed_shift_high | -1 to 1 | mV | -0.6728 to 0.7656 (10 seeds) |  |  | vref_amp, vref_core | met |
+| offset_step_min | ≥ 0.9 | mV | 0.9975 | 1.003 | 0.9918 | vref_amp, vref_core | met |
+| offset_step_max | ≤ 1.1 | mV | 0.9983 | 1.004 | 0.9928 | vref_amp, vref_core | met |
+| trim_step | 1.2 to 1.7 | mV | 1.543 | 1.543 | 1.543 | vref_amp, vref_core | met |
+| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9381 | 0.9541 | 0.8826 | vref_amp, vref_core | met |
+| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8921 | 0.8906 | 0.858 | vref_amp, vref_core | met |
+| startup_ringing | ≤ 10 |  | 2 | 2 | 2 | vref_amp, vref_core | met |
+| startup_final_error | ≤ 0.012 | V | 0.0003964 | 0.0007192 | 0.000958 | vref_amp, vref_core | met |
+| trimmed_seeds_corners | -1 to 1 | mV |  | -0.6911 to 0.6063 (10 seeds) | -0.4172 to 0.6782 (10 seeds) | vref_amp, vref_core | met |
+| startup_seeds_corners | ≤ 50 | us | 14.12 to 18.79 (10 seeds) | 18.82 to 28.07 (10 seeds) | 11.82 to 13.77 (10 seeds) | vref_amp, vref_core | met |
+| startup_trimmed_seeds | ≤ 100 | us |  | 18.82 to 28.07 (10 seeds) |  | vref_amp, vref_core | met |
 | startup_trimmed_ringing | ≤ 10 |  |  | 2 to 5 (10 seeds) |  | vref_amp, vref_core | met |
-| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9476 to 0.9605 (10 seeds) |  | vref_amp, vref_core | met |
-| supply_current_corners | ≤ 200 | uA |  | 71.99 | 108.8 | vref_amp, vref_core | met |
+| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.95 to 0.962 (10 seeds) |  | vref_amp, vref_core | met |
+| supply_current_corners | ≤ 200 | uA |  | 75.44 | 112.9 | vref_amp, vref_core | met |
 <!-- end of results -->
 
 Corners: tt is 3.3 V and 27 °C; slow is ss, 3.0 V, −20 °C with worst-case passives; fast is
@@ -88,8 +106,16 @@ extracted leaves names those that every simulation of the row took from their la
 simulated from their schematics, so signoff itself reports each row as met "on the schematic". A
 figure over seeds gives its range or statistic and the number of fixed mismatch seeds. Every
 row not met stands in `signoff/pending` with its reason, and so do the parts of the
-specification not built yet (the later release's curvature correction and package-shift
-offset). A missed stretch row is listed there too, but gates nothing.
+specification not built yet. A missed stretch row is listed there too, but gates nothing.
+
+The trim procedure (`tools/trim_procedure.py`) takes the package shift s in mV that packaging
+will add (default 0), refuses one outside −8 to +7 mV, sets OFFSET to the code nearest −s and
+trims TRIM to 1.200 V − s; a shift of −8 mV needs one code past OFFSET's top, and that last
+millivolt falls to the PTAT trim. Benches trim_shift_low and trim_shift_high and the drift
+benches drift_shift_low and drift_shift_high run it at −8 and +7 mV; every other bench runs at
+OFFSET code 8. The shift's own TC (about 37 ppm/°C of 1.2 V) belongs to the package and is not
+compensated. The drift benches also print the linear and quadratic terms of a fit over −20 to
+85 °C about 32.5 °C (`linear_ppm`, `quadratic_ppm`), which set the correction and the divider.
 
 Every bench starts up and trims at mid-code (TRIM = 32) except the trim benches and the two
 start-up benches (`benches/startup_ramp.py`), which trim each corner or seed at 27 °C and 3.3 V
@@ -114,19 +140,23 @@ and supply, with supply rejection and white and 1/f output noise. `make model` c
 OpenVAF. It reads like its equations:
 
 ```
-VREF     = G (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + (line(T) + ripple(s)) (AVDD - AVDD0)
+VREF     = G(offset) (V_BE(T) + VT ln 8 (r(code) + r_T(code) (T - T0))) + V_B(T) + (line(T) + ripple(s)) (AVDD - AVDD0)
+G(offset) = G8 (1 + g_step (offset - 8))
 line(T)  = l0 + l1 (T - T0) + l2 (T - T0)^2
 ripple(s) = (s/w_rise) (1 + s/w_second) Z_upper(s) / (P_loop(s) P_upper(s))
 noise    = N_white + N_flicker / f^n          (V^2/Hz at VREF)
 ```
 
-a V_BE term, a PTAT term whose gain r is linear in the code (the trimmed R_PTAT over R1), the
-divider's gain G = 23/20, and the core's base current in R_top (V_B, which is why VREF is not
+a V_BE term, a PTAT term whose gain r is linear in the code (the trimmed R_PTAT over R1) with a
+slope r_T that carries the curvature correction (rsil's TC in R_PTAT against R1, so
+VT·r_T·(T − T0) is the quadratic term), the divider's gain G, 1.1723 at OFFSET code 8 and
+1 mV of VREF a code about it, and the core's base current in R_top (V_B, which is why VREF is not
 G·VBG). The supply term has a DC gain line(T), the tangent of VREF against AVDD at the corner's
 supply, and a part ripple(s) that is zero at DC: the loop's gain divides the supply's feed, so it
 rises 20 dB a decade from the loop's dominant pole, steepens at the loop's second pole (w_second),
 and ends in the closed loop's poles; Z_upper, P_loop and P_upper are second-order sections
-(1 + s/(q w) + (s/w)^2). The code and a part's own offset are instance parameters.
+(1 + s/(q w) + (s/w)^2). The TRIM code, the OFFSET code and a part's own error at VREF
+(`shift`) are instance parameters.
 
 The model bench (`benches/model.py`, bench `model`) fits every parameter at the run's corner
 from runs of the transistors at that corner (`transistors_*` decks; the model's are `model_*`),
@@ -134,7 +164,7 @@ and judges the model where it was not fitted:
 
 | Row | Figure | Fitted at | Judged at | Limit |
 |---|---|---|---|---|
-| model_agreement | largest VREF difference | codes 0 and 63; −20, 5, 30, 55, 85 °C; corner's supply | transistors' trimmed code (27 °C, 3.3 V); −20, −7, 17, 42, 70, 85 °C; 3.0, 3.3, 3.6 V | ≤ 1.5 mV |
+| model_agreement | largest VREF difference | codes 0 and 63; −20, 5, 30, 55, 85 °C; corner's supply; OFFSET 8 | transistors' trimmed code (27 °C, 3.3 V); −20, −7, 17, 42, 70, 85 °C; 3.0, 3.3, 3.6 V; and OFFSET 0 and 15 at 27 °C, 3.3 V | ≤ 1.5 mV |
 | model_psrr_1k, _10k, _1m | rejection, model less transistors | mid-code, 100 Hz to 10 MHz without 1 kHz, 10 kHz, 1 MHz | 1 kHz, 10 kHz, 1 MHz | ±2 dB |
 | model_noise_100, _1k | noise density, model over transistors less one | 1 Hz, 10 Hz, 10 kHz | 100 Hz, 1 kHz | ±10 % |
 
@@ -145,8 +175,9 @@ The model's supply term is linear in AVDD and the transistors' VREF bends with i
 supply terms differ by up to 43 µV away from 3.3 V (slow, 3.6 V, 42 °C, in the model bench of
 the last sign-off run); the bench prints both at every compared point.
 `make model_records` uses the model for records too long for CI: trim yield over virtual parts
-drawn from the error budget's sigma with a package offset of ±8 mV, and the output noise from
-0.1 to 10 Hz (figures in the datasheet, with their run).
+drawn from the error budget's sigma at package shifts of −8, 0 and +7 mV, set on OFFSET and
+trimmed to 1.200 V less the shift, then the packaged parts with the shift's random part of 4 or
+8 mV (3σ); and the output noise from 0.1 to 10 Hz (figures in the datasheet, with their run).
 
 ## Error budget
 
@@ -156,8 +187,8 @@ and currents) and predicts each term's 3σ shift of the untrimmed VREF: V_BE of 
 and of the bias replica Q3, R1 against R_PTAT (V_PTAT·δ_RR) and the divider, the I_b sources
 and their degeneration, the cascodes and the output stage, and the mirror after folding
 (K_I·δ_mirror). It prints them beside the 40-seed Monte Carlo of bench vref, with each device
-group's measured share and the trim range needed at the process corners with a package offset
-of ±8 mV. `make ki_study` repeats the budget and the Monte Carlo at K_I = 0.125, 0.25 and 0.5
+group's measured share and the trim range needed at the process corners with the ±1 mV of
+package shift that OFFSET leaves to the PTAT trim. `make ki_study` repeats the budget and the Monte Carlo at K_I = 0.125, 0.25 and 0.5
 beside the noise. The tables and the reasons for K_I = 0.25 are in the datasheet.
 
 ## Planted faults
@@ -170,22 +201,27 @@ must fail its row.
 | swap_select | two select lines of the trim decoder swapped | row trim_monotonic (`signoff/lizard_vref.toml`) |
 | cascode_gate_on_replica_gate | the cascode gate's resistor taken from the replica cascode's gate | row psrr (`signoff/lizard_vref.toml`) |
 | trim_unit_width | one ladder unit drawn 2.1 µm wide instead of 21 µm, so VREF jumps ten steps between codes 4 and 5 while the trim still lands within 1 mV | row model_agreement (`signoff/lizard_vref.toml`): the model's linear step can't follow |
+| swap_offset_select | two select lines of the OFFSET decoder swapped in the hand-written top level | row offset_step_min (`signoff/lizard_vref.toml`) |
+| correction_oversized | the rsil units drawn and netlisted 8 µm long instead of 4, as a textbook η − 1 sizing would give (α near 300 ppm/K) | row drift_corrected (`signoff/lizard_vref.toml`) |
 | q1_emitter_open | one Q1 emitter via left out of the core's layout | LVS (`signoff/vref_core.toml`) |
 
 ## Layout
 
 `make layout` runs one short Magic script a drawn leaf, `layout/vref_core.tcl` and
 `layout/vref_amp.tcl`, and writes `build/layout/*.gds`. Magic writes rppd without EXTBlock, so
-`layout/extblock.py` adds it over each unit.
+`layout/extblock.py` adds it over each unit; Magic's rsil cell carries its own (under RES), which
+the step leaves alone.
 
 **vref_core.** Q1, Q2 and the bias replica Q3 share one array of the kit's npn13G2 cell (read
 from `sg13g2_pr.gds` after `gds readonly true`), 16 × 19 units inside a ring of 74 dummies.
 Q1's 32 units sit symmetrically about the array's centre in both axes. Q3 takes eight units of
 the centre row, symmetric about its middle, with dummies in the other eight; its collector is
-port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (25) are
-interdigitated in one row of 37 rppd units of 2 × 2 µm, with a dummy at each end and one in the
-middle, so both have their centroid on the middle unit. Substrate ties run between all
-neighbouring npn rings and around the resistor row.
+port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (26: 22 in series
+and a quad in parallel, a quarter unit) are interdigitated in one row of 37 rppd units of
+2 × 2 µm with a dummy at each end, so both have their centroid on the middle unit. The
+curvature correction's 11 rsil units of 1 × 4 µm lie in a row of their own directly below, on
+the same pitch and axis with a dummy at each end, so that they see the gradient that R2a sees.
+Substrate ties run between all neighbouring npn rings and around both resistor rows.
 
 **vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
 six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 (four 5/1 units a side,
@@ -211,21 +247,21 @@ of other blocks too.
 | Check | vref_core | vref_amp |
 |---|---|---|
 | DRC, kit deck (`signoff run signoff/LEAF.toml`) | no violation | no violation |
-| LVS | 330 devices and 7 ports match | 22 devices and 7 ports match |
+| LVS | 342 devices and 7 ports match | 22 devices and 7 ports match |
 | Substrate tie within 20 µm of N+ (LU.b, `make layout_rules`) | farthest 2.1 µm | farthest 11.9 µm |
 | Wide-metal spacing (`make layout_rules`) | no violation | no violation |
-| Centroids, every group from its array's or row's centre (`make placement`) | Q1, Q2, Q3, R1, R2a: 0.0000 µm | every pair: 0.0000 µm |
+| Centroids, every group from its array's or row's centre (`make placement`) | Q1, Q2, Q3, R1, R2a, rsil: 0.0000 µm | every pair: 0.0000 µm |
 | Planted fault | one Q1 emitter via left out, caught by LVS | |
 | Planted placement (`tests/cases/placement_q1_low.patch`) | eight Q1 units a row lower: Q1 off by −1.68 µm, Q2 by +0.21 µm, both caught | |
 
 Each leaf's configuration (`signoff/vref_core.toml`, `signoff/vref_amp.toml`) closes the whole
-macro around that leaf, drawn and extracted, with its drawn sibling drawn too and the other five
+macro around that leaf, drawn and extracted, with its drawn sibling drawn too and the other seven
 from their schematics, and holds one row on it: VREF at mid-code for the core, the loop's phase
 margin for the amplifier. A kind-analog row holds on the extracted netlists of every leaf that its
-bench simulates (`signoff help spec`), and vref_bias, vref_out, vref_startup, vref_trim and
-vref_trimdec are not drawn yet, so both rows stand in `signoff/pending` with that reason until
+bench simulates (`signoff help spec`), and vref_bias, vref_out, vref_startup, vref_trim,
+vref_trimdec, vref_offset and vref_offsetdec are not drawn yet, so both rows stand in `signoff/pending` with that reason until
 every leaf is drawn, and both configurations end SIGNOFF OPEN. Their items `ROW/schematic`, which
-simulate the extracted leaves, must pass: 1193.1 to 1203.5 mV for the core and 69.6 to 74.0° for
+simulate the extracted leaves, must pass: 1193.4 to 1205.7 mV for the core and 69.0 to 71.9° for
 the amplifier, at tt, slow and fast (`signoff run signoff/vref_core.toml` and
 `signoff/vref_amp.toml`).
 
@@ -254,7 +290,9 @@ seed and the cells, extracted where drawn. They do not run under ngspice alone.
 `make readme` renews the results table above from the last sign-off run, and
 `make datasheet_tables` the datasheet's tables. `make datasheet` runs the plot runs
 (`benches/plots.toml`: the sign-off benches without mismatch and a noise spectrum), the
-model's records, and draws the PNGs in `doc/datasheet/`; `make budget` and `make ki_study`
+model's records and the first release's drift bench (`make first_release_drift`, in a git
+worktree of that release, for the drift plot's comparison), and draws the PNGs in
+`doc/datasheet/`; `make budget` and `make ki_study`
 run the error budget and the K_I study. None of these is part of CI.
 
 CI runs `bash .ci/run`: it builds the netlists and the model, runs `make test`, draws both leaves
