@@ -245,19 +245,25 @@ def corners_table(corners):
 
 
 def trim_steps():
-    from tools.bench_deck import NOMINAL_VREF, TESTER_SUPPLY, TESTER_TEMP
-    from tools.trim_procedure import CODES, READ_CODES, TARGET, TOLERANCE
+    from tools.bench_deck import TESTER_SUPPLY, TESTER_TEMP
+    from tools.trim_procedure import (CODES, OFFSET_CODES, OFFSET_STEP_MV, OFFSET_ZERO_CODE, READ_CODES,
+                                      SHIFT_RANGE_MV, TARGET, TOLERANCE)
 
     low, high = READ_CODES
+    shift_low, shift_high = SHIFT_RANGE_MV
     return "\n".join([
+        f"#. Take the package shift s that packaging will add to VREF, in mV ({shift_low:g} to "
+        f"{shift_high:+g} mV; 0 when none is known). A shift outside that range is refused.",
+        f"#. Set OFFSET to {OFFSET_ZERO_CODE} − s / {OFFSET_STEP_MV:g} mV, rounded to the nearest integer and held "
+        f"within 0 to {OFFSET_CODES - 1}. The target is V\\ :sub:`T` = {TARGET:.3f} V − s.",
         f"#. Hold the part at {TESTER_TEMP} °C with AVDD at {TESTER_SUPPLY:g} V.",
         f"#. Set TRIM to {low} and read VREF (V\\ :sub:`{low}`), then set {high} and read V\\ :sub:`{high}`.",
         f"#. The step is (V\\ :sub:`{high}` − V\\ :sub:`{low}`) / {high - low}. It must be positive.",
-        f"#. The code is {low} + ({TARGET:.3f} V − V\\ :sub:`{low}`) / step, rounded to the nearest "
+        f"#. The code is {low} + (V\\ :sub:`T` − V\\ :sub:`{low}`) / step, rounded to the nearest "
         f"integer and held within 0 to {CODES - 1}.",
         f"#. Set that code and read VREF again. The part passes when VREF lies within "
-        f"±{TOLERANCE * 1e3:.1f} mV of {NOMINAL_VREF:.3f} V.",
-        "#. The fuses outside the macro then hold the code on TRIM[5:0].",
+        f"±{TOLERANCE * 1e3:.1f} mV of V\\ :sub:`T`.",
+        "#. The fuses outside the macro then hold the codes on TRIM[5:0] and OFFSET[3:0].",
     ])
 
 
@@ -395,16 +401,19 @@ def records_table(folder):
         with open(Path(folder) / "band_noise.csv", newline="") as handle:
             noise = {row["corner"]: float(row["noise_rms_uv"]) for row in csv.DictReader(handle)}
         header = (Path(folder) / "records.txt").read_text().splitlines()[0]
-        rows = [[row["corner"], f"{float(row['shift_mv']):+.0f} mV", row["parts"], f"{float(row['yield_pct']):.2f} %",
-                 f"{row['code_min']} to {row['code_max']}", row["at_range_end"], f"{float(row['worst_error_mv']):+.3f} mV"]
+        rows = [[row["corner"], f"{float(row['shift_mv']):+.0f} mV", row["offset_code"], row["parts"],
+                 f"{float(row['yield_pct']):.2f} %", f"{row['code_min']} to {row['code_max']}", row["at_range_end"],
+                 f"{float(row['worst_error_mv']):+.3f} mV", f"{float(row['packaged_4mv_pct']):.1f} %",
+                 f"{float(row['packaged_8mv_pct']):.1f} %"]
                 for row in yields]
     except (OSError, KeyError, ValueError, IndexError) as error:
         raise DatasheetError(f"{folder}: no model records ({error})") from None
     if not rows or set(noise) != set(CORNERS):
         raise DatasheetError(f"{folder}: the records lack a corner")
     tables.append(escape(header) + ".")
-    tables.append(list_table(["Corner", "Package shift", "Parts", "Within ±1.0 mV", "Codes used", "At code 0 or 63",
-                              "Worst error"], rows))
+    tables.append(list_table(["Corner", "Package shift", "OFFSET", "Parts", "Die within ±1.0 mV", "Codes used",
+                              "At code 0 or 63", "Worst die error", "Packaged within ±1.0 mV, random 4 mV 3σ",
+                              "Packaged within ±1.0 mV, random 8 mV 3σ"], rows))
     tables.append(list_table(["Corner", "Noise 0.1 to 10 Hz, rms", "Peak to peak (6.6 σ)"],
                              [[corner, f"{noise[corner]:.2f} µV", f"{6.6 * noise[corner]:.1f} µV"] for corner in CORNERS]))
     return "\n\n".join(tables)
@@ -747,14 +756,22 @@ def run_folder(runs, bench, corner):
     return folder
 
 
-def plot_drift(runs, axes):
+def plot_drift(runs, axes, first_release=None):
     for corner in CORNERS:
         code, temperatures, vref = read_drift_log(run_folder(runs, "drift", corner) / "command.log")
         axes.plot(temperatures, [1e3 * value for value in vref], "o-", markersize=3,
                   color=COLOURS[corner], label=f"{corner}, code {code}")
+    title = "VREF after the trim at 27 °C, 3.3 V"
+    if first_release:
+        # the first release, without the curvature correction, dashed
+        for corner in CORNERS:
+            code, temperatures, vref = read_drift_log(run_folder(first_release, "drift", corner) / "command.log")
+            axes.plot(temperatures, [1e3 * value for value in vref], "--", linewidth=1,
+                      color=COLOURS[corner], label=f"{corner}, first release, code {code}")
+        title += "; dashed: the first release, without the correction"
     axes.set_xlabel("Temperature (°C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title(title_of(runs, "drift", "VREF after the trim at 27 °C, 3.3 V"), fontsize=9)
+    axes.set_title(title_of(runs, "drift", title), fontsize=9)
 
 
 def plot_ladder(runs, axes):
@@ -907,7 +924,7 @@ PLOTS = {
 WHOLE_FIGURE = ("loop", "startup", "model")
 
 
-def write_plots(runs, folder, budget=None):
+def write_plots(runs, folder, budget=None, first_release=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -920,6 +937,11 @@ def write_plots(runs, folder, budget=None):
         figure = plt.figure(figsize=SIZE, dpi=DPI)
         if name in WHOLE_FIGURE:
             draw(runs, figure)
+        elif name == "drift":
+            axes = figure.add_subplot()
+            draw(runs, axes, first_release)
+            axes.grid(True, linewidth=0.3)
+            axes.legend(fontsize=7, ncol=2)
         else:
             axes = figure.add_subplot()
             draw(runs, axes)
@@ -956,13 +978,14 @@ def main():
     parser.add_argument("--png", default="doc/datasheet", help="folder of the PNGs")
     parser.add_argument("--budget", metavar="CSV", help="also draw the error budget from this CSV")
     parser.add_argument("--records", metavar="FOLDER", help="also write the model's records from make model_records")
+    parser.add_argument("--first-release", metavar="RUNS", help="the first release's drift runs, drawn beside the drift plot's")
     parser.add_argument("--check", action="store_true", help="fail if the datasheet's tables are stale")
     arguments = parser.parse_args()
 
     # the plots need no sign-off run, so they come first
     if arguments.plots and not arguments.check:
         try:
-            for path in write_plots(arguments.plots, arguments.png, arguments.budget):
+            for path in write_plots(arguments.plots, arguments.png, arguments.budget, arguments.first_release):
                 print(f"datasheet: {path} ({path.stat().st_size // 1024} kB)")
         except (ResultsError, OSError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
