@@ -619,8 +619,8 @@ the curves are as new as the last ``make datasheet``.
 
    VREF on a 10 µs and a 1 ms AVDD ramp at the corner's trimmed code (benches startup and
    startup_slow, which trim first). AVDD is drawn as the source's ramp in each run's deck.
-   On the fast ramp VREF rises above 1.200 V by 87, 82 and 18 mV (tt, slow, fast) when the
-   main loop takes over from the start-up block, and is back within 1 % in about 1.3 µs;
+   On the fast ramp VREF rises above 1.200 V by 67, 69 and 30 mV (tt, slow, fast) when the
+   main loop takes over from the start-up block, and is back within 1 % in at most 1.2 µs;
    during start-up the buffer's inputs see VREF above its final value.
 
 Trim procedure
@@ -688,55 +688,55 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
    * - V\_BE mismatch
      - Q1 (32) against Q2 (256), npn13G2 area
      - unit V\_BE 2.73 mV
-     - Q1 11.70, Q2 8.67 V/V
+     - Q1 11.42, Q2 8.43 V/V
      - simulation: offset at the bases
-     - 5.831
-     - 17.49
-     - 1.059
+     - 5.692
+     - 17.07
+     - 1.020
    * - V\_BE mismatch
      - bias replica Q3 (8 units)
      - V\_BE 0.946 mV
-     - 1.877 V/V
+     - 1.815 V/V
      - simulation: offset at Q3's bases
-     - 1.776
-     - 5.33
-     - 0.323
+     - 1.718
+     - 5.15
+     - 0.308
    * - resistor mismatch
      - R1 against R\_PTAT (R2a and ladder)
-     - R\_PTAT/R1 0.318 %
-     - V\_PTAT 0.388 V x 1.150
+     - R\_PTAT/R1 0.322 %
+     - V\_PTAT 0.369 V x 1.173
      - hand: V\_PTAT·δ\_RR·VREF/VBG
-     - 1.419
-     - 4.26
-     - 0.258
+     - 1.391
+     - 4.17
+     - 0.249
    * - resistor mismatch
-     - divider R\_top/R\_bot (3/20 units)
+     - divider R\_top/R\_bot (3/16 units)
      - unit 0.609 %
-     - 0.156 V
+     - 0.189 V
      - hand: VREF·R\_top/(R\_top+R\_bot)
-     - 0.589
-     - 1.77
-     - 0.107
+     - 0.726
+     - 2.18
+     - 0.130
    * - resistor mismatch
      - I\_b degeneration RS1/RS2
      - I\_b 0.072 %
-     - 0.508 V x I\_b/I\_C 1.225
+     - 0.495 V x I\_b/I\_C 1.225
      - simulation: current at F1
-     - 0.449
-     - 1.35
-     - 0.082
+     - 0.437
+     - 1.31
+     - 0.078
    * - transistor mismatch
      - I\_b sources MB1/MB2
      - I\_b 0.032 %
-     - 0.508 V x I\_b/I\_C 1.225
+     - 0.495 V x I\_b/I\_C 1.225
      - simulation: current at F1
-     - 0.201
-     - 0.60
-     - 0.036
+     - 0.195
+     - 0.59
+     - 0.035
    * - transistor mismatch
      - cascodes MC1/MC2
      - V\_G 1.589 mV
-     - 0.0017 V/V
+     - 0.0016 V/V
      - simulation: offset at MC1's gate
      - 0.003
      - 0.01
@@ -744,15 +744,15 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
    * - transistor mismatch
      - driver MN
      - V\_G 0.748 mV
-     - 0.00065 V/V
+     - 0.00062 V/V
      - simulation: offset at MN's gate
      - 0.000
      - 0.00
      - 0.000
    * - transistor mismatch
      - output mirror MPD against MP (5)
-     - V\_G 1.794 mV
-     - 0.00203 V/V
+     - V\_G 1.802 mV
+     - 0.00208 V/V
      - simulation: offset at MPD's gate
      - 0.004
      - 0.01
@@ -760,34 +760,34 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
    * - folding attenuation
      - mirror MM1/MM2 after K\_I = 0.225
      - I\_D 0.289 %
-     - K\_I x 0.508 V
+     - K\_I x 0.495 V
      - hand: K\_I·δ\_mirror·S\_F, S\_F simulated
-     - 0.331
-     - 0.99
-     - 0.060
+     - 0.323
+     - 0.97
+     - 0.058
    * - resistor absolute tolerance
      - all rppd together (res wcs against bcs)
      - kit res corners
      -
      - simulation: res corners, 27 C, 3.3 V
-     - 0.917
-     - 2.75
+     - 0.803
+     - 2.41
      -
    * - total
      - RSS of the mismatch terms
      -
      -
      - budget
-     - 6.314
-     - 18.94
-     - 1.147
+     - 6.176
+     - 18.53
+     - 1.107
    * - total
      - Monte Carlo, vref bench, 40 seeds
      -
      -
      - signoff sim, tt
-     - 5.505
-     - 16.51
+     - 5.579
+     - 16.74
      - 1.000
 
 Measured shares: the vref bench over the same 40 seeds with mismatch on one group of devices only (mm\_ok=0 on every other), all leaves from their schematics.
@@ -800,43 +800,43 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
      - Measured sigma mV
      - Measured/budget
    * - q1\_q2
-     - 5.831
-     - 5.209
+     - 5.692
+     - 5.092
      - 0.89
    * - q3
-     - 1.776
-     - 1.875
+     - 1.718
+     - 1.819
      - 1.06
    * - core\_resistors
-     - 1.419
-     - 1.484
-     - 1.05
+     - 1.391
+     - 1.424
+     - 1.02
    * - divider
-     - 0.589
-     - 0.505
-     - 0.86
+     - 0.726
+     - 0.606
+     - 0.84
    * - sources
-     - 0.492
-     - 0.490
-     - 1.00
+     - 0.479
+     - 0.574
+     - 1.20
    * - cascodes
      - 0.003
-     - 0.002
-     - 0.86
+     - 0.042
+     - 16.26
    * - mirror
-     - 0.331
      - 0.323
-     - 0.97
+     - 0.277
+     - 0.86
    * - rest
      - 0.004
-     - 0.005
-     - 1.33
+     - 0.052
+     - 13.85
    * - all groups, RSS
-     - 6.314
-     - 5.783
+     - 6.176
+     - 5.661
      - 0.92
 
-Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (-1.68 mV); the trim must reach the mismatch 3 sigma of the budget (18.9 mV) and the package offset (±8 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
+Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (+0.56 mV); the trim must reach the mismatch 3 sigma of the budget (18.5 mV) and the package shift that OFFSET leaves to it (±1 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -849,80 +849,80 @@ Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus
      - Ladder down mV
      - Margin mV
    * - tt
-     - -2.97
-     - 29.9
-     - 46.9
-     - 24.0
-     - 48.5
-     - +17.0
+     - +0.14
+     - 19.4
+     - 47.8
+     - 19.7
+     - 49.4
+     - +28.5
    * - res\_wcs
-     - -5.60
-     - 32.5
-     - 46.9
-     - 21.3
-     - 48.5
-     - +14.4
+     - -2.17
+     - 21.7
+     - 47.8
+     - 17.4
+     - 49.4
+     - +26.1
    * - res\_bcs
-     - -0.10
-     - 27.0
-     - 46.9
-     - 26.8
-     - 48.5
-     - +19.9
+     - +2.64
+     - 16.9
+     - 47.8
+     - 22.2
+     - 49.4
+     - +27.2
    * - hbt\_wcs
-     - +6.53
-     - 20.4
-     - 46.9
-     - 33.5
-     - 48.5
-     - +15.0
+     - +9.82
+     - 9.7
+     - 47.8
+     - 29.3
+     - 49.4
+     - +20.0
    * - hbt\_bcs
-     - -10.23
-     - 37.2
-     - 46.9
-     - 16.7
-     - 48.4
-     - +9.8
+     - -7.25
+     - 26.8
+     - 47.8
+     - 12.3
+     - 49.4
+     - +21.1
    * - mos\_ss
-     - -2.96
-     - 29.9
-     - 46.9
-     - 24.0
-     - 48.5
-     - +17.0
+     - +0.15
+     - 19.4
+     - 47.8
+     - 19.7
+     - 49.4
+     - +28.5
    * - mos\_ff
-     - -2.99
-     - 29.9
-     - 46.9
-     - 23.9
-     - 48.5
-     - +17.0
+     - +0.13
+     - 19.4
+     - 47.8
+     - 19.7
+     - 49.4
+     - +28.4
    * - slow\_trim
-     - +3.92
-     - 23.0
-     - 46.9
-     - 30.9
-     - 48.5
-     - +17.6
+     - +7.51
+     - 12.0
+     - 47.8
+     - 27.0
+     - 49.4
+     - +22.3
    * - fast\_trim
-     - -7.38
-     - 34.3
-     - 46.9
-     - 19.6
-     - 48.4
-     - +12.6
+     - -4.77
+     - 24.3
+     - 47.8
+     - 14.8
+     - 49.4
+     - +23.5
 
-Needed: up 37.2 mV (hbt\_bcs), down 33.5 mV (hbt\_wcs); the ladder reaches up 46.9 and down 48.5 mV at tt; least margin +9.8 mV (hbt\_bcs).
+Needed: up 26.8 mV (hbt\_bcs), down 29.3 mV (hbt\_wcs); the ladder reaches up 47.8 and down 49.4 mV at tt; least margin +20.0 mV (hbt\_wcs).
 
 Notes
 
-- The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.63 and +2.87 mV).
-- The resistor term is V\_PTAT·δ\_RR alone. R1 also sets I\_C, so Q1's V\_BE falls by n·V\_T·δR1 as well; that adds 5.3 % to the term and is left out.
-- S\_F = 0.508 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1146 V per unit mirror error, against K\_I·S\_F = 0.1145 V.
+- The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.32 and +2.50 mV).
+- The resistor term is V\_PTAT·δ\_RR alone. R1 also sets I\_C, so Q1's V\_BE falls by n·V\_T·δR1 as well; that adds 5.5 % to the term and is left out.
+- S\_F = 0.495 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1116 V per unit mirror error, against K\_I·S\_F = 0.1115 V.
 - The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.289 % at 4.69 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
 - The bias mirror (MD, RD against MB, RS) and the replica cascode move both I\_b sources alike: they change K\_I, not the balance of the collectors, and have no term; their share is in group rest.
 
-Run: python3 -m budget run, 696 s.
+Run: python3 -m budget run, 754 s.
 
 .. end of generated budget
 
@@ -964,35 +964,35 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - 0.103
      - 2.15
      - 0.384
-     - 0.456
-     - 0.604
-     - 0.588
-     - 0.0077
-     - 0.0066
-     - 1.338
-     - 1.341
+     - 0.444
+     - 0.589
+     - 0.516
+     - 0.0074
+     - 0.1247
+     - 1.302
+     - 1.577
    * - 0.25
      - 0.225
      - 4.69
      - 0.289
-     - 0.994
-     - 0.994
      - 0.968
-     - 0.0079
-     - 0.0068
-     - 1.476
-     - 1.471
+     - 0.968
+     - 0.830
+     - 0.0077
+     - 0.1248
+     - 1.437
+     - 1.722
    * - 0.5
      - 0.469
      - 9.75
      - 0.219
-     - 2.068
-     - 1.567
-     - 1.525
-     - 0.0084
-     - 0.0073
-     - 1.753
-     - 1.731
+     - 2.014
+     - 1.526
+     - 1.280
+     - 0.0081
+     - 0.1248
+     - 1.707
+     - 2.016
 
 .. list-table::
    :header-rows: 1
@@ -1009,37 +1009,37 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
    * - 0.125
      - 4.5:1
      - 22.96
-     - 18.88
-     - 16.52
-     - 1198.43
-     - 97.8
-     - 70.3
+     - 18.47
+     - 16.44
+     - 1199.30
+     - 95.6
+     - 68.9
      - 2.6
    * - 0.25
      - 5:1
      - 25.49
-     - 18.94
-     - 16.54
-     - 1198.42
-     - 102.7
-     - 73.8
+     - 18.53
+     - 16.46
+     - 1199.28
+     - 100.3
+     - 72.8
      - 5.2
    * - 0.5
      - 6:1
      - 30.56
-     - 19.01
-     - 16.52
-     - 1198.47
-     - 112.2
-     - 80.9
+     - 18.60
+     - 16.47
+     - 1199.30
+     - 109.5
+     - 79.6
      - 9.0
 
 Notes
 
-- From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.61 in the measured shares.
+- From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.62 in the measured shares.
 - 'Fold empties at' is the replica draw, in sigmas of Q3's own V\_BE spread (0.946 mV at K\_I = 0.25), that takes I\_MC to zero: K\_I over dK\_I/dV\_BE3 from the ±1 mV offset runs, a linear estimate. Beyond it the cascodes cut off and the amplifier no longer balances the collectors.
 
-Run: python3 -m budget ki-study (make ki\_study), 1036 s.
+Run: python3 -m budget ki-study (make ki\_study), 1102 s.
 
 .. end of generated ki_study
 
@@ -1088,13 +1088,14 @@ other than ``shift``.
 The model bench (``benches/model.py``, a bench of ``signoff/lizard_vref.toml``) fits the
 parameters at each corner from runs of the transistors at that corner (decks named
 ``transistors_*``; the model's are ``model_*``): V_BE from VBG − E, the PTAT gain from the
-emitter node E and the base current term from VREF − G·VBG, each at codes 0 and 63 and at
+emitter node E and the base current term from VREF − G·VBG, each at TRIM codes 0 and 63 and at
 −20, 5, 30, 55 and 85 °C at the corner's supply; :math:`l(T)` from the tangent of VREF against
 AVDD at the same points (an AC run at 0.01 Hz); :math:`R(s)` from an AC run at mid-code from
 100 Hz to 10 MHz without 1 kHz, 10 kHz and 1 MHz; the noise from the densities at 1 Hz, 10 Hz
 and 10 kHz. It then trims the transistors by the production procedure and judges the model
 where it was not fitted: VREF at the trimmed code at −20, −7, 17, 42, 70 and 85 °C and at 3.0,
-3.3 and 3.6 V (row ``model_agreement``, at most 1.5 mV), the supply rejection at 1 kHz, 10 kHz
+3.3 and 3.6 V, and at OFFSET codes 0 and 15 at 27 °C and 3.3 V (row ``model_agreement``, at
+most 1.5 mV; every fit point is at OFFSET code 8), the supply rejection at 1 kHz, 10 kHz
 and 1 MHz (own rows within ±2 dB) and the noise at 100 Hz and 1 kHz (own rows within ±10 %),
 each against the transistors at mid-code and the corner's temperature and supply, as the psrr
 and noise benches run. The parameters that the sign-off run fitted:
@@ -1330,81 +1331,111 @@ figures are in the design notes.
 
 .. generated records: written by scripts/datasheet.py; do not edit
 
-Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.314 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
+Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.176 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Package shift
+     - OFFSET
      - Parts
-     - Within ±1.0 mV
+     - Die within ±1.0 mV
      - Codes used
      - At code 0 or 63
-     - Worst error
+     - Worst die error
+     - Packaged within ±1.0 mV, random 4 mV 3σ
+     - Packaged within ±1.0 mV, random 8 mV 3σ
    * - tt
      - -8 mV
+     - 15
      - 10000
      - 100.00 %
-     - 22 to 54
+     - 17 to 48
      - 0
-     - +0.757 mV
+     - +0.776 mV
+     - 52.8 %
+     - 29.0 %
    * - tt
      - +0 mV
+     - 8
      - 10000
      - 100.00 %
-     - 16 to 49
+     - 17 to 48
      - 0
-     - +0.757 mV
+     - +0.772 mV
+     - 52.7 %
+     - 28.9 %
    * - tt
-     - +8 mV
+     - +7 mV
+     - 1
      - 10000
      - 100.00 %
-     - 11 to 44
+     - 16 to 48
      - 0
-     - +0.757 mV
+     - -0.767 mV
+     - 52.5 %
+     - 28.8 %
    * - slow
      - -8 mV
-     - 10000
-     - 100.00 %
-     - 17 to 50
-     - 0
-     - +0.757 mV
-   * - slow
-     - +0 mV
-     - 10000
-     - 100.00 %
-     - 12 to 45
-     - 0
-     - -0.757 mV
-   * - slow
-     - +8 mV
-     - 10000
-     - 100.00 %
-     - 7 to 40
-     - 0
-     - -0.757 mV
-   * - fast
-     - -8 mV
-     - 10000
-     - 100.00 %
-     - 24 to 55
-     - 0
-     - +0.757 mV
-   * - fast
-     - +0 mV
-     - 10000
-     - 100.00 %
-     - 19 to 49
-     - 0
-     - +0.757 mV
-   * - fast
-     - +8 mV
+     - 15
      - 10000
      - 100.00 %
      - 13 to 44
      - 0
-     - +0.757 mV
+     - -0.776 mV
+     - 52.0 %
+     - 28.6 %
+   * - slow
+     - +0 mV
+     - 8
+     - 10000
+     - 100.00 %
+     - 12 to 43
+     - 0
+     - +0.771 mV
+     - 52.6 %
+     - 29.1 %
+   * - slow
+     - +7 mV
+     - 1
+     - 10000
+     - 100.00 %
+     - 12 to 43
+     - 0
+     - +0.767 mV
+     - 52.5 %
+     - 28.9 %
+   * - fast
+     - -8 mV
+     - 15
+     - 10000
+     - 100.00 %
+     - 20 to 49
+     - 0
+     - +0.776 mV
+     - 53.1 %
+     - 29.6 %
+   * - fast
+     - +0 mV
+     - 8
+     - 10000
+     - 100.00 %
+     - 19 to 48
+     - 0
+     - -0.771 mV
+     - 53.0 %
+     - 29.3 %
+   * - fast
+     - +7 mV
+     - 1
+     - 10000
+     - 100.00 %
+     - 19 to 49
+     - 0
+     - -0.767 mV
+     - 53.1 %
+     - 29.2 %
 
 .. list-table::
    :header-rows: 1
@@ -1413,14 +1444,14 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - Noise 0.1 to 10 Hz, rms
      - Peak to peak (6.6 σ)
    * - tt
-     - 4.72 µV
-     - 31.2 µV
+     - 4.62 µV
+     - 30.5 µV
    * - slow
-     - 4.17 µV
-     - 27.5 µV
+     - 4.06 µV
+     - 26.8 µV
    * - fast
-     - 5.42 µV
-     - 35.8 µV
+     - 5.33 µV
+     - 35.2 µV
 
 .. end of generated records
 
