@@ -547,8 +547,8 @@ the tangent falls from 53 to 33 µV/V between 3.0 and 3.02 V (code 28, −20 °C
 +25.8 µV/V at −20 °C where the AC run gives +58.3 µV/V at 0.1 Hz, and ripple(s), fitted against
 the AC run's gain, sat on the wrong floor. line(T) now comes from the tangents, an AC run at
 0.01 Hz after each fit point's operating point; the miss became −0.38 dB. The supply term is
-still linear in AVDD, so away from 3.3 V it differs from the transistors' by up to 43 µV
-(slow, 3.6 V, 42 °C; 41 µV at fast, 3.0 V, 85 °C, in the model bench of the last sign-off
+still linear in AVDD, so away from 3.3 V it differs from the transistors' by up to 44 µV
+(slow, 3.6 V, 42 °C; 39 µV at fast, 3.0 V, 85 °C, in the model bench of the last sign-off
 run), well inside the 1.5 mV of model_agreement.
 
 ngspice commands that fail quietly

@@ -172,7 +172,7 @@ The small-signal figures are taken at mid-code and the corner's temperature and 
 psrr and noise benches run. Their results are the model rows of the results table above.
 
 The model's supply term is linear in AVDD and the transistors' VREF bends with it, so the two
-supply terms differ by up to 43 µV away from 3.3 V (slow, 3.6 V, 42 °C, in the model bench of
+supply terms differ by up to 44 µV away from 3.3 V (slow, 3.6 V, 42 °C, in the model bench of
 the last sign-off run); the bench prints both at every compared point.
 `make model_records` uses the model for records too long for CI: trim yield over virtual parts
 drawn from the error budget's sigma at package shifts of −8, 0 and +7 mV, set on OFFSET and
