@@ -202,7 +202,7 @@ must fail its row.
 | cascode_gate_on_replica_gate | the cascode gate's resistor taken from the replica cascode's gate | row psrr (`signoff/lizard_vref.toml`) |
 | trim_unit_width | one ladder unit drawn 2.1 µm wide instead of 21 µm, so VREF jumps ten steps between codes 4 and 5 while the trim still lands within 1 mV | row model_agreement (`signoff/lizard_vref.toml`): the model's linear step can't follow |
 | swap_offset_select | two select lines of the OFFSET decoder swapped in the hand-written top level | row offset_step_min (`signoff/lizard_vref.toml`) |
-| correction_oversized | the rsil units drawn and netlisted 8 µm long instead of 4, as a textbook η − 1 sizing would give (α near 300 ppm/K) | row drift_corrected (`signoff/lizard_vref.toml`) |
+| correction_oversized | the rsil units drawn and netlisted 8 µm long instead of 4, nearer what a textbook η − 1 sizing gives (α near 260 ppm/K against 150) | row drift_corrected (`signoff/lizard_vref.toml`) |
 | q1_emitter_open | one Q1 emitter via left out of the core's layout | LVS (`signoff/vref_core.toml`) |
 
 ## Layout
