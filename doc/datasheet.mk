@@ -9,11 +9,14 @@ DATASHEET_RUN ?= build/signoff/lizard_vref
 .PHONY: datasheet datasheet_tables first_release_drift
 
 # The first release, before the curvature correction, for the drift plot's comparison:
-# its drift bench at the three corners, run in a worktree of that commit. The worktree
-# borrows this tree's virtual environment, which -o keeps it from remaking.
+# its drift bench at the three corners, run once in a worktree of that commit. The
+# worktree borrows this tree's virtual environment, which -o keeps it from remaking.
 FIRST_RELEASE := 91820a5
 FIRST_RELEASE_TREE := build/first_release
-first_release_drift: setup
+FIRST_RELEASE_DONE := build/datasheet/first_release.done
+first_release_drift: $(FIRST_RELEASE_DONE)
+
+$(FIRST_RELEASE_DONE): | $(VENV_STAMP)
 	rm -rf $(FIRST_RELEASE_TREE) build/datasheet/first_release
 	git worktree prune
 	git worktree add --force --detach $(FIRST_RELEASE_TREE) $(FIRST_RELEASE)
@@ -22,10 +25,12 @@ first_release_drift: setup
 	$(MAKE) -C $(FIRST_RELEASE_TREE) -o $(VENV_STAMP) netlist layout own_extract
 	cd $(FIRST_RELEASE_TREE) && signoff sim signoff/lizard_vref.toml drift --corner tt,slow,fast --samples 0 \
 	    -j $(JOBS) --out $(CURDIR)/build/datasheet/first_release
+	git worktree remove --force $(FIRST_RELEASE_TREE)
+	touch $@
 
 # plot runs without mismatch, the model's records from their model cards, then the
 # PNGs and the tables; the error budget's plot comes from make budget
-datasheet: setup netlist model layout own_extract build/budget/budget.csv first_release_drift
+datasheet: setup netlist model layout own_extract build/budget/budget.csv $(FIRST_RELEASE_DONE)
 	rm -rf build/datasheet/runs
 	signoff sim benches/plots.toml $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j $(JOBS) \
 	    --out build/datasheet/runs

@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.trim_procedure import OFFSET_CODES, OFFSET_STEP_MV, OFFSET_ZERO_CODE, TARGET  # noqa: E402
 
 UNITS = 64
 BITS = 6
@@ -23,11 +26,7 @@ SWITCH_WIDTH = 144.0
 SWITCH_FINGERS = 24
 
 # offset ladder: a value trim at the bottom of R_bot, 1 mV of VREF a code
-OFFSET_BITS = 4
-OFFSET_CODES = 16
-OFFSET_ZERO_CODE = 8
-OFFSET_STEP = 1.0e-3
-NOMINAL_VREF = 1.200
+OFFSET_BITS = OFFSET_CODES.bit_length() - 1
 # VREF/VBG at code 8, centred on the corrected core's zero-TC VBG by the drift bench's linear term
 DIVIDER_RATIO = 1.1723
 # R_top and R_bot's units in vref_out: rppd 1 x 8 um
@@ -162,7 +161,7 @@ def trim_ladder(folder):
 def bottom_resistance(code):
     """R_bot from VBG to AVSS at an OFFSET code, so that code k gives (k - 8) mV of VREF."""
     top = TOP_UNITS * rppd_resistance(DIVIDER_UNIT_WIDTH, DIVIDER_UNIT_LENGTH)
-    ratio = DIVIDER_RATIO * (1 + (code - OFFSET_ZERO_CODE) * OFFSET_STEP / NOMINAL_VREF)
+    ratio = DIVIDER_RATIO * (1 + (code - OFFSET_ZERO_CODE) * OFFSET_STEP_MV * 1e-3 / TARGET)
     return top / (ratio - 1)
 
 

@@ -242,9 +242,9 @@ def read_leaf(path):
             units.append(Unit("mos", centre.x * dbu, centre.y * dbu, terminals))
 
     heads = db.Region(top.begin_shapes_rec(_layer(layout, GATPOLY))).merged()
-    silicided = db.Region(top.begin_shapes_rec(_layer(layout, RES))).merged()
+    rsil_marker = db.Region(top.begin_shapes_rec(_layer(layout, RES))).merged()
     for body in db.Region(top.begin_shapes_rec(_layer(layout, POLYRES))).merged().each():
-        kind = "rsil" if silicided.interacting(db.Region(body)).count() else "resistor"
+        kind = "rsil" if rsil_marker.interacting(db.Region(body)).count() else "resistor"
         model = "rsil" if kind == "rsil" else "rppd"
         ends = heads.interacting(db.Region(body).sized(1))
         centre = body.bbox().center()

@@ -272,7 +272,9 @@ def fake_setup(directory):
     )
 
 
-def test_deck_reads_code_supply_and_temperature(tmp_path, monkeypatch):
+@pytest.fixture
+def written_decks(monkeypatch):
+    """Decks that reads write, with the simulator replaced by a good log."""
     good = read_case("trim_vref_good.txt")
     decks = []
 
@@ -281,26 +283,22 @@ def test_deck_reads_code_supply_and_temperature(tmp_path, monkeypatch):
         return good
 
     monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
+    return decks
+
+
+def test_deck_reads_code_supply_and_temperature(tmp_path, written_decks):
     assert read_vref(fake_setup(tmp_path), "read", 16, 3.0) == 1.19949999
-    deck = decks[0]
+    deck = written_decks[0]
     assert "vsupply supply 0 3.0" in deck
     assert "vref_fixture code=16 supply=3.0 offset=8" in deck
     assert ".param guess_code=16 guess_offset=8 guess_supply=3.0 guess_temp=27" in deck
     assert ".temp 27" in deck
 
 
-def test_deck_reads_at_an_offset_code(tmp_path, monkeypatch):
-    good = read_case("trim_vref_good.txt")
-    decks = []
-
-    def simulator(deck, cwd):
-        decks.append(deck.read_text())
-        return good
-
-    monkeypatch.setattr(bench_deck, "run_ngspice", simulator)
+def test_deck_reads_at_an_offset_code(tmp_path, written_decks):
     read_vref(fake_setup(tmp_path), "read", 16, 3.3, offset=15)
-    assert "vref_fixture code=16 supply=3.3 offset=15" in decks[0]
-    assert ".param guess_code=16 guess_offset=15 " in decks[0]
+    assert "vref_fixture code=16 supply=3.3 offset=15" in written_decks[0]
+    assert ".param guess_code=16 guess_offset=15 " in written_decks[0]
 
 
 def test_offset_code_out_of_range_fails(tmp_path):

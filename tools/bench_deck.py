@@ -5,7 +5,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools.trim_procedure import SimulationError, parse_vref, run_ngspice, trim_for_package
+import numpy
+
+from tools.trim_procedure import (OFFSET_CODES, OFFSET_ZERO_CODE, SimulationError, parse_vref, run_ngspice,
+                                  trim_for_package)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "cells" / "lizard_vref.spice"
@@ -16,9 +19,6 @@ TESTER_TEMP = 27
 TESTER_SUPPLY = 3.3
 NOMINAL_VREF = 1.200
 TRIM_BITS = 6
-OFFSET_BITS = 4
-# OFFSET code of 0 mV
-OFFSET_ZERO_CODE = 8
 # the specification's junction temperatures, in the drift and model benches' steps
 SWEEP_TEMPERATURES = list(range(-20, 86, 5))
 
@@ -82,7 +82,7 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=
     # rather than {vdd}, so the tester's 27 C and 3.3 V hold at every corner.
     if not 0 <= code < 2**TRIM_BITS:
         raise ValueError(f"trim code {code} out of range")
-    if not 0 <= offset < 2**OFFSET_BITS:
+    if not 0 <= offset < OFFSET_CODES:
         raise ValueError(f"offset code {offset} out of range")
     lines = [
         f"* lizard-vref {name}",
@@ -188,21 +188,8 @@ def drift_terms(values, temperatures, nominal=NOMINAL_VREF):
     if len(values) != len(temperatures) or len(values) < 3:
         raise ValueError("need one VREF per temperature, at three temperatures or more")
     centre = (max(temperatures) + min(temperatures)) / 2
-    offsets = [temperature - centre for temperature in temperatures]
-    rows = [[1.0, x, x * x] for x in offsets]
-    # normal equations of the least-squares fit, solved by Gaussian elimination
-    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
-    vector = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(3)]
-    for pivot in range(3):
-        for below in range(pivot + 1, 3):
-            factor = matrix[below][pivot] / matrix[pivot][pivot]
-            matrix[below] = [a - factor * b for a, b in zip(matrix[below], matrix[pivot])]
-            vector[below] -= factor * vector[pivot]
-    terms = [0.0, 0.0, 0.0]
-    for row in reversed(range(3)):
-        known = sum(matrix[row][j] * terms[j] for j in range(row + 1, 3))
-        terms[row] = (vector[row] - known) / matrix[row][row]
-    return terms[1] / nominal * 1e6, terms[2] / nominal * 1e6
+    quadratic, linear, _ = numpy.polyfit(numpy.asarray(temperatures, dtype=float) - centre, values, 2)
+    return float(linear) / nominal * 1e6, float(quadratic) / nominal * 1e6
 
 
 def box_drift_ppm(values, temperatures, nominal=NOMINAL_VREF):

@@ -12,7 +12,8 @@ from dataclasses import asdict, dataclass
 
 import numpy
 
-from scripts.make_trim_schematics import DIVIDER_RATIO, NOMINAL_VREF, OFFSET_STEP, OFFSET_ZERO_CODE
+from scripts.make_trim_schematics import DIVIDER_RATIO
+from tools.trim_procedure import OFFSET_STEP_MV, OFFSET_ZERO_CODE, TARGET
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -21,7 +22,7 @@ TREF = 27 + KELVIN
 EMITTER_RATIO = 8
 # VREF over VBG at OFFSET code 8, and its relative step a code, as the offset ladder is sized
 DIVIDER_GAIN = DIVIDER_RATIO
-OFFSET_GAIN_STEP = OFFSET_STEP / NOMINAL_VREF
+OFFSET_GAIN_STEP = OFFSET_STEP_MV * 1e-3 / TARGET
 
 
 class FitError(Exception):
