@@ -619,7 +619,7 @@ the curves are as new as the last ``make datasheet``.
 
    VREF on a 10 µs and a 1 ms AVDD ramp at the corner's trimmed code (benches startup and
    startup_slow, which trim first). AVDD is drawn as the source's ramp in each run's deck.
-   On the fast ramp VREF rises above 1.200 V by 67, 69 and 30 mV (tt, slow, fast) when the
+   In these plot runs (``make datasheet``), on the fast ramp VREF rises above 1.200 V by 67, 69 and 30 mV (tt, slow, fast) when the
    main loop takes over from the start-up block, and is back within 1 % in at most 1.2 µs;
    during start-up the buffer's inputs see VREF above its final value.
 

@@ -738,7 +738,7 @@ Trim rounding tilts the die
 ---------------------------
 
 With the divider at 1.1730 the linear term was −2.85, −2.24 and −5.18 ppm/°C at tt, slow and
-fast, and the fast corner's box drift 5.04 ppm/°C. The verified VREF lay 0.27, 0.62 and 0.55 mV
+fast, and the fast corner's box drift 5.04 ppm/°C (``signoff sim`` drift on the schematics). The verified VREF lay 0.27, 0.62 and 0.55 mV
 below 1.200 V, and every millivolt of trim error is PTAT that tilts the die by about
 2.86 ppm/°C (the PTAT term's slope over its value at 305.65 K, with α). Less the rounding, the
 tilt was −2.08, −0.48 and −3.62 ppm/°C. The divider was lowered by 0.06 % to 1.1723, which
@@ -750,7 +750,8 @@ Mid-code over its row
 
 R2a of 22 units and a parallel pair put VREF at mid-code at 1203.6 mV at tt, over the locked
 1203 mV of row vref_mid_tt (trimmed code 30). A quarter unit (four units in parallel) in place
-of the half brings it to 1199.6 mV on the schematics.
+of the half brings it to 1199.6 mV (``signoff sim`` vref at tt on the schematics, and the same
+in the last sign-off run with the core extracted).
 
 Start guess after the correction
 --------------------------------
@@ -762,3 +763,12 @@ VBG by about 18 mV, so the guess's levels for VBG, E, E2, the collectors, EAO, t
 node X and the replica's collector were 17 to 85 mV off. The levels at 27 °C in
 ``scripts/make_start_guess.py`` now come from the vref bench at tt on the corrected macro,
 with the slopes as before, and the bench passes at every corner.
+
+Budget decks without the OFFSET code
+------------------------------------
+
+The first ``make budget`` and ``make ki_study`` after OFFSET was added stopped on an ngspice
+fatal error: ``budget/decks/point.sp`` and ``range.sp`` include the start guess, which now
+reads guess_offset, and the two decks did not set it. Both set ``guess_offset=8`` now, as
+every other deck on the fixture does, and an unset code still stops ngspice rather than
+falling back to a default.

@@ -113,7 +113,8 @@ will add (default 0), refuses one outside −8 to +7 mV, sets OFFSET to the code
 trims TRIM to 1.200 V − s; a shift of −8 mV needs one code past OFFSET's top, and that last
 millivolt falls to the PTAT trim. Benches trim_shift_low and trim_shift_high and the drift
 benches drift_shift_low and drift_shift_high run it at −8 and +7 mV; every other bench runs at
-OFFSET code 8. The shift's own TC (about 37 ppm/°C of 1.2 V) belongs to the package and is not
+OFFSET code 8. The shift's own TC, about +0.044 mV/°C or 37 ppm/°C of 1.2 V ("Voltage Shift
+in Plastic-Packaged Bandgap References", section V), belongs to the package and is not
 compensated. The drift benches also print the linear and quadratic terms of a fit over −20 to
 85 °C about 32.5 °C (`linear_ppm`, `quadratic_ppm`), which set the correction and the divider.
 
