@@ -12,8 +12,8 @@ C {iopin.sym} -300 -10 0 0 {name=p4 lab=E}
 C {iopin.sym} -300 20 0 0 {name=p5 lab=IBP}
 C {iopin.sym} -300 50 0 0 {name=p6 lab=VCP}
 C {iopin.sym} -300 80 0 0 {name=p7 lab=C3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-as=13.6p ad=13.6p ps=80.68u pd=80.68u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNC l=1u w=48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+as=16.32p ad=16.32p ps=96.68u pd=96.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=IBP}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=VG}
@@ -21,18 +21,18 @@ C {lab_pin.sym} 20 30 0 1 {name=l7 lab=C3}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=AVSS}
 T {Cascode shields Q3 from the IBP diode, which sits near
 AVDD - 2.0 V. Wide, so that C3 = VG - VGS lands near the folding nodes.} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MD l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-as=5.44p ad=5.44p ps=32.68u pd=32.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MD l=8u w=38.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+as=13.056p ad=13.056p ps=77.48u pd=77.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=SD}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=IBP}
 C {lab_pin.sym} 20 -170 0 1 {name=l11 lab=IBP}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 lab=AVDD}
-T {Diode of the I_b mirror: a fifth of MB1 and MB2} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=RD w=0.5e-6 l=240e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {Diode of the I_b mirror: a fifth of MB1 and MB2, at their length} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=RD w=0.6e-6 l=240e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -360 0 0 {name=l13 lab=AVDD}
 C {lab_pin.sym} 0 -300 0 0 {name=l14 lab=SD}
-T {125 kohm, five times RS1: the degeneration ratio sets I_b = 5 I_C3} 60 -340 0 0 0.2 0.2 {}
+T {102 kohm, about five times RS1: the degeneration ratio sets I_b = 5 I_C3} 60 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MF l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

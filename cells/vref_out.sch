@@ -42,15 +42,15 @@ C {lab_pin.sym} 0 120 0 0 {name=l13 lab=SN}
 C {lab_pin.sym} 0 180 0 0 {name=l14 lab=AVSS}
 T {47 kohm degeneration: the stage gain falls to about VREF over the 0.23 V drop,
 so C_comp of 21.6 pF sets a unity gain near 0.7 MHz. Without it C_comp would be near 100 pF} 60 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RT[0:2] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=RT[0:2] w=1.92e-6 l=16e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 20 0 0 {name=l15 lab=VREF,rtn[1:2]}
 C {lab_pin.sym} 400 80 0 0 {name=l16 lab=rtn[1:2],VBG}
-C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RB[0:15] w=1e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RB[0:15] w=1.92e-6 l=16e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l17 lab=VBG,rbn[1:15]}
 C {lab_pin.sym} 400 230 0 0 {name=l18 lab=rbn[1:15],OB}
-T {Divider of one 1 x 8 um unit: R_top is 3 units, R_bot 16 units here and the rest in
-vref_offset, 1.33 units at OFFSET code 8. VREF/VBG = 1.1723 gives 1.200 V from the
-corrected core's 1.024 V zero-TC VBG, 27.5 uA in all} 460 100 0 0 0.2 0.2 {}
+T {Divider of one 1.92 x 16 um unit, 31 um2 for low 1/f noise: R_top is 3 units, R_bot 16 units
+here and the rest in vref_offset, 1.29 units at OFFSET code 8. VREF/VBG = 1.1735 gives
+1.200 V from the corrected core's 1.023 V zero-TC VBG, 27 uA in all} 460 100 0 0 0.2 0.2 {}
 C {capa.sym} 800 200 0 0 {name=CW1 value=30f}
 C {lab_pin.sym} 800 170 0 0 {name=l19 lab=VREF}
 C {lab_pin.sym} 800 230 0 0 {name=l20 lab=AVSS}

@@ -20,18 +20,18 @@ END_DIFFUSION = 0.34
 SHARED_DIFFUSION = 0.38
 
 # ladder unit and switch
-UNIT_WIDTH = 21.0
-UNIT_LENGTH = 2.0
-SWITCH_WIDTH = 144.0
+UNIT_WIDTH = 47.4
+UNIT_LENGTH = 4.0
+SWITCH_WIDTH = 172.8
 SWITCH_FINGERS = 24
 
 # offset ladder: a value trim at the bottom of R_bot, 1 mV of VREF a code
 OFFSET_BITS = OFFSET_CODES.bit_length() - 1
 # VREF/VBG at code 8, centred on the corrected core's zero-TC VBG by the drift bench's linear term
-DIVIDER_RATIO = 1.1723
-# R_top and R_bot's units in vref_out: rppd 1 x 8 um
-DIVIDER_UNIT_WIDTH = 1.0
-DIVIDER_UNIT_LENGTH = 8.0
+DIVIDER_RATIO = 1.1735
+# R_top and R_bot's units in vref_out: rppd 1.92 x 16 um
+DIVIDER_UNIT_WIDTH = 1.92
+DIVIDER_UNIT_LENGTH = 16.0
 TOP_UNITS = 3
 BOTTOM_UNITS = 16
 OFFSET_SWITCH_WIDTH = 64.0
@@ -138,7 +138,7 @@ def trim_ladder(folder):
     sheet = Schematic()
     sheet.text(0, -420, GENERATED, 0.3)
     sheet.text(0, -370, "Code k closes switch k, so R_PTAT gains k + 1 units plus one switch at every code.", 0.25)
-    sheet.text(0, -330, "Units are 2 um long, as the core resistors, so every rppd in R_PTAT has the same head share.", 0.25)
+    sheet.text(0, -330, f"Units are {number(UNIT_LENGTH)} um long, as the core resistors, so every rppd in R_PTAT has the same head share.", 0.25)
 
     # port order is the order of the pin instances
     sheet.port("iopin", 0, -250, "PT")
@@ -146,7 +146,7 @@ def trim_ladder(folder):
     sheet.port("iopin", 0, -170, "AVSS")
 
     unit_note = f"{unit_resistance():.1f} ohm, l as core"
-    switch_note = "10.3 ohm on at 3.0 V, tt, 27 C"
+    switch_note = "8.6 ohm on at 3.0 V, tt, 27 C"
     for k in range(UNITS):
         x = (k % 8) * 450
         y = (k // 8) * 300
@@ -169,7 +169,7 @@ def offset_ladder(folder):
     sheet = Schematic()
     sheet.text(0, -460, GENERATED, 0.3)
     sheet.text(0, -410, "Code k closes switch k: R_bot ends at tap k, and VREF moves by (k - 8) mV at a fixed VBG.", 0.25)
-    sheet.text(0, -370, "Every segment is 8 um long, as R_bot's units, so all share one head fraction and R_top/R_bot has no TC.", 0.25)
+    sheet.text(0, -370, f"Every segment is {number(DIVIDER_UNIT_LENGTH)} um long, as R_bot's units, so all share one head fraction and R_top/R_bot has no TC.", 0.25)
     sheet.text(0, -330, f"Segments are sized for exact 1 mV steps from VREF/VBG = {DIVIDER_RATIO:g} at code 8.", 0.25)
 
     # port order is the order of the pin instances
