@@ -16,8 +16,8 @@ the core divided by four. A PMOS output stage drives VREF through a divider that
 on the core's bases. A 64-tap rppd ladder in the PTAT resistor, one switch per tap, trims the PTAT
 term, so the one trim at 27 °C sets both the value and, to first order, the slope.
 
-The curvature correction draws 5 % of the PTAT resistor in rsil (TC1 +3100 ppm/K) in place of
-rppd, so the PTAT term rises by about 150 ppm/K over the core's own and cancels the bow of
+The curvature correction draws 5.7 % of the PTAT resistor in rsil (TC1 +3100 ppm/K) in place of
+rppd, so the PTAT term rises by about 170 ppm/K over the core's own and cancels the bow of
 V_BE; it adds no device and no current. OFFSET[3:0] moves the divider's bottom tap for the
 package shift that the part will see, 1 mV of VREF a code, without tilting the die.
 
@@ -29,7 +29,7 @@ Block diagram
     AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
           │                    │                          │                      │
      vref_bias             vref_amp                   vref_out               vref_startup
-     Q3 replica ─ IBP ──►  MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
+     Q3 replica ─ IBP ──►  MB1, MB2 (RS 21 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
      VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
      VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
           │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
@@ -596,10 +596,12 @@ the curves are as new as the last ``make datasheet``.
 
 .. figure:: datasheet/noise.png
 
-   Output noise density at mid-code from 0.1 Hz to 10 MHz (plot bench noise_spectrum of
-   ``benches/plots.toml``, the noise bench's circuit swept in frequency), with the model's
-   white and 1/f^n fit dashed (bench model). The grey line marks 1 kHz, where row ``noise``
-   is judged. The peak near 1 MHz is the loop's; the model's noise has none.
+   Output noise density at mid-code from 0.1 Hz to 100 kHz (plot bench noise_spectrum of
+   ``benches/plots.toml``, the noise bench's circuit swept in frequency, transistors' ``.noise``),
+   with the model's white and 1/f^n fit dashed (bench model). The legend gives the model's noise
+   from 0.1 to 10 Hz in µV peak to peak (6.6 σ, ``make model_records``): a figure of the model, not
+   of the transistors. The grey line marks 1 kHz, where rows ``noise``, ``noise_stretch`` and
+   ``noise_margin`` are judged.
 
 .. figure:: datasheet/noise_shares.png
 
@@ -1047,9 +1049,9 @@ The mirror term falls with K_I, though by less than K_I itself, since the mirror
 rises at the lower current; the cascodes' V_T floor stays near 0.01 mV at every K_I; the
 whole spread does not move, because the npn term dominates. Noise falls with K_I. Against
 that, the surplus I_b − I_C that keeps the cascodes on is K_I·I_C itself: at K_I = 0.125 a
-2.6σ draw of the replica Q3 empties the fold and the amplifier stops balancing the
+2.7σ draw of the replica Q3 empties the fold and the amplifier stops balancing the
 collectors, against 5.2σ at 0.25. K_I = 0.25 keeps that margin for the cost of about
-5 nV/√Hz; 0.5 buys phase margin that the loop does not need, for 10 nV/√Hz more.
+2 nV/√Hz; 0.5 buys phase margin that the loop does not need, for 4 nV/√Hz more.
 
 Model
 -----
@@ -1068,7 +1070,7 @@ the trim code ``code`` (0 to 63), the OFFSET code ``offset`` (0 to 15, 8 at 0 mV
 with :math:`V_{BE}(T) = V_{G0} - (V_{G0} - V_{BE0})\,T/T_0 - X_{TI} V_T \ln(T/T_0)`, the PTAT
 gain :math:`r(c)` and its slope :math:`r_T(c)` linear in the code (:math:`r_T` carries the
 curvature correction, rsil's TC in R_PTAT against R1, so :math:`V_T r_T (T - T_0)` is its
-quadratic term), the divider's gain :math:`G = 1.1723` at OFFSET code 8 with a step
+quadratic term), the divider's gain :math:`G = 1.1735` at OFFSET code 8 with a step
 :math:`g_o` of 1 mV over 1.200 V a code :math:`o`, the base current of the core in R_top as :math:`V_B(T)`, a quadratic in
 temperature, and the supply term: :math:`l(T)`, the DC gain from AVDD to VREF, quadratic in
 temperature, and

@@ -772,3 +772,63 @@ fatal error: ``budget/decks/point.sp`` and ``range.sp`` include the start guess,
 reads guess_offset, and the two decks did not set it. Both set ``guess_offset=8`` now, as
 every other deck on the fixture does, and an unset code still stops ngspice rather than
 falling back to a default.
+
+Noise, second cut
+-----------------
+
+The stretch row (100 nV/√Hz at 1 kHz) was missed at tt and fast, 100.3 and 108.4 nV/√Hz
+(``signoff sim signoff/lizard_vref.toml noise --schematic``). The noise bench's device groups
+at fast put R1 at 67.7 nV/√Hz (25 % of its power 1/f), Q1 at 40.0, the mirror MM1/MM2 at 29.6
+each (64 % 1/f), Q2 at 29.3, MB1/MB2 at 24.6 each (94 % 1/f), R2a at 20.1 and RS1/RS2 at 20.0
+each. Three attempts, in order of cost, each run with the same command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Noise nV/√Hz (tt, slow, fast)
+     - Supply µA at tt
+     - Phase margin ° (tt, slow, fast)
+   * - Before
+     - 100.3, 93.2, 108.4
+     - 90.3
+     - 69 to 72
+   * - 1: every rppd in R1, R2a and the trim ladder 4 µm long (R1 and R2a 3.77 × 4 µm, 3.8 times
+       the area), the divider's units 1.92 × 16 µm
+     - 96.1, 89.9, 103.2
+     - 90.3
+     - not run
+   * - 2: MB1/MB2 from 80/4 to 160/8 µm, MM1/MM2 from 40/20 to 80/40 µm
+     - 88.8, 83.7, 94.6
+     - 90.3
+     - 78.0, 80.5, 74.5
+   * - 3: the core current 1.2 times: every core, bias and amplifier width 1.2 times (resistors
+       at 1/1.2 of their value), C_comp kept
+     - 81.5, 76.8, 86.7
+     - 102.0
+     - 71.2, 73.7, 67.7
+
+The second attempt met the own row (95 nV/√Hz) at fast by 0.4 nV/√Hz, too little for the
+stretch row at the hot crossings, so the third was taken. Its resistor units are 4.53 × 4 µm.
+R1 and Q1/Q2's shot noise are now most of the power: at fast the core is 73.7 nV/√Hz alone,
+and only more current lowers it.
+
+The third attempt moved VREF at mid-code to 1205.6 mV (V_BE rises with the current), over row
+vref_mid_tt. R2a without its parallel quad (22 units) gave 1201.5 mV. A 12th rsil unit then
+brought the quadratic term from −0.017 to 0.000 ppm/°C² at tt (the 4 µm rppd units' TC is
+about +100 ppm/K, not +40, which lowers α), and the divider was set from the linear term again.
+
+Drift at the package shift by the trim's rounding
+-------------------------------------------------
+
+With the divider at 1.1730 and R2a of 21 units and a tail, drift_shift_low missed at slow,
+5.107 ppm/°C (linear term +4.98; ``signoff sim`` on the schematics). A shift of −8 mV takes
+OFFSET code 15 (+7 mV), and its last millivolt falls on the PTAT trim: about 2.9 ppm/°C more
+than at shift 0, on top of the rounding, up to half of the 1.546 mV step (2.2 ppm/°C). The
+linear terms less their rounding were +2.32, +0.30 and −1.38 ppm/°C at slow, tt and fast, so
+moving the divider alone could not keep every rounding of the three shifts under 5 ppm/°C.
+The tail unit R2T shifts where the codes fall against the target: a scan of both, from those
+figures, gave a worst case of 3.4 ppm/°C with every rounding within 0.3 mV of a tie taken
+either way, at R2T = 0.69 of a unit (6.53 × 4 µm) and a divider of 1.1735. The drift benches
+then gave 1.54, 1.06 and 3.30 ppm/°C at shift 0, 2.94, 3.41 and 1.18 at −8 mV, and 1.48, 0.98
+and 3.23 at +7 mV (tt, slow, fast), and VREF at mid-code 1199.8 mV.

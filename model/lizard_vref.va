@@ -56,7 +56,7 @@ module lizard_vref(avdd, avss, vref);
   parameter real ratio_tc_step = 0.0;
 
   // divider at OFFSET code offset_zero, its step a code, and base current in R_top
-  parameter real gain = 1.1723 from (0:inf);
+  parameter real gain = 1.1735 from (0:inf);
   parameter real offset_zero = 8;
   parameter real offset_step = 8.333333e-4;
   parameter real base_ref = 0.0;

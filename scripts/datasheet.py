@@ -32,6 +32,7 @@ from results_table import (  # noqa: E402
     read_verdicts,
     status_text,
 )
+from model_records import PEAK_TO_PEAK  # noqa: E402
 
 BEGIN = ".. generated {name}: written by scripts/datasheet.py; do not edit"
 END = ".. end of generated {name}"
@@ -390,6 +391,17 @@ def model_table(run):
     return list_table(["Parameter", "Meaning", "Unit", *CORNERS], rows)
 
 
+def read_band_noise(folder):
+    """{corner: the model's rms noise from 0.1 to 10 Hz, uV} from make model_records."""
+    import csv
+
+    try:
+        with open(Path(folder) / "band_noise.csv", newline="") as handle:
+            return {row["corner"]: float(row["noise_rms_uv"]) for row in csv.DictReader(handle)}
+    except (OSError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{folder}: no band noise in the model records ({error})") from None
+
+
 def records_table(folder):
     """The model's records (make model_records): trim yield and 0.1 to 10 Hz noise."""
     import csv
@@ -398,9 +410,8 @@ def records_table(folder):
     try:
         with open(Path(folder) / "trim_yield.csv", newline="") as handle:
             yields = list(csv.DictReader(handle))
-        with open(Path(folder) / "band_noise.csv", newline="") as handle:
-            noise = {row["corner"]: float(row["noise_rms_uv"]) for row in csv.DictReader(handle)}
         header = (Path(folder) / "records.txt").read_text().splitlines()[0]
+        noise = read_band_noise(folder)
         rows = [[row["corner"], f"{float(row['shift_mv']):+.0f} mV", row["offset_code"], row["parts"],
                  f"{float(row['yield_pct']):.2f} %", f"{row['code_min']} to {row['code_max']}", row["at_range_end"],
                  f"{float(row['worst_error_mv']):+.3f} mV", f"{float(row['packaged_4mv_pct']):.1f} %",
@@ -415,7 +426,7 @@ def records_table(folder):
                               "At code 0 or 63", "Worst die error", "Packaged within ±1.0 mV, random 4 mV 3σ",
                               "Packaged within ±1.0 mV, random 8 mV 3σ"], rows))
     tables.append(list_table(["Corner", "Noise 0.1 to 10 Hz, rms", "Peak to peak (6.6 σ)"],
-                             [[corner, f"{noise[corner]:.2f} µV", f"{6.6 * noise[corner]:.1f} µV"] for corner in CORNERS]))
+                             [[corner, f"{noise[corner]:.2f} µV", f"{PEAK_TO_PEAK * noise[corner]:.1f} µV"] for corner in CORNERS]))
     return "\n\n".join(tables)
 
 
@@ -785,14 +796,18 @@ def plot_ladder(runs, axes):
     axes.set_title(title_of(runs, "ladder", "VREF against the trim code, each corner's temperature and supply"), fontsize=9)
 
 
-def plot_noise(runs, axes):
+def plot_noise(runs, axes, records=None):
+    band = read_band_noise(records) if records else {}
     for corner in CORNERS:
         frequency, (density,) = read_wrdata(run_folder(runs, "noise_spectrum", corner) / "noise_spectrum.txt", 1)
         axes.loglog(frequency, [1e9 * value for value in density], color=COLOURS[corner], label=f"{corner}, transistors")
         card = read_model_card(run_folder(runs, "model", corner) / "lizard_vref_fit.model")
         model = [1e9 * math.sqrt(card["noise_white"] + card["noise_flicker"] / value ** card["noise_exponent"])
                  for value in frequency]
-        axes.loglog(frequency, model, "--", linewidth=0.8, color=COLOURS[corner], label=f"{corner}, model")
+        label = f"{corner}, model"
+        if corner in band:
+            label += f": {PEAK_TO_PEAK * band[corner]:.0f} µV p-p from 0.1 to 10 Hz"
+        axes.loglog(frequency, model, "--", linewidth=0.8, color=COLOURS[corner], label=label)
     axes.axvline(1e3, color="grey", linewidth=0.6)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (nV/√Hz)")
@@ -924,7 +939,7 @@ PLOTS = {
 WHOLE_FIGURE = ("loop", "startup", "model")
 
 
-def write_plots(runs, folder, budget=None, first_release=None):
+def write_plots(runs, folder, budget=None, first_release=None, records=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -940,6 +955,11 @@ def write_plots(runs, folder, budget=None, first_release=None):
         elif name == "drift":
             axes = figure.add_subplot()
             draw(runs, axes, first_release)
+            axes.grid(True, linewidth=0.3)
+            axes.legend(fontsize=7, ncol=2)
+        elif name == "noise":
+            axes = figure.add_subplot()
+            draw(runs, axes, records)
             axes.grid(True, linewidth=0.3)
             axes.legend(fontsize=7, ncol=2)
         else:
@@ -985,7 +1005,8 @@ def main():
     # the plots need no sign-off run, so they come first
     if arguments.plots and not arguments.check:
         try:
-            for path in write_plots(arguments.plots, arguments.png, arguments.budget, arguments.first_release):
+            for path in write_plots(arguments.plots, arguments.png, arguments.budget, arguments.first_release,
+                                    arguments.records):
                 print(f"datasheet: {path} ({path.stat().st_size // 1024} kB)")
         except (ResultsError, OSError) as error:
             print(f"datasheet: {error}", file=sys.stderr)

@@ -360,8 +360,10 @@ def test_pair_bench_sizes_are_the_schematics(cell, name, deck, form):
 def test_degeneration_pair_has_the_schematics_unit_count():
     text = (ROOT / "cells" / "vref_amp.sch").read_text()
     units = int(re.search(r"name=RS1\[(\d+):0\]", text).group(1)) + 1
+    width, length = schematic_size("vref_amp", r"RS1\[5:0\]")
     deck = (ROOT / "benches" / "pairs" / "mos_pair.sp").read_text()
-    assert len(re.findall(r"^XRS\d+ .* rppd w=2.5e-6 l=40e-6", deck, re.MULTILINE)) == units
+    unit = re.escape(f"rppd w={width} l={length}")
+    assert len(re.findall(rf"^XRS\d+ .* {unit}", deck, re.MULTILINE)) == units
 
 
 def test_npn_pairs_have_the_replica_and_q1_groups():

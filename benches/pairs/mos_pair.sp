@@ -4,7 +4,7 @@
 
 .param avdd=3.3
 * I_b source, folded branch (cascode and mirror), driver and output diode
-.param i_source=25u i_fold=5u i_driver=5u
+.param i_source=30.5u i_fold=6.1u i_driver=5u
 
 * kit devices with the schematics' junction areas
 .subckt pmos_device d g s b w=1u l=1u mismatch=1
@@ -39,15 +39,15 @@ VSENSE hold d 0
 EHOLD hold 0 g 0 1
 .ends nmos_current_pair
 
-* I_b source: MB (80/4, well on AVDD) over RS (six rppd of 2.5u x 40u)
+* I_b source: MB (192/8, well on AVDD) over RS (six rppd of 3u x 40u)
 .subckt source_device d g supply mos=1 res=1
-XRS1 supply n1 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XRS2 n1 n2 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XRS3 n2 n3 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XRS4 n3 n4 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XRS5 n4 n5 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XRS6 n5 s 0 rppd w=2.5e-6 l=40e-6 b=0 m=1 mm_ok={res}
-XMB d g s supply pmos_device w=80u l=4u mismatch={mos}
+XRS1 supply n1 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS2 n1 n2 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS3 n2 n3 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS4 n3 n4 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS5 n4 n5 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XRS6 n5 s 0 rppd w=3e-6 l=40e-6 b=0 m=1 mm_ok={res}
+XMB d g s supply pmos_device w=192u l=8u mismatch={mos}
 .ends source_device
 
 * I_b sources at equal gate and drain voltage; mos and res switch each part's mismatch
@@ -64,19 +64,19 @@ VAVDD avdd 0 {avdd}
 .nodeset v(sig)=1.5 v(sid)=1.5 v(smg)=1.5 v(smd)=1.5 v(srg)=1.5 v(srd)=1.5
 
 * MB1/MB2 alone, and the degenerated sources whole, MOS only and rppd only
-XSG sga sgb avdd pmos_gate_pair w=80u l=4u current={i_source}
+XSG sga sgb avdd pmos_gate_pair w=192u l=8u current={i_source}
 XSI sig sid avdd source_pair
 XSM smg smd avdd source_pair res=0
 XSR srg srd avdd source_pair mos=0
 
 * cascodes MC1/MC2
-XCG cga cgb avdd pmos_gate_pair w=20u l=1u current={i_fold}
+XCG cga cgb avdd pmos_gate_pair w=24u l=1u current={i_fold}
 
 * mirror MM1/MM2
-XMG mga mgb nmos_gate_pair w=40u l=20u current={i_fold}
-XMI mig mid nmos_current_pair w=40u l=20u current={i_fold}
+XMG mga mgb nmos_gate_pair w=96u l=40u current={i_fold}
+XMI mig mid nmos_current_pair w=96u l=40u current={i_fold}
 * the same at half the current, as at half of K_I
-XMH mhg mhd nmos_current_pair w=40u l=20u current={i_fold/2}
+XMH mhg mhd nmos_current_pair w=96u l=40u current={i_fold/2}
 
 * driver MN, and the output mirror's devices MPD and MP
 XDG dga dgb nmos_gate_pair w=80u l=1u current={i_driver}

@@ -2,8 +2,8 @@
 * header.spice (run folder): mismatch libraries, seed, temperature
 .include header.spice
 
-* Q1 unit current: 20 uA over 32 units
-.param iunit=0.625u
+* Q1 unit current: 24.4 uA over 32 units
+.param iunit=0.7625u
 
 * eight units, one instance each, selft=0 as in the schematics
 .subckt npn_group8 c e

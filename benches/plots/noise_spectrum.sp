@@ -14,7 +14,7 @@ xbench supply vref vref_fixture code=32 supply={vdd}
 alterparam guess_temp=$temp
 reset
 op
-noise v(vref) vsupply dec 10 0.1 10meg
+noise v(vref) vsupply dec 10 0.1 100k
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 let vn_1k_nv = 1e9*onoise_spectrum[40]

@@ -12,11 +12,13 @@ collector takes its current from a degenerated PMOS source of 1.25 I_C, and only
 K_I·I_C = 0.25·I_C folds through PMOS cascodes into an NMOS mirror, so the mirror's mismatch
 reaches the collectors divided by four. A PMOS output stage drives VREF through a divider that
 closes the loop on the core's bases. A 64-tap rppd ladder in R_PTAT, one switch per tap,
-trims the PTAT term.
+trims the PTAT term. For low noise the core runs 24 µA a side, its resistors are 4 µm units of
+18 µm² and the amplifier's sources and mirror are long and large, so that thermal and shot
+noise, not 1/f noise, set the output noise at 1 kHz.
 
-A curvature correction draws 5 % of R_PTAT (11 units, 0.40 kΩ) in rsil, whose TC1 of
-+3100 ppm/K makes R_PTAT/R1 rise by about 150 ppm/K and cancels V_BE's bow; the divider
-(VREF/VBG = 1.1723) is centred on the corrected core's zero-TC VBG by the drift bench's linear
+A curvature correction draws 5.7 % of R_PTAT (12 units, 0.37 kΩ) in rsil, whose TC1 of
++3100 ppm/K makes R_PTAT/R1 rise by about 170 ppm/K and cancels V_BE's bow; the divider
+(VREF/VBG = 1.1735) is centred on the corrected core's zero-TC VBG by the drift bench's linear
 term. The package shift is a value trim on the divider: OFFSET[3:0] ends R_bot at one of 16
 rppd taps, one sg13_hv_nmos switch a tap to AVSS, 1 mV of VREF a code, so it adds no slope.
 
@@ -26,7 +28,7 @@ rppd taps, one sg13_hv_nmos switch a tap to AVSS, 1 mV of VREF a code, so it add
  AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
        │                    │                          │                      │
   vref_bias             vref_amp                   vref_out               vref_startup
-  C3 (Q3) ── IBP ──►   MB1, MB2 (RS 25 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
+  C3 (Q3) ── IBP ──►   MB1, MB2 (RS 21 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
   VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
   VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
        │                MM1, MM2 mirror ── EAO ── C_comp to AVSS                     │
@@ -124,7 +126,8 @@ first and ramp the supply at its trimmed code, since mid-code at a process cross
 1 % from 1.200 V. Every DC
 bench starts its operating point from a generated guess (`scripts/make_start_guess.py`,
 `make guess`) at its own code, supply and temperature. The largest Vce is taken over Q1, Q2 and
-the bias replica Q3. The noise bench also prints each block's share (`benches/noise_shares.py`),
+the bias replica Q3. The noise bench also prints each block's share, and within each block each
+device group's with its 1/f part, from the netlist that it simulated (`benches/noise_shares.py`),
 and the start-up benches count the turns of VREF after the ramp (`benches/startup_ringing.py`),
 so that a start-up loop that rings fails.
 
@@ -150,7 +153,7 @@ noise    = N_white + N_flicker / f^n          (V^2/Hz at VREF)
 
 a V_BE term, a PTAT term whose gain r is linear in the code (the trimmed R_PTAT over R1) with a
 slope r_T that carries the curvature correction (rsil's TC in R_PTAT against R1, so
-VT·r_T·(T − T0) is the quadratic term), the divider's gain G, 1.1723 at OFFSET code 8 and
+VT·r_T·(T − T0) is the quadratic term), the divider's gain G, 1.1735 at OFFSET code 8 and
 1 mV of VREF a code about it, and the core's base current in R_top (V_B, which is why VREF is not
 G·VBG). The supply term has a DC gain line(T), the tangent of VREF against AVDD at the corner's
 supply, and a part ripple(s) that is zero at DC: the loop's gain divides the supply's feed, so it
