@@ -67,7 +67,8 @@ C {lab_pin.sym} 200 220 0 0 {name=l23 lab=R2T}
 C {lab_pin.sym} 200 280 0 0 {name=l24 lab=RS}
 T {Tail: 0.69 of a unit as one wider unit of the same length and head fraction.
 Its width sets where the trim codes fall, so that the drift rows hold at every
-OFFSET with the trim's rounding either way} 60 310 0 0 0.2 0.2 {}
+OFFSET with the trim's rounding either way.
+Drawn beside R1's centre unit, mirrored by an R2a unit} 60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 450 0 0 {name=RSIL[0:11] w=1.2e-6 l=4e-6 model=rsil body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 420 0 0 {name=l21 lab=RS,rsn[1:11]}
 C {lab_pin.sym} 0 480 0 0 {name=l22 lab=rsn[1:11],PT}

@@ -172,64 +172,85 @@ foreach net {VBG C1 C2 C3} {
 }
 
 # ---------------------------------------------------------------------------
-# Resistor row: 37 rppd units of 2 x 2 um at positions -18 to 18, dummies at
-# both ends. R1 (9) and R2a (26: 22 in series and the parallel quad) both
-# have their centroid at position 0.
-# Below it, the rsil row: 13 units of 1 x 4 um at positions -6 to 6 on the
-# same pitch and axis, dummies at both ends.
+# Resistor row: 33 rppd units of 4.53 x 4 um at positions -16 to 16, dummies
+# at both ends. R1 (9) and R2a (22: 21 in series and the tail R2T, 6.53 x 4 um
+# at position 1, mirrored by an R2a unit at -1) both have their centroid at
+# position 0.
+# Below it, the rsil row: 14 units of 1.2 x 4 um at positions -6.5 to 6.5 on
+# the same axis, dummies at both ends.
 # ---------------------------------------------------------------------------
-set r_pitch 2.9
+set r_width 4.53
+set t_width 6.53
+set r_length 4
+set r_half [expr {$r_length / 2.0}]
+# 0.9 um between bodies
+set r_pitch [expr {$r_width + 0.9}]
 set r_centre [expr {($columns - 1) * $pitch_x / 2}]
-set r_y -14.0
-set r1_positions {-16 -12 -8 -4 0 4 8 12 16}
-set quad_positions {-2 -1 1 2}
-set dummy_positions {-18 18}
+set r_y -15.0
+set r_last 16
+set r1_positions {-14 -10 -7 -3 0 3 7 10 14}
+set tail_position 1
+set dummy_positions [list -$r_last $r_last]
 # rsil unit length: the rows, heads and tracks below follow it
 set s_length 4
 set s_half [expr {$s_length / 2.0}]
-set s_y [expr {$r_y - 7.5 - $s_half}]
-set s_last 6
+set s_pitch 2.9
+set s_y [expr {$r_y - 9.5 - $s_half}]
+set s_last 6.5
 
 box values 0 0 0 0
-magic::gencell sg13g2::rppd runit w 2 l 2 m 1 nx 1 guard 0 bar 0
+magic::gencell sg13g2::rppd runit w $r_width l $r_length m 1 nx 1 guard 0 bar 0
 set rdef [instance list celldef runit]
 select cell runit
 delete
-magic::gencell sg13g2::rsil sunit w 1 l $s_length m 1 nx 1 guard 0 bar 0
+magic::gencell sg13g2::rppd tunit w $t_width l $r_length m 1 nx 1 guard 0 bar 0
+set tdef [instance list celldef tunit]
+select cell tunit
+delete
+magic::gencell sg13g2::rsil sunit w 1.2 l $s_length m 1 nx 1 guard 0 bar 0
 set sdef [instance list celldef sunit]
 select cell sunit
 delete
 
+# The tail's slot and its mirror are 1 um wider on each side, for R2T's
+# extra width, so that both halves of the row stay alike.
 proc r_x {k} {
-    global r_centre r_pitch
-    return [expr {$r_centre + $k * $r_pitch}]
+    global r_centre r_pitch tail_position
+    set n [expr {abs($k)}]
+    set x [expr {$n * $r_pitch + ($n >= $tail_position ? 1.0 : 0.0) + ($n > $tail_position ? 1.0 : 0.0)}]
+    return [expr {$r_centre + ($k < 0 ? -$x : $x)}]
+}
+
+proc s_x {k} {
+    global r_centre s_pitch
+    return [expr {$r_centre + $k * $s_pitch}]
 }
 
 set r1 {}
 set r2a {}
-for {set k -18} {$k <= 18} {incr k} {
+for {set k -$r_last} {$k <= $r_last} {incr k} {
     set x [r_x $k]
     box values $x $r_y $x $r_y
-    getcell $rdef child 0 0 parent $x $r_y
-    identify R_[expr {$k + 18}]
+    getcell [expr {$k == $tail_position ? $tdef : $rdef}] child 0 0 parent $x $r_y
+    identify R_[expr {$k + $r_last}]
     if {[lsearch $dummy_positions $k] >= 0} {
         # dummy: both heads to the guard ring
-        rect m1 [expr {$x - 0.3}] [expr {$r_y + 1.3}] [expr {$x + 0.3}] [expr {$r_y + 2.4}]
-        rect m1 [expr {$x - 0.3}] [expr {$r_y - 2.4}] [expr {$x + 0.3}] [expr {$r_y - 1.3}]
+        rect m1 [expr {$x - 0.3}] [expr {$r_y + $r_half + 0.3}] [expr {$x + 0.3}] [expr {$r_y + $r_half + 1.4}]
+        rect m1 [expr {$x - 0.3}] [expr {$r_y - $r_half - 1.4}] [expr {$x + 0.3}] [expr {$r_y - $r_half - 0.3}]
     } elseif {[lsearch $r1_positions $k] >= 0} {
         lappend r1 $k
-    } elseif {[lsearch $quad_positions $k] < 0} {
+    } elseif {$k != $tail_position} {
         lappend r2a $k
     }
 }
 
 # rsil chain from the right end, so that PT leaves on the left
 set rsil {}
-for {set k $s_last} {$k >= -$s_last} {incr k -1} {
-    set x [r_x $k]
+for {set k $s_last} {$k >= -$s_last} {set k [expr {$k - 1}]} {
+    set x [s_x $k]
     box values $x $s_y $x $s_y
     getcell $sdef child 0 0 parent $x $s_y
-    identify S_[expr {$k + $s_last}]
+    identify S_[expr {int($k + $s_last)}]
     if {abs($k) == $s_last} {
         # dummy: both heads to the guard ring
         rect m1 [expr {$x - 0.3}] [expr {$s_y + $s_half + 0.1}] [expr {$x + 0.3}] [expr {$s_y + $s_half + 1.4}]
@@ -250,13 +271,13 @@ proc ring {left low right high} {
         rect psc $x1 $y1 $x2 $y2
     }
 }
-set g_left [expr {[r_x -18] - 2.1}]
-set g_right [expr {[r_x 18] + 2.1}]
-set g_low [expr {$r_y - 2.4}]
-set g_high [expr {$r_y + 2.4}]
+set g_left [expr {[r_x -$r_last] - $r_width / 2 - 1.1}]
+set g_right [expr {[r_x $r_last] + $r_width / 2 + 1.1}]
+set g_low [expr {$r_y - $r_half - 1.4}]
+set g_high [expr {$r_y + $r_half + 1.4}]
 ring $g_left $g_low $g_right $g_high
-set s_left [expr {[r_x -$s_last] - 2.1}]
-set s_right [expr {[r_x $s_last] + 2.1}]
+set s_left [expr {[s_x -$s_last] - 2.1}]
+set s_right [expr {[s_x $s_last] + 2.1}]
 set s_high [expr {$s_y + $s_half + 1.4}]
 ring $s_left [expr {$s_y - $s_half - 1.4}] $s_right $s_high
 # the rsil ring to the row's ring on Metal1, at both ends
@@ -266,10 +287,10 @@ foreach xs [list [expr {$s_left + 0.15}] [expr {$s_right - 0.15}]] {
 
 # Series chains, zig-zag: units n and n+1 join at the bottom for even n and
 # at the top for odd n. Tracks on Metal3, stubs from the heads on Metal2.
-set track [dict create R2a_top [expr {$r_y + 3.25}] R1_top [expr {$r_y + 4.25}] \
-        R2P [expr {$r_y + 5.25}] \
-        R2a_bottom [expr {$r_y - 3.25}] R1_bottom [expr {$r_y - 4.25}] \
-        RS [expr {$r_y - 5.25}] PT [expr {$s_y - $s_half - 2.25}]]
+set track [dict create R2a_top [expr {$r_y + $r_half + 2.25}] R1_top [expr {$r_y + $r_half + 3.25}] \
+        R2T [expr {$r_y + $r_half + 4.25}] \
+        R2a_bottom [expr {$r_y - $r_half - 2.25}] R1_bottom [expr {$r_y - $r_half - 3.25}] \
+        RS [expr {$r_y - $r_half - 4.25}] PT [expr {$r_y - $r_half - 5.25}]]
 set track_h 0.5
 
 # Metal2 from a head (reach from the row's axis) to a track, via2 on the track
@@ -283,12 +304,12 @@ proc stub {x row_y reach side track_y} {
 }
 
 proc r_stub {k side track_y} {
-    global r_y
-    stub [r_x $k] $r_y 1.2 $side $track_y
+    global r_y r_half
+    stub [r_x $k] $r_y [expr {$r_half + 0.2}] $side $track_y
 }
 
 proc segment {x1 x2 track_y} {
-    rect m3 [expr {$x1 - 0.25}] [expr {$track_y - 0.25}] [expr {$x2 + 0.25}] [expr {$track_y + 0.25}]
+    rect m3 [expr {min($x1, $x2) - 0.25}] [expr {$track_y - 0.25}] [expr {max($x1, $x2) + 0.25}] [expr {$track_y + 0.25}]
 }
 
 # Joins a chain; its free ends are the first unit's top head and the last
@@ -320,8 +341,9 @@ proc free_side {units} {
 chain $r1 R1
 chain $r2a R2a
 
-# E2: R1's first unit, left along its top track and up to the E2 trunk
-set e2_x 2.0
+# E2: R1's first unit, left along its top track, past R2a's first unit so
+# as to clear the R2T track, and up to the E2 trunk
+set e2_x [expr {[r_x [lindex $r2a 0]] - 1.5}]
 set y [dict get $track R1_top]
 r_stub [lindex $r1 0] top $y
 segment $e2_x [r_x [lindex $r1 0]] $y
@@ -329,55 +351,55 @@ set yb [dict get $trunk_bottom E2]
 rect m3 [expr {$e2_x - 0.2}] $y [expr {$e2_x + 0.2}] [expr {$yb + $trunk_h}]
 cut via3 $e2_x [expr {$yb + $trunk_h / 2}]
 
-# E: R1's last unit along its bottom track, R2a's along its top track (22
-# units end on top), right to the E line and up to the E trunk
+# E: the last units of R1 and R2a (9 and 21, both end on the bottom) along
+# their bottom tracks, right to the E line and up to the E trunk
 set e_x [expr {$g_right + 0.8}]
-r_stub [lindex $r1 end] [free_side $r1] [dict get $track R1_bottom]
-segment [r_x [lindex $r1 end]] $e_x [dict get $track R1_bottom]
-r_stub [lindex $r2a end] [free_side $r2a] [dict get $track R2a_top]
-segment [r_x [lindex $r2a end]] $e_x [dict get $track R2a_top]
+foreach {units name} [list $r1 R1 $r2a R2a] {
+    set side [free_side $units]
+    set y [dict get $track ${name}_$side]
+    r_stub [lindex $units end] $side $y
+    segment [r_x [lindex $units end]] $e_x $y
+}
 set yb [dict get $trunk_bottom E]
 rect m3 [expr {$e_x - 0.2}] [expr {[dict get $track R1_bottom] - 0.25}] [expr {$e_x + 0.2}] [expr {$yb + $trunk_h}]
 cut via3 $e_x [expr {$yb + $trunk_h / 2}]
 
-# R2P: R2a's first unit and the quad's top heads on a track above R1's
-set y [dict get $track R2P]
+# R2T: R2a's first unit and the tail's top head on a track above R1's
+set y [dict get $track R2T]
 r_stub [lindex $r2a 0] top $y
-foreach k $quad_positions {
-    r_stub $k top $y
-}
-segment [r_x [lindex $r2a 0]] [r_x [lindex $quad_positions end]] $y
+r_stub $tail_position top $y
+segment [r_x [lindex $r2a 0]] [r_x $tail_position] $y
 
-# RS: the quad's bottom heads and the rsil chain's first unit, on a track
+# RS: the tail's bottom head and the rsil chain's first unit, on a track
 # between the rows
 set y [dict get $track RS]
-foreach k $quad_positions {
-    r_stub $k bottom $y
-}
-stub [r_x [lindex $rsil 0]] $s_y [expr {$s_half + 0.2}] top $y
-segment [r_x [lindex $quad_positions 0]] [r_x [lindex $rsil 0]] $y
+r_stub $tail_position bottom $y
+stub [s_x [lindex $rsil 0]] $s_y [expr {$s_half + 0.2}] top $y
+segment [r_x $tail_position] [s_x [lindex $rsil 0]] $y
 
 # rsil chain: neighbours joined head to head on Metal2, at the bottom for
 # even n and at the top for odd n
 for {set n 0} {$n < [llength $rsil] - 1} {incr n} {
-    set xa [r_x [lindex $rsil $n]]
-    set xb [r_x [lindex $rsil [expr {$n + 1}]]]
+    set xa [s_x [lindex $rsil $n]]
+    set xb [s_x [lindex $rsil [expr {$n + 1}]]]
     set yh [expr {$n % 2 == 0 ? $s_y - $s_half - 0.2 : $s_y + $s_half + 0.2}]
     rect m2 [expr {min($xa, $xb) - 0.43}] [expr {$yh - 0.145}] [expr {max($xa, $xb) + 0.43}] [expr {$yh + 0.145}]
 }
 
-# PT: the rsil chain's last unit, left along a track below the rsil row
+# PT: the rsil chain's last unit (12 units end on top), left along a track
+# between the rows
 set pt_x [expr {$g_left + 0.5}]
 set y [dict get $track PT]
-stub [r_x [lindex $rsil end]] $s_y [expr {$s_half + 0.2}] [free_side $rsil] $y
-segment $pt_x [r_x [lindex $rsil end]] $y
+stub [s_x [lindex $rsil end]] $s_y [expr {$s_half + 0.2}] [free_side $rsil] $y
+segment $pt_x [s_x [lindex $rsil end]] $y
 
 # bottom trunks
 rect m4 [expr {$e2_x - 0.2}] [dict get $trunk_bottom E2] [expr {$last_x + 0.5 + 0.2}] [expr {[dict get $trunk_bottom E2] + $trunk_h}]
 rect m4 [expr {$first_x - 0.5 - 0.2}] [dict get $trunk_bottom E] [expr {$e_x + 0.2}] [expr {[dict get $trunk_bottom E] + $trunk_h}]
 
-# AVSS: guard ring to the array's bottom ring on Metal1, at both ends
-foreach xs [list [expr {$g_left + 0.15}] [expr {$g_right - 0.15}]] {
+# AVSS: guard ring to the array's bottom ring on Metal1, at the array's
+# outer tie columns, since the row is wider than the array
+foreach xs [list $x_left $x_right] {
     rect m1 [expr {$xs - 0.25}] [expr {$g_high - 0.3}] [expr {$xs + 0.25}] [expr {$y_bottom + 0.15}]
 }
 

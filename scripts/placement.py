@@ -325,10 +325,10 @@ CORE = [
     Rule("Q2", "npn", "array", npn(port("C2")), 256),
     Rule("Q3", "npn", "array", npn(port("C3")), 8),
     # R1 runs from Q2's emitters (E2) to E; from PT, the rsil segment runs
-    # to RS, R2a's parallel quad to R2P and its series units to E
+    # to RS, R2a's tail unit R2T to net R2T and its series units to E
     Rule("R1", "resistor", "row", chain(port("E2"), port("E")), 9),
-    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 26),
-    Rule("RSIL", "rsil", "row", chain(port("PT"), port("E"), "rsil"), 11),
+    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 22),
+    Rule("RSIL", "rsil", "row", chain(port("PT"), port("E"), "rsil"), 12),
 ]
 
 # DM, S1 and S2 are inner nets, labelled in the layout for this measure
