@@ -38,7 +38,8 @@ C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=F2}
 C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=AVDD}
 T {I_b = 30 uA = 1.25 I_C: five times MD.
 1536 um2 for low flicker noise, which is 94 % of MB's noise power at 320 um2;
-wide for a low VSG, which sets IBP} 460 -120 0 0 0.2 0.2 {}
+wide for a low VSG, which sets IBP.
+Drawn as eight 24/8 units a side} 460 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 50 0 0 {name=MC1 l=1u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -56,7 +57,8 @@ C {lab_pin.sym} 420 50 0 1 {name=l20 lab=F2}
 T {Cascodes at 6 uA (K_I = 0.25), wells on their sources.
 VSG 0.64 to 0.82 V puts the collectors 0.07 to 0.1 V above VBG.
 Wide, so that F2 follows E down when VBG falls from a stuck-high
-state: Q2 1.32 V at ss, 3.6 V, -20 C (1.43 V at 10 um and 20 uA)} 460 30 0 0 0.2 0.2 {}
+state: Q2 1.32 V at ss, 3.6 V, -20 C (1.43 V at 10 um and 20 uA).
+Drawn as four 6/1 units a side} 460 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MM1 l=40u w=96u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=32.64p ad=32.64p ps=192.68u pd=192.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -73,7 +75,8 @@ C {lab_pin.sym} 420 230 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 420 200 0 1 {name=l28 lab=AVSS}
 T {Mirror, diode on the Q2 side. 3840 um2 a device, long for low gm and flicker noise
 (64 % of its noise power at 800 um2); wide, so that the diode drains F2 fast
-when VBG falls from a stuck-high state. Its mismatch reaches the collectors scaled by K_I} 460 180 0 0 0.2 0.2 {}
+when VBG falls from a stuck-high state. Its mismatch reaches the collectors scaled by K_I.
+Drawn as four 24/40 units a side} 460 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CC[3:0] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l29 lab=EAO}
 C {lab_pin.sym} 800 230 0 0 {name=l30 lab=AVSS}

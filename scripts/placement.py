@@ -337,8 +337,8 @@ AMP = [
     Rule("MB2", "mos", "row", mos(port("IBP"), [port("F2"), port("S2")]), 8),
     Rule("MC1", "mos", "row", mos(port("VCP"), [port("F1"), port("EAO")]), 4),
     Rule("MC2", "mos", "row", mos(port("VCP"), [port("F2"), port("DM")]), 4),
-    Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 2),
-    Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 2),
+    Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 4),
+    Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 4),
     Rule("RS1", "resistor", "row", chain(port("S1"), port("AVDD")), 6),
     Rule("RS2", "resistor", "row", chain(port("S2"), port("AVDD")), 6),
 ]

@@ -428,7 +428,7 @@ def test_command_fails_on_missing_gds(tmp_path):
 
 UNITS = {
     "vref_core": {"Q1": 32, "Q2": 256, "Q3": 8, "R1": 9, "R2a": 22, "RSIL": 12},
-    "vref_amp": {"MB1": 8, "MB2": 8, "MC1": 4, "MC2": 4, "MM1": 2, "MM2": 2, "RS1": 6, "RS2": 6},
+    "vref_amp": {"MB1": 8, "MB2": 8, "MC1": 4, "MC2": 4, "MM1": 4, "MM2": 4, "RS1": 6, "RS2": 6},
 }
 
 
