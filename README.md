@@ -217,16 +217,17 @@ the step leaves alone.
 from `sg13g2_pr.gds` after `gds readonly true`), 16 × 19 units inside a ring of 74 dummies.
 Q1's 32 units sit symmetrically about the array's centre in both axes. Q3 takes eight units of
 the centre row, symmetric about its middle, with dummies in the other eight; its collector is
-port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (26: 22 in series
-and a quad in parallel, a quarter unit) are interdigitated in one row of 37 rppd units of
-2 × 2 µm with a dummy at each end, so both have their centroid on the middle unit. The
-curvature correction's 11 rsil units of 1 × 4 µm lie in a row of their own directly below, on
-the same pitch and axis with a dummy at each end, so that they see the gradient that R2a sees.
-Substrate ties run between all neighbouring npn rings and around both resistor rows.
+port C3, which `vref_bias` takes into the cascode MNC. R1 (9 units) and R2a (22: 21 in series
+and the tail R2T, one wider unit) are interdigitated in one row of 33 rppd units of
+4.53 × 4 µm with a dummy at each end, so both have their centroid on the middle unit, an R1
+unit; R2T (6.53 × 4 µm) sits beside it, mirrored by an R2a unit. The curvature correction's
+12 rsil units of 1.2 × 4 µm lie in a row of their own directly below, on the same axis with a
+dummy at each end, so that they see the gradient that R2a sees. Substrate ties run between all
+neighbouring npn rings and around both resistor rows.
 
-**vref_amp.** MB1/MB2 as eight 10/4 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
-six 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 (four 5/1 units a side,
-two to a well) and the mirror MM1/MM2 (two 20/20 units a side) each as a common-centroid row with end dummies, and C_comp
+**vref_amp.** MB1/MB2 as eight 24/8 units a side in one row (D ABBA ABBA ABBA ABBA D), RS1/RS2 as
+six 3 × 40 µm rppd units a side with a dummy strip at each end, the cascodes MC1/MC2 (four 6/1 units a side,
+two to a well) and the mirror MM1/MM2 (four 24/40 units a side) each as a common-centroid row with end dummies, and C_comp
 beside them.
 
 ![vref_core layout](doc/vref_core_layout.png)
