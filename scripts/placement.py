@@ -325,10 +325,10 @@ CORE = [
     Rule("Q2", "npn", "array", npn(port("C2")), 256),
     Rule("Q3", "npn", "array", npn(port("C3")), 8),
     # R1 runs from Q2's emitters (E2) to E; from PT, the rsil segment runs
-    # to RS, R2a's parallel quad to R2P and its series units to E
+    # to RS, R2a's tail unit R2T to net R2T and its series units to E
     Rule("R1", "resistor", "row", chain(port("E2"), port("E")), 9),
-    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 26),
-    Rule("RSIL", "rsil", "row", chain(port("PT"), port("E"), "rsil"), 11),
+    Rule("R2a", "resistor", "row", chain(port("PT"), port("E")), 22),
+    Rule("RSIL", "rsil", "row", chain(port("PT"), port("E"), "rsil"), 12),
 ]
 
 # DM, S1 and S2 are inner nets, labelled in the layout for this measure
@@ -337,8 +337,8 @@ AMP = [
     Rule("MB2", "mos", "row", mos(port("IBP"), [port("F2"), port("S2")]), 8),
     Rule("MC1", "mos", "row", mos(port("VCP"), [port("F1"), port("EAO")]), 4),
     Rule("MC2", "mos", "row", mos(port("VCP"), [port("F2"), port("DM")]), 4),
-    Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 2),
-    Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 2),
+    Rule("MM1", "mos", "row", mos(port("DM"), [port("EAO"), port("AVSS")]), 4),
+    Rule("MM2", "mos", "row", mos(port("DM"), [port("DM"), port("AVSS")]), 4),
     Rule("RS1", "resistor", "row", chain(port("S1"), port("AVDD")), 6),
     Rule("RS2", "resistor", "row", chain(port("S2"), port("AVDD")), 6),
 ]
