@@ -5,8 +5,8 @@
 .include benches/fixture.spice
 .option method=gear reltol=1e-4
 * Early in the ramp at -20 C the HBTs' nodes carry femtoamps and float: Newton stopped there
-* ("timestep too small") on two seeds. 1 pA/V from every node to ground holds them.
-.option rshunt=1e12
+* ("timestep too small") on seeds at ss and at ff, 3.6 V. 10 pA/V from every node to ground holds them.
+.option rshunt=1e11
 
 * ramp from 1 us to 1001 us
 vsupply supply 0 pwl(0 0 1u 0 1001u {vdd})

@@ -29,10 +29,11 @@ $(FIRST_RELEASE_DONE): | $(VENV_STAMP)
 	touch $@
 
 # plot runs without mismatch, the model's records from their model cards, then the
-# PNGs and the tables; the error budget's plot comes from make budget
+# PNGs and the tables; the error budget's plot comes from make budget. The plot runs
+# keep each row's own corners, so that a typical-corner row is not judged at slow and fast.
 datasheet: setup netlist model layout own_extract build/budget/budget.csv $(FIRST_RELEASE_DONE)
 	rm -rf build/datasheet/runs
-	signoff sim benches/plots.toml $(DATASHEET_BENCHES) --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	signoff sim benches/plots.toml $(DATASHEET_BENCHES) --samples 0 -j $(JOBS) \
 	    --out build/datasheet/runs
 	$(PYTHON) scripts/model_records.py --run build/datasheet/runs --budget build/budget/budget.csv \
 	    --out build/model_records

@@ -607,6 +607,15 @@ the curves are as new as the last ``make datasheet``.
 
    Output noise at 1 kHz, in all and by block (bench noise).
 
+The noise at 1 kHz is mostly thermal and shot noise of the core: R1 (nine 4.53 × 4 µm rppd
+units, 1/f under a tenth of its power) and the collectors' shot noise of Q1 and Q2, at 24 µA a
+side. The amplifier's I_b sources (192/8 µm over 21 kΩ) and mirror (96/40 µm) are large enough
+that the amplifier gives under a quarter of the noise power at fast. The noise bench prints each block's share and,
+within each block, each device group's with its 1/f part. In the last sign-off run the output
+noise at 1 kHz is 80.4, 75.7 and 85.6 nV/√Hz at tt, slow and fast (rows ``noise``,
+``noise_stretch`` and ``noise_margin``); 80 nV/√Hz at every corner would take about 1.15 times
+the core current, some 10 µA more.
+
 .. figure:: datasheet/psrr.png
 
    Rejection from AVDD to VREF from 10 Hz to 10 MHz (bench psrr). The grey line marks

@@ -227,7 +227,7 @@ thermal and flicker noise are about 68 % of the power (R1 alone near 91 nV/√Hz
 stretch row there needs a smaller R1 and about 1.5 times the core current, over the
 budget. The attempt's RS drop of 1.0 V starved the bias replica at ss and 85 °C (next
 entry), and the sizes that mend it give 101.5 to 103.7 nV/√Hz at tt in the same bench. The
-stretch row stays missed at tt and fast.
+stretch row stayed missed at tt and fast until the second cut ("Noise, second cut" below).
 
 Replica starved at ss, 3.0 V and 85 °C
 --------------------------------------
@@ -813,6 +813,28 @@ stretch row at the hot crossings, so the third was taken. Its resistor units are
 R1 and Q1/Q2's shot noise are now most of the power: at fast the core is 73.7 nV/√Hz alone,
 and only more current lowers it.
 
+In the sign-off run with the redrawn core and amplifier extracted (``signoff run
+signoff/lizard_vref.toml``) the noise is 80.4, 75.7 and 85.6 nV/√Hz at tt, slow and fast, so
+the stretch row and the own row noise_margin (95 nV/√Hz) hold at every corner, and the supply
+current at tt is 102.2 µA, within the own row's 110 µA. Against the goal of 80 nV/√Hz, tt
+is 0.4 nV/√Hz over: about 1 % more core current would close it there. The goal at fast as
+well would take the core current another 1.15 times, since the noise falls as its square
+root, or about 10 µA more at tt, over the 110 µA budget; a larger emitter ratio than 1:8 is
+the other way, at several times Q2's area.
+
+Loop after the second cut
+-------------------------
+
+The second cut moved the loop's unity gain from 0.56 to 1.87 MHz at tt (loop bench on the
+schematics). The longer I_b sources alone account for most of it: on the first release's core
+with MB1/MB2 at 160/8 µm and MD at 32/8 µm, the same bench gave 1.13 MHz and 94°. Why the
+sources' size moves the loop gain this much was not traced. The phase margin stays above the
+45° row: 70.8, 73.3 and 67.5° on the schematics and 65.7, 68.2 and 62.1° with both leaves
+drawn (``signoff sim signoff/vref_amp.toml loop``; the sign-off run gives the same). A copy of
+the fast corner's deck without the core's extracted capacitances gave 67.2°, and without the
+amplifier's 0.7° more than drawn, so the loss is mostly on the collectors' wiring in the Q
+array. With 1 pF at VREF the schematics give 64.5, 67.3 and 60.9° (``scripts/loop_loads.py``).
+
 The third attempt moved VREF at mid-code to 1205.6 mV (V_BE rises with the current), over row
 vref_mid_tt. R2a without its parallel quad (22 units) gave 1201.5 mV. A 12th rsil unit then
 brought the quadratic term from −0.017 to 0.000 ppm/°C² at tt (the 4 µm rppd units' TC is
@@ -832,3 +854,13 @@ figures, gave a worst case of 3.4 ppm/°C with every rounding within 0.3 mV of a
 either way, at R2T = 0.69 of a unit (6.53 × 4 µm) and a divider of 1.1735. The drift benches
 then gave 1.54, 1.06 and 3.30 ppm/°C at shift 0, 2.94, 3.41 and 1.18 at −8 mV, and 1.48, 0.98
 and 3.23 at +7 mV (tt, slow, fast), and VREF at mid-code 1199.8 mV.
+
+Ramp seeds that float again after the second cut
+------------------------------------------------
+
+The first ``make crossings`` after the noise's second cut lost one of the 10 seeds at ff,
+3.6 V and −20 °C: the 10 µs ramp stopped at 2.4 µs, AVDD near 0.5 V, on "timestep too small"
+in an npn13G2 unit of the extracted core, the failure that ``rshunt = 1e12`` had cured at ss.
+The same deck with ``rshunt = 1e11`` (10 pA per volt from each node to ground, some 10⁻⁵ of
+the smallest branch current once the core runs) ran through and settled in 15.0 µs, and
+both ramp decks now set it.

@@ -57,46 +57,48 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 
 | Row | Limit | Unit | tt | slow | fast | Extracted leaves | Status |
 |---|---|---|---|---|---|---|---|
-| vref_mid_tt | 1197 to 1203 | mV | 1199.6 |  |  | vref_amp, vref_core | met |
-| vref_trimmed | -1 to 1 | mV | -0.4189 | -0.7825 | -0.7023 | vref_amp, vref_core | met |
-| untrimmed_3sigma | ≤ 8.333 | mV | 5.579 (sigma of 40 samples; 3 sigma 16.74) |  |  | vref_amp, vref_core | met |
-| trimmed_seeds | -1 to 1 | mV | -0.7936 to 0.6902 (40 seeds) |  |  | vref_amp, vref_core | met |
-| trim_monotonic | ≥ 0.1 | mV | 1.543 | 1.291 | 1.858 | vref_amp, vref_core | met |
-| drift | ≤ 50 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met |
-| drift_stretch | ≤ 25 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met, stretch |
-| noise | ≤ 200 | nV/rtHz | 100.2 | 93.18 | 108.4 | vref_amp, vref_core | met |
-| noise_stretch | ≤ 100 | nV/rtHz | 100.2 | 93.18 | 108.4 | vref_amp, vref_core | missed, stretch |
-| psrr | ≥ 40 | dB | 68.14 | 66.82 | 68.22 | vref_amp, vref_core | met |
-| loop_phase_margin | ≥ 45 | deg | 69.01 | 71.93 | 70.09 | vref_amp, vref_core | met |
-| startup_fast | ≤ 100 | us | 15.42 | 21.51 | 11.97 | vref_amp, vref_core | met |
-| startup_slow | -1 to 1 | % | -0.033 | -0.05992 | -0.07983 | vref_amp, vref_core | met |
-| vce_fast_ramp | ≤ 1.5 | V | 0.9381 | 0.9541 | 0.8826 | vref_amp, vref_core | met |
-| vce_slow_ramp | ≤ 1.5 | V | 0.8921 | 0.8906 | 0.858 | vref_amp, vref_core | met |
-| supply_current | ≤ 200 | uA | 91.51 |  |  | vref_amp, vref_core | met |
-| model_agreement | ≤ 1.5 | mV | 0.0349 | 0.0789 | 0.0332 | vref_amp, vref_core | met |
-| model_psrr_1k | -2 to 2 | dB | -0.32 | -0.707 | -0.008 | vref_amp, vref_core | met |
-| model_psrr_10k | -2 to 2 | dB | -0.025 | -0.023 | -0.02 | vref_amp, vref_core | met |
-| model_psrr_1m | -2 to 2 | dB | -0.319 | -0.347 | -0.22 | vref_amp, vref_core | met |
-| model_noise_100 | -10 to 10 | % | -1.17 | -1.09 | -1.24 | vref_amp, vref_core | met |
-| model_noise_1k | -10 to 10 | % | -0.91 | -0.67 | -1.14 | vref_amp, vref_core | met |
-| drift_corrected | ≤ 5 | ppm/C | 1.315 | 0.71 | 3.616 | vref_amp, vref_core | met |
-| drift_shift_low | ≤ 5 | ppm/C | 3.155 | 3.76 | 0.846 | vref_amp, vref_core | met |
-| drift_shift_high | ≤ 5 | ppm/C | 1.249 | 0.639 | 3.542 | vref_amp, vref_core | met |
-| trimmed_shift_low | -1 to 1 | mV | -0.6568 to 0.5235 (10 seeds) |  |  | vref_amp, vref_core | met |
-| trimmed_shift_high | -1 to 1 | mV | -0.6728 to 0.7656 (10 seeds) |  |  | vref_amp, vref_core | met |
-| offset_step_min | ≥ 0.9 | mV | 0.9975 | 1.003 | 0.9918 | vref_amp, vref_core | met |
-| offset_step_max | ≤ 1.1 | mV | 0.9983 | 1.004 | 0.9928 | vref_amp, vref_core | met |
-| trim_step | 1.2 to 1.7 | mV | 1.543 | 1.543 | 1.543 | vref_amp, vref_core | met |
-| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9381 | 0.9541 | 0.8826 | vref_amp, vref_core | met |
-| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8921 | 0.8906 | 0.858 | vref_amp, vref_core | met |
-| startup_ringing | ≤ 10 |  | 2 | 2 | 2 | vref_amp, vref_core | met |
-| startup_final_error | ≤ 0.012 | V | 0.0003964 | 0.0007192 | 0.000958 | vref_amp, vref_core | met |
-| trimmed_seeds_corners | -1 to 1 | mV |  | -0.6911 to 0.6063 (10 seeds) | -0.4172 to 0.6782 (10 seeds) | vref_amp, vref_core | met |
-| startup_seeds_corners | ≤ 50 | us | 14.12 to 18.79 (10 seeds) | 18.82 to 28.07 (10 seeds) | 11.82 to 13.77 (10 seeds) | vref_amp, vref_core | met |
-| startup_trimmed_seeds | ≤ 100 | us |  | 18.82 to 28.07 (10 seeds) |  | vref_amp, vref_core | met |
-| startup_trimmed_ringing | ≤ 10 |  |  | 2 to 5 (10 seeds) |  | vref_amp, vref_core | met |
-| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.95 to 0.962 (10 seeds) |  | vref_amp, vref_core | met |
-| supply_current_corners | ≤ 200 | uA |  | 75.44 | 112.9 | vref_amp, vref_core | met |
+| vref_mid_tt | 1197 to 1203 | mV | 1199.8 |  |  | vref_amp, vref_core | met |
+| vref_trimmed | -1 to 1 | mV | -0.1639 | -0.7064 | -0.1944 | vref_amp, vref_core | met |
+| untrimmed_3sigma | ≤ 8.333 | mV | 5.312 (sigma of 40 samples; 3 sigma 15.94) |  |  | vref_amp, vref_core | met |
+| trimmed_seeds | -1 to 1 | mV | -0.7627 to 0.7738 (40 seeds) |  |  | vref_amp, vref_core | met |
+| trim_monotonic | ≥ 0.1 | mV | 1.547 | 1.294 | 1.862 | vref_amp, vref_core | met |
+| drift | ≤ 50 | ppm/C | 1.536 | 1.051 | 3.29 | vref_amp, vref_core | met |
+| drift_stretch | ≤ 25 | ppm/C | 1.536 | 1.051 | 3.29 | vref_amp, vref_core | met, stretch |
+| noise | ≤ 200 | nV/rtHz | 80.4 | 75.72 | 85.61 | vref_amp, vref_core | met |
+| noise_stretch | ≤ 100 | nV/rtHz | 80.4 | 75.72 | 85.61 | vref_amp, vref_core | met, stretch |
+| psrr | ≥ 40 | dB | 69.15 | 67.55 | 69.17 | vref_amp, vref_core | met |
+| loop_phase_margin | ≥ 45 | deg | 65.67 | 68.22 | 62.07 | vref_amp, vref_core | met |
+| startup_fast | ≤ 100 | us | 14.16 | 20.75 | 13.73 | vref_amp, vref_core | met |
+| startup_slow | -1 to 1 | % | 0.0025 | -0.0355 | -0.02167 | vref_amp, vref_core | met |
+| vce_fast_ramp | ≤ 1.5 | V | 0.9072 | 0.9433 | 0.8692 | vref_amp, vref_core | met |
+| vce_slow_ramp | ≤ 1.5 | V | 0.8956 | 0.8916 | 0.8623 | vref_amp, vref_core | met |
+| supply_current | ≤ 200 | uA | 102.3 |  |  | vref_amp, vref_core | met |
+| model_agreement | ≤ 1.5 | mV | 0.0321 | 0.0753 | 0.0317 | vref_amp, vref_core | met |
+| model_psrr_1k | -2 to 2 | dB | -0.73 | -0.624 | -0.244 | vref_amp, vref_core | met |
+| model_psrr_10k | -2 to 2 | dB | -0.415 | 0.004 | -0.383 | vref_amp, vref_core | met |
+| model_psrr_1m | -2 to 2 | dB | 0.757 | 0.35 | -0.002 | vref_amp, vref_core | met |
+| model_noise_100 | -10 to 10 | % | -0.55 | -0.37 | -0.7 | vref_amp, vref_core | met |
+| model_noise_1k | -10 to 10 | % | 0.28 | 0.57 | 0.06 | vref_amp, vref_core | met |
+| drift_corrected | ≤ 5 | ppm/C | 1.536 | 1.051 | 3.29 | vref_amp, vref_core | met |
+| drift_shift_low | ≤ 5 | ppm/C | 2.942 | 3.415 | 1.187 | vref_amp, vref_core | met |
+| drift_shift_high | ≤ 5 | ppm/C | 1.471 | 0.973 | 3.223 | vref_amp, vref_core | met |
+| trimmed_shift_low | -1 to 1 | mV | -0.7053 to 0.3788 (10 seeds) |  |  | vref_amp, vref_core | met |
+| trimmed_shift_high | -1 to 1 | mV | -0.7292 to 0.6268 (10 seeds) |  |  | vref_amp, vref_core | met |
+| offset_step_min | ≥ 0.9 | mV | 0.9985 | 1.004 | 0.9932 | vref_amp, vref_core | met |
+| offset_step_max | ≤ 1.1 | mV | 0.999 | 1.004 | 0.9938 | vref_amp, vref_core | met |
+| trim_step | 1.2 to 1.7 | mV | 1.547 | 1.547 | 1.547 | vref_amp, vref_core | met |
+| noise_margin | ≤ 95 | nV/rtHz | 80.4 | 75.72 | 85.61 | vref_amp, vref_core | met |
+| supply_current_budget | ≤ 110 | uA | 102.3 |  |  | vref_amp, vref_core | met |
+| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9072 | 0.9433 | 0.8692 | vref_amp, vref_core | met |
+| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8956 | 0.8916 | 0.8623 | vref_amp, vref_core | met |
+| startup_ringing | ≤ 10 |  | 1 | 3 | 1 | vref_amp, vref_core | met |
+| startup_final_error | ≤ 0.012 | V | 2.958e-05 | 0.0004259 | 0.0002604 | vref_amp, vref_core | met |
+| trimmed_seeds_corners | -1 to 1 | mV |  | -0.7633 to 0.6925 (10 seeds) | -0.7709 to 0.596 (10 seeds) | vref_amp, vref_core | met |
+| startup_seeds_corners | ≤ 50 | us | 11.08 to 19.29 (10 seeds) | 18.26 to 24.95 (10 seeds) | 12.83 to 16.62 (10 seeds) | vref_amp, vref_core | met |
+| startup_trimmed_seeds | ≤ 100 | us |  | 18.26 to 24.95 (10 seeds) |  | vref_amp, vref_core | met |
+| startup_trimmed_ringing | ≤ 10 |  |  | 2 to 3 (10 seeds) |  | vref_amp, vref_core | met |
+| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9365 to 0.9547 (10 seeds) |  | vref_amp, vref_core | met |
+| supply_current_corners | ≤ 200 | uA |  | 83.49 | 127.5 | vref_amp, vref_core | met |
 <!-- end of results -->
 
 Corners: tt is 3.3 V and 27 °C; slow is ss, 3.0 V, −20 °C with worst-case passives; fast is
