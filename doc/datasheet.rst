@@ -159,7 +159,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - VREF at mid-code (TRIM = 32), no mismatch
      - tt
      -
-     - 1199.6
+     - 1199.8
      -
      - mV
      - 1197 to 1203
@@ -169,9 +169,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vref_trimmed``
      - VREF - 1.200 V at 27 C and the corner's supply, after the trim procedure at 27 C and 3.3 V, nominal devices
      - tt, slow, fast
-     - -0.7825
-     - -0.4189
-     - -0.4189
+     - -0.7064
+     - -0.1639
+     - -0.1639
      - mV
      - -1 to 1
      - met
@@ -181,7 +181,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - sigma of the untrimmed VREF at mid-code over 40 seeds, typical corner, 27 C (3 sigma at most 25 mV)
      - tt, sigma of 40 samples
      -
-     - σ = 5.579, 3σ = 16.74
+     - σ = 5.312, 3σ = 15.94
      -
      - mV
      - ≤ 8.333
@@ -191,9 +191,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds``
      - VREF - 1.200 V after the trim procedure, every one of 40 seeds, typical corner, 27 C, 3.3 V
      - tt, 40 seeds
-     - -0.7936
+     - -0.7627
      -
-     - 0.6902
+     - 0.7738
      - mV
      - -1 to 1
      - met
@@ -202,9 +202,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trim_monotonic``
      - smallest VREF step between adjacent trim codes over all 63 steps, at 27 C
      - tt, slow, fast
-     - 1.291
-     - 1.543
-     - 1.858
+     - 1.294
+     - 1.547
+     - 1.862
      - mV
      - ≥ 0.1
      - met
@@ -213,9 +213,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift``
      - box method, -20 to 85 C, after the trim procedure at 27 C
      - tt, slow, fast
-     - 0.71
-     - 1.315
-     - 3.616
+     - 1.051
+     - 1.536
+     - 3.29
      - ppm/C
      - ≤ 50; stretch ≤ 25
      - met; stretch met
@@ -224,20 +224,20 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``noise``
      - output noise density at 1 kHz from .noise
      - tt, slow, fast
-     - 93.18
-     - 100.2
-     - 108.4
+     - 75.72
+     - 80.4
+     - 85.61
      - nV/rtHz
      - ≤ 200; stretch ≤ 100
-     - met; stretch missed
+     - met; stretch met
      - ``signoff run signoff/lizard_vref.toml``, bench noise
      - extracted vref_amp and vref_core, other blocks schematic
    * - ``psrr``
      - AVDD to VREF rejection at 10 kHz
      - tt, slow, fast
-     - 66.82
-     - 68.14
-     - 68.22
+     - 67.55
+     - 69.15
+     - 69.17
      - dB
      - ≥ 40
      - met
@@ -246,9 +246,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``loop_phase_margin``
      - phase margin of the regulation loop with the reference buffer's gate load
      - tt, slow, fast
-     - 69.01
-     - 69.01
-     - 71.93
+     - 62.07
+     - 65.67
+     - 68.22
      - deg
      - ≥ 45
      - met
@@ -257,9 +257,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_fast``
      - from the start of a 10 us AVDD ramp until VREF stays within 1% of 1.200 V
      - tt, slow, fast
-     - 11.97
-     - 15.42
-     - 21.51
+     - 13.73
+     - 14.15
+     - 20.79
      - us
      - ≤ 100
      - met
@@ -268,9 +268,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_slow``
      - VREF error 100 us after the end of a 1 ms AVDD ramp (no stuck state)
      - tt, slow, fast
-     - -0.07983
-     - -0.033
-     - -0.033
+     - -0.051
+     - -0.01208
+     - -0.01208
      - \%
      - -1 to 1
      - met
@@ -279,9 +279,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_fast_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8826
-     - 0.9381
-     - 0.9541
+     - 0.8692
+     - 0.9073
+     - 0.9434
      - V
      - ≤ 1.5
      - met
@@ -290,9 +290,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_slow_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.858
-     - 0.8921
-     - 0.8921
+     - 0.8624
+     - 0.8957
+     - 0.8957
      - V
      - ≤ 1.5
      - met
@@ -302,7 +302,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - settled AVDD current, taken from the transient
      - tt
      -
-     - 91.51
+     - 102.2
      -
      - uA
      - ≤ 200
@@ -312,9 +312,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_agreement``
      - largest difference between the model's and the transistors' trimmed VREF over -20 to 85 C
      - tt, slow, fast
-     - 0.0332
-     - 0.0349
-     - 0.0789
+     - 0.0317
+     - 0.0321
+     - 0.0753
      - mV
      - ≤ 1.5
      - met
@@ -323,9 +323,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1k``
      - model's AVDD to VREF rejection at 1 kHz less the transistors'
      - tt, slow, fast
-     - -0.707
-     - -0.32
-     - -0.008
+     - -0.73
+     - -0.73
+     - -0.244
      - dB
      - -2 to 2
      - met
@@ -334,9 +334,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_10k``
      - model's AVDD to VREF rejection at 10 kHz less the transistors'
      - tt, slow, fast
-     - -0.025
-     - -0.025
-     - -0.02
+     - -0.415
+     - -0.415
+     - 0.004
      - dB
      - -2 to 2
      - met
@@ -345,9 +345,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1m``
      - model's AVDD to VREF rejection at 1 MHz less the transistors'
      - tt, slow, fast
-     - -0.347
-     - -0.319
-     - -0.22
+     - -0.002
+     - 0.757
+     - 0.757
      - dB
      - -2 to 2
      - met
@@ -356,9 +356,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_noise_100``
      - model's output noise density at 100 Hz over the transistors', less one
      - tt, slow, fast
-     - -1.24
-     - -1.17
-     - -1.09
+     - -0.7
+     - -0.55
+     - -0.37
      - \%
      - -10 to 10
      - met
@@ -367,9 +367,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_noise_1k``
      - model's output noise density at 1 kHz over the transistors', less one
      - tt, slow, fast
-     - -1.14
-     - -0.91
-     - -0.67
+     - 0.06
+     - 0.28
+     - 0.57
      - \%
      - -10 to 10
      - met
@@ -378,9 +378,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift_corrected``
      - box drift of VREF over -20 to 85 C after the trim at 27 C and 3.3 V, package shift 0
      - tt, slow, fast
-     - 0.71
-     - 1.315
-     - 3.616
+     - 1.051
+     - 1.536
+     - 3.29
      - ppm/C
      - ≤ 5
      - met
@@ -389,9 +389,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift_shift_low``
      - box drift of VREF over -20 to 85 C after the trim for a package shift of -8 mV
      - tt, slow, fast
-     - 0.846
-     - 3.155
-     - 3.76
+     - 1.187
+     - 2.942
+     - 3.415
      - ppm/C
      - ≤ 5
      - met
@@ -400,9 +400,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``drift_shift_high``
      - box drift of VREF over -20 to 85 C after the trim for a package shift of +7 mV
      - tt, slow, fast
-     - 0.639
-     - 1.249
-     - 3.542
+     - 0.973
+     - 1.471
+     - 3.223
      - ppm/C
      - ≤ 5
      - met
@@ -411,9 +411,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_shift_low``
      - VREF - (1.200 V + 8 mV) after the trim for a package shift of -8 mV, every one of 10 seeds
      - tt, 10 seeds
-     - -0.6568
+     - -0.7053
      -
-     - 0.5235
+     - 0.3788
      - mV
      - -1 to 1
      - met
@@ -422,9 +422,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_shift_high``
      - VREF - (1.200 V - 7 mV) after the trim for a package shift of +7 mV, every one of 10 seeds
      - tt, 10 seeds
-     - -0.6728
+     - -0.7292
      -
-     - 0.7656
+     - 0.6268
      - mV
      - -1 to 1
      - met
@@ -433,9 +433,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``offset_step_min``
      - smallest VREF step between neighbouring OFFSET codes, TRIM at mid-code; 1 mV by design
      - tt, slow, fast
-     - 0.9918
-     - 0.9975
-     - 1.003
+     - 0.9932
+     - 0.9985
+     - 1.004
      - mV
      - ≥ 0.9
      - met
@@ -444,8 +444,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``offset_step_max``
      - largest VREF step between neighbouring OFFSET codes, TRIM at mid-code; 1 mV by design
      - tt, slow, fast
-     - 0.9928
-     - 0.9983
+     - 0.9938
+     - 0.999
      - 1.004
      - mV
      - ≤ 1.1
@@ -455,20 +455,42 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trim_step``
      - mean VREF step a TRIM code between codes 16 and 48 at 27 C and 3.3 V, from the trim procedure's reads
      - tt, slow, fast
-     - 1.543
-     - 1.543
-     - 1.543
+     - 1.547
+     - 1.547
+     - 1.547
      - mV
      - 1.2 to 1.7
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench trim
      - extracted vref_amp and vref_core, other blocks schematic
+   * - ``noise_margin``
+     - output noise density at 1 kHz from .noise, mid-code; the stretch row's 100 with margin
+     - tt, slow, fast
+     - 75.72
+     - 80.4
+     - 85.61
+     - nV/rtHz
+     - ≤ 95
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench noise
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``supply_current_budget``
+     - settled AVDD current, taken from the transient, at most 110 uA
+     - tt
+     -
+     - 102.2
+     -
+     - uA
+     - ≤ 110
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
    * - ``vce_replica_fast_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8826
-     - 0.9381
-     - 0.9541
+     - 0.8692
+     - 0.9073
+     - 0.9434
      - V
      - ≤ 1.5
      - met
@@ -477,9 +499,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_replica_slow_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 1 ms ramp
      - tt, slow, fast
-     - 0.858
-     - 0.8921
-     - 0.8921
+     - 0.8624
+     - 0.8957
+     - 0.8957
      - V
      - ≤ 1.5
      - met
@@ -488,9 +510,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_ringing``
      - turns of VREF by more than 20 mV after the 10 us ramp ends, at the trimmed code
      - tt, slow, fast
-     - 2
-     - 2
-     - 2
+     - 1
+     - 1
+     - 3
      -
      - ≤ 10
      - met
@@ -499,9 +521,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_final_error``
      - mean \|VREF - 1.200 V\| over the last 10 us of the fast-ramp run, at the trimmed code
      - tt, slow, fast
-     - 0.0003964
-     - 0.0003964
-     - 0.000958
+     - 0.0001446
+     - 0.0001446
+     - 0.0006123
      - V
      - ≤ 0.012
      - met
@@ -510,9 +532,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds_corners``
      - VREF - 1.200 V after the trim procedure, every one of 10 seeds, slow and fast corners
      - slow, 10 seeds; fast, 10 seeds
-     - -0.6911
+     - -0.7709
      -
-     - 0.6782
+     - 0.6925
      - mV
      - -1 to 1
      - met
@@ -521,9 +543,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_seeds_corners``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds, every corner
      - tt, 10 seeds; slow, 10 seeds; fast, 10 seeds
-     - 11.82
+     - 10.87
      -
-     - 28.07
+     - 25
      - us
      - ≤ 50
      - met
@@ -532,9 +554,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_trimmed_seeds``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 18.82
+     - 18.34
      -
-     - 28.07
+     - 25
      - us
      - ≤ 100
      - met
@@ -545,7 +567,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - slow, 10 seeds
      - 2
      -
-     - 5
+     - 3
      -
      - ≤ 10
      - met
@@ -554,9 +576,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_trimmed_seeds``
      - largest Vce of any npn13G2 in the 10 us ramp at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 0.95
+     - 0.9366
      -
-     - 0.962
+     - 0.9547
      - V
      - ≤ 1.5
      - met
@@ -565,9 +587,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``supply_current_corners``
      - settled AVDD current, taken from the transient, slow and fast corners
      - slow, fast
-     - 75.44
+     - 83.39
      -
-     - 112.9
+     - 127.4
      - uA
      - ≤ 200
      - met
@@ -614,7 +636,9 @@ that the amplifier gives under a quarter of the noise power at fast. The noise b
 within each block, each device group's with its 1/f part. In the last sign-off run the output
 noise at 1 kHz is 80.4, 75.7 and 85.6 nV/√Hz at tt, slow and fast (rows ``noise``,
 ``noise_stretch`` and ``noise_margin``); 80 nV/√Hz at every corner would take about 1.15 times
-the core current, some 10 µA more.
+the core current, some 10 µA more. From 0.1 to 10 Hz the transistors give 2.28, 2.01 and
+2.63 µV rms (plot bench noise_spectrum, ``make datasheet``), and the model 15, 13 and 17 µV
+peak to peak (the records below).
 
 .. figure:: datasheet/psrr.png
 
@@ -699,106 +723,106 @@ Device sigmas from the pair benches (seeds 1 to 200, mismatch libraries); each t
    * - V\_BE mismatch
      - Q1 (32) against Q2 (256), npn13G2 area
      - unit V\_BE 2.73 mV
-     - Q1 11.42, Q2 8.43 V/V
+     - Q1 11.28, Q2 8.32 V/V
      - simulation: offset at the bases
-     - 5.692
-     - 17.07
-     - 1.020
+     - 5.622
+     - 16.87
+     - 1.058
    * - V\_BE mismatch
      - bias replica Q3 (8 units)
      - V\_BE 0.946 mV
-     - 1.815 V/V
+     - 1.787 V/V
      - simulation: offset at Q3's bases
-     - 1.718
-     - 5.15
-     - 0.308
+     - 1.691
+     - 5.07
+     - 0.318
    * - resistor mismatch
      - R1 against R\_PTAT (R2a and ladder)
-     - R\_PTAT/R1 0.322 %
-     - V\_PTAT 0.369 V x 1.173
+     - R\_PTAT/R1 0.147 %
+     - V\_PTAT 0.363 V x 1.174
      - hand: V\_PTAT·δ\_RR·VREF/VBG
-     - 1.391
-     - 4.17
-     - 0.249
+     - 0.627
+     - 1.88
+     - 0.118
    * - resistor mismatch
      - divider R\_top/R\_bot (3/16 units)
-     - unit 0.609 %
+     - unit 0.289 %
      - 0.189 V
      - hand: VREF·R\_top/(R\_top+R\_bot)
-     - 0.726
-     - 2.18
-     - 0.130
+     - 0.344
+     - 1.03
+     - 0.065
    * - resistor mismatch
      - I\_b degeneration RS1/RS2
-     - I\_b 0.072 %
-     - 0.495 V x I\_b/I\_C 1.225
+     - I\_b 0.065 %
+     - 0.488 V x I\_b/I\_C 1.229
      - simulation: current at F1
-     - 0.437
-     - 1.31
-     - 0.078
+     - 0.390
+     - 1.17
+     - 0.073
    * - transistor mismatch
      - I\_b sources MB1/MB2
-     - I\_b 0.032 %
-     - 0.495 V x I\_b/I\_C 1.225
+     - I\_b 0.015 %
+     - 0.488 V x I\_b/I\_C 1.229
      - simulation: current at F1
-     - 0.195
-     - 0.59
-     - 0.035
+     - 0.090
+     - 0.27
+     - 0.017
    * - transistor mismatch
      - cascodes MC1/MC2
-     - V\_G 1.589 mV
-     - 0.0016 V/V
+     - V\_G 1.462 mV
+     - 0.0015 V/V
      - simulation: offset at MC1's gate
-     - 0.003
+     - 0.002
      - 0.01
      - 0.000
    * - transistor mismatch
      - driver MN
      - V\_G 0.748 mV
-     - 0.00062 V/V
+     - 0.00035 V/V
      - simulation: offset at MN's gate
      - 0.000
      - 0.00
      - 0.000
    * - transistor mismatch
      - output mirror MPD against MP (5)
-     - V\_G 1.802 mV
-     - 0.00208 V/V
+     - V\_G 1.800 mV
+     - 0.00117 V/V
      - simulation: offset at MPD's gate
-     - 0.004
+     - 0.002
      - 0.01
-     - 0.001
+     - 0.000
    * - folding attenuation
-     - mirror MM1/MM2 after K\_I = 0.225
-     - I\_D 0.289 %
-     - K\_I x 0.495 V
+     - mirror MM1/MM2 after K\_I = 0.229
+     - I\_D 0.131 %
+     - K\_I x 0.488 V
      - hand: K\_I·δ\_mirror·S\_F, S\_F simulated
-     - 0.323
-     - 0.97
-     - 0.058
+     - 0.147
+     - 0.44
+     - 0.028
    * - resistor absolute tolerance
      - all rppd together (res wcs against bcs)
      - kit res corners
      -
      - simulation: res corners, 27 C, 3.3 V
-     - 0.803
-     - 2.41
+     - 0.897
+     - 2.69
      -
    * - total
      - RSS of the mismatch terms
      -
      -
      - budget
-     - 6.176
-     - 18.53
-     - 1.107
+     - 5.930
+     - 17.79
+     - 1.116
    * - total
      - Monte Carlo, vref bench, 40 seeds
      -
      -
      - signoff sim, tt
-     - 5.579
-     - 16.74
+     - 5.312
+     - 15.94
      - 1.000
 
 Measured shares: the vref bench over the same 40 seeds with mismatch on one group of devices only (mm\_ok=0 on every other), all leaves from their schematics.
@@ -811,43 +835,43 @@ Measured shares: the vref bench over the same 40 seeds with mismatch on one grou
      - Measured sigma mV
      - Measured/budget
    * - q1\_q2
-     - 5.692
-     - 5.092
-     - 0.89
+     - 5.622
+     - 5.033
+     - 0.90
    * - q3
-     - 1.718
-     - 1.819
+     - 1.691
+     - 1.789
      - 1.06
    * - core\_resistors
-     - 1.391
-     - 1.424
-     - 1.02
+     - 0.627
+     - 0.658
+     - 1.05
    * - divider
-     - 0.726
-     - 0.606
-     - 0.84
+     - 0.344
+     - 0.352
+     - 1.02
    * - sources
-     - 0.479
-     - 0.574
-     - 1.20
+     - 0.400
+     - 0.407
+     - 1.02
    * - cascodes
-     - 0.003
-     - 0.042
-     - 16.26
+     - 0.002
+     - 0.036
+     - 16.35
    * - mirror
-     - 0.323
-     - 0.277
-     - 0.86
+     - 0.147
+     - 0.117
+     - 0.79
    * - rest
-     - 0.004
-     - 0.052
-     - 13.85
+     - 0.002
+     - 0.043
+     - 20.02
    * - all groups, RSS
-     - 6.176
-     - 5.661
-     - 0.92
+     - 5.930
+     - 5.410
+     - 0.91
 
-Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (+0.56 mV); the trim must reach the mismatch 3 sigma of the budget (18.5 mV) and the package shift that OFFSET leaves to it (±1 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
+Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus the Monte Carlo's mean shift (+0.75 mV); the trim must reach the mismatch 3 sigma of the budget (17.8 mV) and the package shift that OFFSET leaves to it (±1 mV) beyond it, and the ladder's reach is VREF at codes 63 and 0 against code 32 at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -860,80 +884,80 @@ Trim range at 27 C and 3.3 V. A part's centre is the corner's mid-code VREF plus
      - Ladder down mV
      - Margin mV
    * - tt
-     - +0.14
+     - +0.58
+     - 18.2
+     - 47.9
      - 19.4
-     - 47.8
-     - 19.7
-     - 49.4
-     - +28.5
+     - 49.5
+     - +29.7
    * - res\_wcs
-     - -2.17
-     - 21.7
-     - 47.8
-     - 17.4
-     - 49.4
-     - +26.1
-   * - res\_bcs
-     - +2.64
-     - 16.9
-     - 47.8
-     - 22.2
-     - 49.4
+     - -1.99
+     - 20.8
+     - 47.9
+     - 16.8
+     - 49.5
      - +27.2
+   * - res\_bcs
+     - +3.39
+     - 15.4
+     - 48.0
+     - 22.2
+     - 49.5
+     - +27.3
    * - hbt\_wcs
-     - +9.82
-     - 9.7
-     - 47.8
-     - 29.3
-     - 49.4
-     - +20.0
+     - +10.36
+     - 8.4
+     - 48.0
+     - 29.2
+     - 49.5
+     - +20.3
    * - hbt\_bcs
-     - -7.25
-     - 26.8
-     - 47.8
-     - 12.3
-     - 49.4
-     - +21.1
-   * - mos\_ss
-     - +0.15
-     - 19.4
-     - 47.8
-     - 19.7
-     - 49.4
-     - +28.5
-   * - mos\_ff
-     - +0.13
-     - 19.4
-     - 47.8
-     - 19.7
-     - 49.4
-     - +28.4
-   * - slow\_trim
-     - +7.51
-     - 12.0
-     - 47.8
-     - 27.0
-     - 49.4
+     - -6.87
+     - 25.7
+     - 47.9
+     - 11.9
+     - 49.5
      - +22.3
+   * - mos\_ss
+     - +0.59
+     - 18.2
+     - 47.9
+     - 19.4
+     - 49.5
+     - +29.8
+   * - mos\_ff
+     - +0.57
+     - 18.2
+     - 48.0
+     - 19.4
+     - 49.5
+     - +29.7
+   * - slow\_trim
+     - +7.79
+     - 11.0
+     - 47.9
+     - 26.6
+     - 49.5
+     - +22.9
    * - fast\_trim
-     - -4.77
-     - 24.3
-     - 47.8
-     - 14.8
-     - 49.4
-     - +23.5
+     - -4.08
+     - 22.9
+     - 47.9
+     - 14.7
+     - 49.5
+     - +25.1
 
-Needed: up 26.8 mV (hbt\_bcs), down 29.3 mV (hbt\_wcs); the ladder reaches up 47.8 and down 49.4 mV at tt; least margin +20.0 mV (hbt\_wcs).
+Needed: up 25.7 mV (hbt\_bcs), down 29.2 mV (hbt\_wcs); the ladder reaches up 47.9 and down 49.5 mV at tt; least margin +20.3 mV (hbt\_wcs).
 
 Notes
 
-- The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.32 and +2.50 mV).
+- The resistor absolute tolerance is a process term: it moves every part alike, so it is left out of the RSS and enters the trim range through the corners' mid-code offsets (res corners alone: -2.58 and +2.81 mV).
 - The resistor term is V\_PTAT·δ\_RR alone. R1 also sets I\_C, so Q1's V\_BE falls by n·V\_T·δR1 as well; that adds 5.5 % to the term and is left out.
-- S\_F = 0.495 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.225 at the operating point; current drawn at EAO gives 0.1116 V per unit mirror error, against K\_I·S\_F = 0.1115 V.
-- The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.289 % at 4.69 uA and 0.335 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
+- S\_F = 0.488 V per unit relative collector current error (current drawn at F1). The mirror term is K\_I·δ\_mirror·S\_F with K\_I = I\_MC/I\_C = 0.229 at the operating point; current drawn at EAO gives 0.1118 V per unit mirror error, against K\_I·S\_F = 0.1117 V.
+- The mirror term halves with K\_I in the formula at a fixed δ\_mirror, while in the circuit δ\_mirror itself rises at the lower current: the mirror pair gives 0.131 % at 5.71 uA and 0.152 % at half of it, so half of K\_I leaves 0.58 of the term, not 0.50 (make ki\_study measures it).
 - The bias mirror (MD, RD against MB, RS) and the replica cascode move both I\_b sources alike: they change K\_I, not the balance of the collectors, and have no term; their share is in group rest.
 
-Run: python3 -m budget run, 754 s.
+Run: python3 -m budget run, 761 s.
 
 .. end of generated budget
 
@@ -972,38 +996,38 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - I\_b sources budget
      - I\_b sources measured
    * - 0.125
-     - 0.103
-     - 2.15
-     - 0.384
-     - 0.444
-     - 0.589
-     - 0.516
-     - 0.0074
-     - 0.1247
-     - 1.302
-     - 1.577
+     - 0.106
+     - 2.66
+     - 0.173
+     - 0.205
+     - 0.270
+     - 0.227
+     - 0.0065
+     - 0.1088
+     - 1.076
+     - 1.104
    * - 0.25
-     - 0.225
-     - 4.69
-     - 0.289
-     - 0.968
-     - 0.968
-     - 0.830
-     - 0.0077
-     - 0.1248
-     - 1.437
-     - 1.722
+     - 0.229
+     - 5.71
+     - 0.131
+     - 0.441
+     - 0.441
+     - 0.350
+     - 0.0067
+     - 0.1087
+     - 1.200
+     - 1.222
    * - 0.5
-     - 0.469
-     - 9.75
-     - 0.219
-     - 2.014
-     - 1.526
-     - 1.280
-     - 0.0081
-     - 0.1248
-     - 1.707
-     - 2.016
+     - 0.473
+     - 11.82
+     - 0.100
+     - 0.911
+     - 0.692
+     - 0.540
+     - 0.0070
+     - 0.1087
+     - 1.447
+     - 1.460
 
 .. list-table::
    :header-rows: 1
@@ -1019,38 +1043,38 @@ Each K\_I is a copy of the netlists under build/budget/ki\_\*/ with the I\_b mir
      - Fold empties at, σ
    * - 0.125
      - 4.5:1
-     - 22.96
-     - 18.47
-     - 16.44
-     - 1199.30
-     - 95.6
-     - 68.9
-     - 2.6
+     - 27.64
+     - 17.76
+     - 15.44
+     - 1199.88
+     - 78.3
+     - 63.9
+     - 2.7
    * - 0.25
      - 5:1
-     - 25.49
-     - 18.53
-     - 16.46
-     - 1199.28
-     - 100.3
-     - 72.8
+     - 30.70
+     - 17.79
+     - 15.47
+     - 1199.86
+     - 80.4
+     - 70.8
      - 5.2
    * - 0.5
      - 6:1
-     - 30.56
-     - 18.60
-     - 16.47
-     - 1199.30
-     - 109.5
-     - 79.6
-     - 9.0
+     - 36.80
+     - 17.81
+     - 15.51
+     - 1199.86
+     - 84.3
+     - 76.5
+     - 9.1
 
 Notes
 
-- From K\_I = 0.25 to 0.125 the mirror term falls to 0.46 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.62 in the measured shares.
+- From K\_I = 0.25 to 0.125 the mirror term falls to 0.47 of its value at a fixed δ\_mirror, to 0.61 in the budget with the pair's own δ\_mirror at the lower current, and to 0.65 in the measured shares.
 - 'Fold empties at' is the replica draw, in sigmas of Q3's own V\_BE spread (0.946 mV at K\_I = 0.25), that takes I\_MC to zero: K\_I over dK\_I/dV\_BE3 from the ±1 mV offset runs, a linear estimate. Beyond it the cascodes cut off and the amplifier no longer balances the collectors.
 
-Run: python3 -m budget ki-study (make ki\_study), 1102 s.
+Run: python3 -m budget ki-study (make ki\_study), 1058 s.
 
 .. end of generated ki_study
 
@@ -1125,147 +1149,147 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``vbe_ref``
      - V_BE of Q1 at 27 °C
      - mV
-     - 653.98
-     - 659.68
-     - 650.33
+     - 658.83
+     - 664.39
+     - 655.34
    * - ``vg0``
      - V_BE extrapolated to 0 K
      - mV
-     - 983.8
-     - 983.9
-     - 983.7
+     - 983.4
+     - 983.6
+     - 983.3
    * - ``xti``
      - curvature of V_BE (times VT ln T/T0)
      -
-     - 2.987
-     - 2.975
-     - 2.990
+     - 3.012
+     - 2.998
+     - 3.019
    * - ``ratio_base``
      - PTAT gain 2 R_PTAT/R1 at code 0
      -
-     - 6.0757
-     - 6.0807
-     - 6.0691
+     - 5.9672
+     - 5.9708
+     - 5.9623
    * - ``ratio_step``
      - PTAT gain added by one code
      -
-     - 0.02448
-     - 0.02447
-     - 0.02448
+     - 0.02451
+     - 0.02450
+     - 0.02451
    * - ``ratio_tc_base``
      - PTAT gain's slope at code 0
      - ppm/K of 1
-     - 2121
-     - 2128
-     - 2105
+     - 2174
+     - 2178
+     - 2162
    * - ``ratio_tc_step``
      - PTAT gain's slope added by one code
      - ppm/K of 1
-     - 4.06
-     - 4.03
      - 4.04
+     - 4.02
+     - 4.03
    * - ``gain``
      - divider gain (R_top + R_bot)/R_bot
      -
-     - 1.1723
-     - 1.1723
-     - 1.1723
+     - 1.1735
+     - 1.1735
+     - 1.1735
    * - ``base_ref``
      - base current in R_top at 27 °C
      - mV
-     - 0.469
-     - 0.832
-     - 0.253
+     - 0.586
+     - 1.029
+     - 0.322
    * - ``base_tc1``
      - its slope
      - µV/K
-     - 4.23
-     - 7.72
-     - 2.17
+     - 5.25
+     - 9.50
+     - 2.74
    * - ``line_ref``
      - AVDD to VREF at DC, 27 °C
      - µV/V
-     - -17.99
-     - 127.26
-     - -3.75
+     - -20.68
+     - 121.55
+     - -8.63
    * - ``line_tc1``
      - its slope
      - µV/V/K
-     - 0.373
-     - 0.895
-     - -0.371
+     - 0.395
+     - 0.823
+     - -0.378
    * - ``line_tc2``
      - its curvature
      - µV/V/K²
-     - 0.0207
-     - -0.0114
+     - 0.0204
+     - -0.0110
      - -0.0015
    * - ``second_hz``
      - loop's second pole
      - kHz
-     - 177.1
-     - 116.8
-     - 216.1
+     - 1636.2
+     - 37.9
+     - 2140.2
    * - ``rise_hz``
      - supply gain's rise extended to 0 dB
      - MHz
-     - 25.58
-     - 21.94
-     - 25.90
+     - 27.39
+     - 24.23
+     - 27.64
    * - ``loop_hz``
      - closed loop's poles
      - kHz
-     - 528.5
-     - 455.9
-     - 579.5
+     - 3192.4
+     - 159.7
+     - 3645.9
    * - ``loop_q``
      - their quality factor
      -
-     - 1.185
-     - 1.126
-     - 1.241
+     - 1.375
+     - 1.262
+     - 1.503
    * - ``upper_hz``
      - upper poles
      - MHz
-     - 3.920
-     - 3.430
-     - 4.356
+     - 8.190
+     - 2.527
+     - 10.239
    * - ``upper_q``
      - their quality factor
      -
-     - 1.090
-     - 1.034
-     - 1.158
+     - 0.300
+     - 1.162
+     - 0.560
    * - ``upper_zero_hz``
      - upper zeros
      - MHz
-     - 1.877
-     - 1.729
-     - 2.133
+     - 7.753
+     - 0.706
+     - 10.459
    * - ``upper_zero_q``
      - their quality factor
      -
-     - 0.414
-     - 0.498
-     - 0.416
+     - 0.228
+     - 0.798
+     - 0.409
    * - ``noise_white``
      - white noise
      - nV/√Hz
-     - 83.7
-     - 79.5
-     - 88.1
+     - 75.8
+     - 72.2
+     - 79.7
    * - ``noise_flicker``
      - 1/f noise at 1 Hz
      - nV/√Hz
-     - 2146
-     - 1886
-     - 2474
+     - 1054
+     - 927
+     - 1215
    * - ``noise_exponent``
      - exponent of the 1/f part
      -
-     - 1.069
-     - 1.067
-     - 1.072
+     - 1.056
+     - 1.055
+     - 1.059
    * -
      - trimmed code of the transistors
      -
@@ -1281,39 +1305,39 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``agree_mv``
      - largest difference, −20 to 85 °C, 3.0 to 3.6 V
      - mV
-     - 0.0349
-     - 0.0789
-     - 0.0332
+     - 0.0321
+     - 0.0753
+     - 0.0317
    * - ``psrr_1k_difference_db``
      - rejection at 1 kHz, model less transistors
      - dB
-     - -0.32
-     - -0.71
-     - -0.01
+     - -0.73
+     - -0.62
+     - -0.24
    * - ``psrr_10k_difference_db``
      - rejection at 10 kHz, model less transistors
      - dB
-     - -0.03
-     - -0.02
-     - -0.02
+     - -0.41
+     - +0.00
+     - -0.38
    * - ``psrr_1m_difference_db``
      - rejection at 1 MHz, model less transistors
      - dB
-     - -0.32
-     - -0.35
-     - -0.22
+     - +0.76
+     - +0.35
+     - -0.00
    * - ``noise_100_difference_pct``
      - noise at 100 Hz, model over transistors less one
      - %
-     - -1.2
-     - -1.1
-     - -1.2
+     - -0.6
+     - -0.4
+     - -0.7
    * - ``noise_1k_difference_pct``
      - noise at 1 kHz, model over transistors less one
      - %
-     - -0.9
-     - -0.7
-     - -1.1
+     - +0.3
+     - +0.6
+     - +0.1
 
 .. end of generated model
 
@@ -1342,7 +1366,7 @@ figures are in the design notes.
 
 .. generated records: written by scripts/datasheet.py; do not edit
 
-Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 6.176 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
+Model records from the model cards of build/datasheet/runs (spec/model/CORNER), mismatch sigma 5.930 mV from build/budget/budget.csv, 10000 parts a case, seed 1.
 
 .. list-table::
    :header-rows: 1
@@ -1362,51 +1386,51 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 15
      - 10000
      - 100.00 %
-     - 17 to 48
+     - 18 to 47
      - 0
-     - +0.776 mV
-     - 52.8 %
+     - +0.778 mV
+     - 52.7 %
      - 29.0 %
    * - tt
      - +0 mV
      - 8
      - 10000
      - 100.00 %
-     - 17 to 48
+     - 17 to 47
      - 0
-     - +0.772 mV
-     - 52.7 %
-     - 28.9 %
+     - +0.773 mV
+     - 52.6 %
+     - 29.4 %
    * - tt
      - +7 mV
      - 1
      - 10000
      - 100.00 %
-     - 16 to 48
+     - 17 to 47
      - 0
-     - -0.767 mV
-     - 52.5 %
-     - 28.8 %
+     - +0.769 mV
+     - 52.8 %
+     - 29.2 %
    * - slow
      - -8 mV
      - 15
      - 10000
      - 100.00 %
-     - 13 to 44
+     - 13 to 43
      - 0
-     - -0.776 mV
-     - 52.0 %
-     - 28.6 %
+     - +0.778 mV
+     - 51.9 %
+     - 28.3 %
    * - slow
      - +0 mV
      - 8
      - 10000
      - 100.00 %
-     - 12 to 43
+     - 13 to 43
      - 0
-     - +0.771 mV
-     - 52.6 %
-     - 29.1 %
+     - -0.773 mV
+     - 52.8 %
+     - 29.0 %
    * - slow
      - +7 mV
      - 1
@@ -1414,19 +1438,19 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 100.00 %
      - 12 to 43
      - 0
-     - +0.767 mV
-     - 52.5 %
+     - -0.769 mV
+     - 52.7 %
      - 28.9 %
    * - fast
      - -8 mV
      - 15
      - 10000
      - 100.00 %
-     - 20 to 49
+     - 20 to 48
      - 0
-     - +0.776 mV
-     - 53.1 %
-     - 29.6 %
+     - +0.778 mV
+     - 53.3 %
+     - 29.4 %
    * - fast
      - +0 mV
      - 8
@@ -1434,19 +1458,19 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - 100.00 %
      - 19 to 48
      - 0
-     - -0.771 mV
-     - 53.0 %
-     - 29.3 %
+     - +0.773 mV
+     - 52.7 %
+     - 29.8 %
    * - fast
      - +7 mV
      - 1
      - 10000
      - 100.00 %
-     - 19 to 49
+     - 19 to 48
      - 0
-     - -0.767 mV
-     - 53.1 %
-     - 29.2 %
+     - -0.769 mV
+     - 52.7 %
+     - 29.6 %
 
 .. list-table::
    :header-rows: 1
@@ -1455,14 +1479,14 @@ Model records from the model cards of build/datasheet/runs (spec/model/CORNER), 
      - Noise 0.1 to 10 Hz, rms
      - Peak to peak (6.6 σ)
    * - tt
-     - 4.62 µV
-     - 30.5 µV
+     - 2.28 µV
+     - 15.0 µV
    * - slow
-     - 4.06 µV
-     - 26.8 µV
+     - 2.00 µV
+     - 13.2 µV
    * - fast
-     - 5.33 µV
-     - 35.2 µV
+     - 2.62 µV
+     - 17.3 µV
 
 .. end of generated records
 
@@ -1490,16 +1514,16 @@ and each leaf's own configuration judges its DRC with the kit's deck and its LVS
      - LVS
      - Run
    * - vref_core
-     - 113.8
-     - 174.7
-     - 0.0199
+     - 185.7
+     - 176.7
+     - 0.0328
      - no violation
-     - 342 devices and 7 ports match
+     - 339 devices and 7 ports match
      - ``signoff run signoff/vref_core.toml``
    * - vref_amp
-     - 269.0
+     - 553.4
      - 125.6
-     - 0.0338
+     - 0.0695
      - no violation
      - 22 devices and 7 ports match
      - ``signoff run signoff/vref_amp.toml``

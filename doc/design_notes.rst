@@ -251,7 +251,7 @@ Crossings of the specification's ranges
 supply, temperature and passives that the three sign-off corners leave out
 (``benches/crossings.toml``), with no mismatch at mid-code, and the 10 µs ramp over 10
 seeds at each seed's trimmed code; the start-up and drift benches trim first. The last run, on
-the curvature-corrected macro with vref_core and vref_amp extracted (``bias_ratio`` on the
+the macro after the noise's second cut with vref_core and vref_amp extracted (``bias_ratio`` on the
 schematics, since it probes device currents by name), printed:
 
 .. list-table::
@@ -274,102 +274,101 @@ schematics, since it probes device currents by name), printed:
      - Q3 Vce min V
      - stuck-high Vce Q1 / Q2 / Q3 V
    * - ss, 3.6 V, −20 °C, wcs
-     - 1205.7
-     - −0.76
-     - 0.42
-     - −0.49
-     - +0.0027
-     - 1.003 to 1.004
-     - 93.2
-     - 66.0
-     - 67.7
-     - 20.3
-     - 19.8 to 24.8
+     - 1205.8
+     - −0.69
+     - 0.76
+     - −0.83
+     - +0.0068
+     - 1.004 to 1.004
+     - 75.8
+     - 67.3
+     - 68.8
+     - 21.6
+     - 19.6 to 29.2
      - 1.05 / 1.02
-     - 1.226
+     - 1.229
      - 0.85
-     - 1.15 / 1.36 / 1.14
+     - 1.16 / 1.330 / 1.12
    * - ff, 3.0 V, 85 °C, bcs
-     - 1193.4
-     - −0.70
-     - 3.78
-     - −3.94
-     - −0.0107
-     - 0.992 to 0.993
-     - 108.2
-     - 69.2
-     - 83.6
-     - 11.8
-     - 11.6 to 14.4
-     - 0.79 / 0.64
-     - 1.224
+     - 1194.0
+     - −0.19
+     - 3.47
+     - −3.60
+     - −0.0079
+     - 0.993 to 0.994
+     - 85.5
+     - 68.8
+     - 61.4
+     - 15.8
+     - 14.5 to 19.6
+     - 0.76 / 0.65
+     - 1.227
      - 0.54
-     - 0.96 / 1.09 / 0.96
+     - 0.97 / 0.979 / 0.92
    * - ss, 3.0 V, −20 °C, bcs
-     - 1195.6
-     - −0.68
-     - 3.61
-     - −3.78
-     - −0.0068
-     - 0.995 to 0.995
-     - 86.5
-     - 69.9
-     - 77.0
-     - 15.4
-     - 13.4 to 19.1
-     - 0.94 / 0.87
-     - 1.222
-     - 0.41
-     - 1.11 / 1.22 / 1.02
-   * - ff, 3.6 V, 85 °C, wcs
-     - 1208.5
-     - +0.75
-     - 3.92
-     - +3.79
-     - +0.0019
-     - 1.004 to 1.005
-     - 117.0
-     - 64.9
-     - 67.2
-     - 15.3
-     - 14.1 to 18.3
-     - 0.93 / 0.88
+     - 1196.1
+     - −0.18
+     - 3.28
+     - −3.42
+     - −0.0042
+     - 0.996 to 0.996
+     - 69.0
+     - 70.4
+     - 60.1
+     - 13.6
+     - 11.8 to 20.9
+     - 0.91 / 0.87
      - 1.226
+     - 0.41
+     - 1.12 / 1.174 / 1.01
+   * - ff, 3.6 V, 85 °C, wcs
+     - 1208.6
+     - −0.71
+     - 0.96
+     - −1.05
+     - +0.0054
+     - 1.005 to 1.005
+     - 94.4
+     - 66.0
+     - 71.0
+     - 15.1
+     - 11.6 to 15.8
+     - 0.90 / 0.88
+     - 1.230
      - 0.88
-     - 0.99 / 1.22 / 1.11
+     - 0.99 / 1.139 / 1.04
    * - ss, 3.0 V, 85 °C, wcs
      - 1208.5
-     - −0.78
-     - 0.71
-     - −0.85
-     - +0.0008
-     - 1.004 to 1.005
-     - 117.4
-     - 66.4
-     - 76.7
-     - 16.8
-     - 16.1 to 22.3
-     - 0.82 / 0.73
-     - 1.223
-     - 0.43
-     - 1.05 / 1.12 / 0.94
+     - −0.71
+     - 1.05
+     - −1.16
+     - +0.0050
+     - 1.005 to 1.005
+     - 94.3
+     - 66.1
+     - 70.9
+     - 19.5
+     - 16.5 to 22.5
+     - 0.83 / 0.74
+     - 1.227
+     - 0.44
+     - 1.07 / 1.104 / 0.93
    * - ff, 3.6 V, −20 °C, bcs
-     - 1195.6
-     - −0.70
-     - 3.62
-     - −3.76
-     - −0.0069
-     - 0.995 to 0.995
-     - 86.0
-     - 68.7
-     - 71.4
-     - 11.8
-     - 11.3 to 16.4
-     - 1.07 / 1.03
-     - 1.225
+     - 1196.1
+     - −0.19
+     - 3.29
+     - −3.41
+     - −0.0045
+     - 0.996 to 0.996
+     - 69.0
+     - 70.0
+     - 59.7
+     - 16.2
+     - 14.3 to 21.7
+     - 1.05 / 1.03
+     - 1.229
      - 0.86
-     - 1.05 / 1.28 / 1.19
-
+     - 1.07 / 1.285 / 1.12
 
 The drift bench's terms at the sign-off corners, from the same design in the last sign-off
 run, are:
@@ -383,35 +382,36 @@ run, are:
      - linear ppm/°C
      - quadratic ppm/°C²
    * - tt
-     - 32, 1.199581 V
-     - 1.315
-     - −1.44
-     - −0.0034
+     - 32, 1.199836 V
+     - 1.536
+     - −1.63
+     - −0.0005
    * - slow
-     - 27, 1.199237 V
-     - 0.710
-     - −0.85
-     - +0.0008
+     - 27, 1.199312 V
+     - 1.051
+     - −1.16
+     - +0.0050
    * - fast
-     - 35, 1.199301 V
-     - 3.616
-     - −3.76
-     - −0.0069
+     - 35, 1.199810 V
+     - 3.290
+     - −3.41
+     - −0.0045
 
-The quadratic term, −0.18 ppm/°C² on the first release, is now within ±0.011 ppm/°C²
+The quadratic term, −0.18 ppm/°C² on the first release, is now within ±0.008 ppm/°C²
 everywhere, and what is left is tilt: the trim's rounding (2.86 ppm/°C per mV of the verified
 VREF's error) and the V_BE shift of the HBT corners, which the PTAT trim turns into slope
-through α. The drift stays at or under 3.92 ppm/°C at every crossing, against the own row's
+through α. The drift stays at or under 3.47 ppm/°C at every crossing, against the own row's
 5 ppm/°C.
 
 Every row of the sign-off configuration that these benches feed was met at every crossing
-but two: the stretch noise row (100 nV/√Hz) at the three hot crossings, as at the fast
-corner, and the typical-corner row vref_mid_tt, which holds at tt only and reads 1193.4 to
-1208.5 mV here (the trim covers it: trim error at most 0.78 mV). I_b/I_C stays at 1.22 or
-more everywhere, and the replica's least Vce is 0.41 V (ss, 3.0 V, −20 °C, best-case
-passives). Every seed of the ramp settles within 24.8 µs, and every npn13G2 stays at least
-0.14 V under the 1.5 V limit: Q2 reaches 1.356 V in the stuck-high release at ss, 3.6 V and
-−20 °C, and 1.05 V in the ramps.
+but one: the typical-corner row vref_mid_tt, which holds at tt only and reads 1194.0 to
+1208.6 mV here (the trim covers it: trim error at most 0.71 mV). The noise stays under the
+stretch row's 100 nV/√Hz at every crossing, 94.4 nV/√Hz at most (ff, 3.6 V, 85 °C,
+worst-case passives), and so under the own row's 95 nV/√Hz too, which holds the three
+sign-off corners. I_b/I_C stays at 1.226 or more everywhere, and the replica's least Vce is
+0.41 V (ss, 3.0 V, −20 °C, best-case passives). Every seed of the ramp settles within
+29.2 µs, and every npn13G2 stays at least 0.17 V under the 1.5 V limit: Q2 reaches 1.330 V
+in the stuck-high release at ss, 3.6 V and −20 °C, and 1.07 V in the ramps.
 
 The first run, on the schematics with estimated wire loads and the mirror at 20/20 µm, gave
 the same picture but for one miss, mended in the next entry.
@@ -860,7 +860,12 @@ Ramp seeds that float again after the second cut
 
 The first ``make crossings`` after the noise's second cut lost one of the 10 seeds at ff,
 3.6 V and −20 °C: the 10 µs ramp stopped at 2.4 µs, AVDD near 0.5 V, on "timestep too small"
-in an npn13G2 unit of the extracted core, the failure that ``rshunt = 1e12`` had cured at ss.
-The same deck with ``rshunt = 1e11`` (10 pA per volt from each node to ground, some 10⁻⁵ of
-the smallest branch current once the core runs) ran through and settled in 15.0 µs, and
-both ramp decks now set it.
+in a Q2 unit of the extracted core, the failure that ``rshunt = 1e12`` had cured at ss. With
+``rshunt = 1e11`` that seed ran through, but the next crossings run stopped the nominal ramp
+at ss, 3.6 V and −20 °C the same way at 2.8 µs. ``rshunt = 1e10`` ran both, and a sign-off
+run with it passed, but its settled VREF had moved by about 1.8 mV (row startup_final_error
+1.77 mV at tt, against 0.03 mV): the shunt loads the inner nodes of every npn13G2 unit, 256 of
+them in Q2 against 32 in Q1, by an estimated 0.3 nA a unit, of the order of the base current. Run again by hand in
+ngspice, both decks settled with ``rshunt = 1e12`` and ``abstol = 1e-11`` (15.0 and 21.6 µs),
+and the nominal one ended at the same error as with the shunt alone (0.609 mV). Both ramp
+decks now set those two options.

@@ -68,11 +68,11 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 | noise_stretch | ≤ 100 | nV/rtHz | 80.4 | 75.72 | 85.61 | vref_amp, vref_core | met, stretch |
 | psrr | ≥ 40 | dB | 69.15 | 67.55 | 69.17 | vref_amp, vref_core | met |
 | loop_phase_margin | ≥ 45 | deg | 65.67 | 68.22 | 62.07 | vref_amp, vref_core | met |
-| startup_fast | ≤ 100 | us | 14.16 | 20.75 | 13.73 | vref_amp, vref_core | met |
-| startup_slow | -1 to 1 | % | 0.0025 | -0.0355 | -0.02167 | vref_amp, vref_core | met |
-| vce_fast_ramp | ≤ 1.5 | V | 0.9072 | 0.9433 | 0.8692 | vref_amp, vref_core | met |
-| vce_slow_ramp | ≤ 1.5 | V | 0.8956 | 0.8916 | 0.8623 | vref_amp, vref_core | met |
-| supply_current | ≤ 200 | uA | 102.3 |  |  | vref_amp, vref_core | met |
+| startup_fast | ≤ 100 | us | 14.15 | 20.79 | 13.73 | vref_amp, vref_core | met |
+| startup_slow | -1 to 1 | % | -0.01208 | -0.051 | -0.03517 | vref_amp, vref_core | met |
+| vce_fast_ramp | ≤ 1.5 | V | 0.9073 | 0.9434 | 0.8692 | vref_amp, vref_core | met |
+| vce_slow_ramp | ≤ 1.5 | V | 0.8957 | 0.8919 | 0.8624 | vref_amp, vref_core | met |
+| supply_current | ≤ 200 | uA | 102.2 |  |  | vref_amp, vref_core | met |
 | model_agreement | ≤ 1.5 | mV | 0.0321 | 0.0753 | 0.0317 | vref_amp, vref_core | met |
 | model_psrr_1k | -2 to 2 | dB | -0.73 | -0.624 | -0.244 | vref_amp, vref_core | met |
 | model_psrr_10k | -2 to 2 | dB | -0.415 | 0.004 | -0.383 | vref_amp, vref_core | met |
@@ -88,17 +88,17 @@ From `signoff run signoff/lizard_vref.toml` (figures in `build/signoff/lizard_vr
 | offset_step_max | ≤ 1.1 | mV | 0.999 | 1.004 | 0.9938 | vref_amp, vref_core | met |
 | trim_step | 1.2 to 1.7 | mV | 1.547 | 1.547 | 1.547 | vref_amp, vref_core | met |
 | noise_margin | ≤ 95 | nV/rtHz | 80.4 | 75.72 | 85.61 | vref_amp, vref_core | met |
-| supply_current_budget | ≤ 110 | uA | 102.3 |  |  | vref_amp, vref_core | met |
-| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9072 | 0.9433 | 0.8692 | vref_amp, vref_core | met |
-| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8956 | 0.8916 | 0.8623 | vref_amp, vref_core | met |
+| supply_current_budget | ≤ 110 | uA | 102.2 |  |  | vref_amp, vref_core | met |
+| vce_replica_fast_ramp | ≤ 1.5 | V | 0.9073 | 0.9434 | 0.8692 | vref_amp, vref_core | met |
+| vce_replica_slow_ramp | ≤ 1.5 | V | 0.8957 | 0.8919 | 0.8624 | vref_amp, vref_core | met |
 | startup_ringing | ≤ 10 |  | 1 | 3 | 1 | vref_amp, vref_core | met |
-| startup_final_error | ≤ 0.012 | V | 2.958e-05 | 0.0004259 | 0.0002604 | vref_amp, vref_core | met |
+| startup_final_error | ≤ 0.012 | V | 0.0001446 | 0.0006123 | 0.0004223 | vref_amp, vref_core | met |
 | trimmed_seeds_corners | -1 to 1 | mV |  | -0.7633 to 0.6925 (10 seeds) | -0.7709 to 0.596 (10 seeds) | vref_amp, vref_core | met |
-| startup_seeds_corners | ≤ 50 | us | 11.08 to 19.29 (10 seeds) | 18.26 to 24.95 (10 seeds) | 12.83 to 16.62 (10 seeds) | vref_amp, vref_core | met |
-| startup_trimmed_seeds | ≤ 100 | us |  | 18.26 to 24.95 (10 seeds) |  | vref_amp, vref_core | met |
+| startup_seeds_corners | ≤ 50 | us | 10.87 to 19.31 (10 seeds) | 18.34 to 25 (10 seeds) | 12.83 to 16.63 (10 seeds) | vref_amp, vref_core | met |
+| startup_trimmed_seeds | ≤ 100 | us |  | 18.34 to 25 (10 seeds) |  | vref_amp, vref_core | met |
 | startup_trimmed_ringing | ≤ 10 |  |  | 2 to 3 (10 seeds) |  | vref_amp, vref_core | met |
-| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9365 to 0.9547 (10 seeds) |  | vref_amp, vref_core | met |
-| supply_current_corners | ≤ 200 | uA |  | 83.49 | 127.5 | vref_amp, vref_core | met |
+| vce_trimmed_seeds | ≤ 1.5 | V |  | 0.9366 to 0.9547 (10 seeds) |  | vref_amp, vref_core | met |
+| supply_current_corners | ≤ 200 | uA |  | 83.39 | 127.4 | vref_amp, vref_core | met |
 <!-- end of results -->
 
 Corners: tt is 3.3 V and 27 °C; slow is ss, 3.0 V, −20 °C with worst-case passives; fast is
