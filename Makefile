@@ -74,6 +74,8 @@ records: setup netlist layout own_extract
 	$(PYTHON) scripts/loop_loads.py tt slow fast
 	signoff sim benches/crossings.toml stuck_high --corner tt,slow,fast --samples 0 -j $(JOBS) \
 	    --out build/records/stuck_high
+	signoff sim benches/crossings.toml startup_margin_codes --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	    --out build/records/startup_margin_codes
 	# device currents are probed by schematic name, which the extracted leaves do not keep
 	signoff sim benches/crossings.toml bias_ratio --schematic --corner tt,slow,fast --samples 0 -j $(JOBS) \
 	    --out build/records/bias_ratio
@@ -83,8 +85,9 @@ records: setup netlist layout own_extract
 
 # Crossings of the specification's ranges, outside sign-off: each block's
 # shortest bench once at each crossing of benches/crossings.toml, and the 10 us
-# start-up ramp over CROSSING_SEEDS fixed seeds at each seed's trimmed code. The seeds'
-# run also gives the nominal ramp and its rows, so startup is not in CROSSING_BENCHES.
+# start-up ramp and the start-up sensor's margin (TRIM codes 0, trimmed and 63) over
+# CROSSING_SEEDS fixed seeds at each seed's trimmed code. The seeds' run also gives the
+# nominal ramp and its rows, so startup is not in CROSSING_BENCHES.
 # Every run goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
 CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
 CROSSING_BENCHES := vref trim drift offset_ladder noise psrr loop startup_slow stuck_high
@@ -98,7 +101,7 @@ crossings: setup netlist layout own_extract
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	  signoff sim benches/crossings.toml bias_ratio --schematic --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$${corner}_bias >> build/crossings/$$corner.txt 2>&1 || status=1; \
-	  signoff sim benches/crossings.toml startup --corner $$corner --samples $(CROSSING_SEEDS) -j $(JOBS) \
+	  signoff sim benches/crossings.toml startup startup_margin_codes --corner $$corner --samples $(CROSSING_SEEDS) -j $(JOBS) \
 	    --out build/crossings/$${corner}_seeds >> build/crossings/$$corner.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.txt; \
 	done; exit $$status

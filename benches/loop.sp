@@ -13,7 +13,7 @@ xcore VBG F1 F2 C3 E PT 0 vref_core
 xbias AVDD 0 VBG E IBP VCP C3 vref_bias
 xamp AVDD 0 IBP VCP F1 F2 EAO vref_amp
 xout AVDD 0 EAOB PG VREF VBG OB vref_out
-xstart AVDD 0 PG VBG vref_startup
+xstart AVDD 0 PG IBP vref_startup
 xtrim PT
 + SEL[63] SEL[62] SEL[61] SEL[60] SEL[59] SEL[58] SEL[57] SEL[56] SEL[55] SEL[54] SEL[53] SEL[52] SEL[51] SEL[50] SEL[49] SEL[48]
 + SEL[47] SEL[46] SEL[45] SEL[44] SEL[43] SEL[42] SEL[41] SEL[40] SEL[39] SEL[38] SEL[37] SEL[36] SEL[35] SEL[34] SEL[33] SEL[32]

@@ -10,7 +10,7 @@ xbias AVDD AVSS VBG E IBP VCP C3 vref_bias
 * error amplifier and output
 xamp AVDD AVSS IBP VCP F1 F2 EAO vref_amp
 xout AVDD AVSS EAO PG VREF VBG OB vref_out
-xstart AVDD AVSS PG VBG vref_startup
+xstart AVDD AVSS PG IBP vref_startup
 
 * trim
 xtrim PT

@@ -33,13 +33,15 @@ ANALOG_NODES = (
     ("eao", 0.908, -0.90e-3, False),
     ("xamp.dm", 0.789, -0.92e-3, False),
     ("xout.sn", 0.25, 0, False),
-    ("xstart.x", 0.087, 0, False),
+    ("xstart.x", 0.019, 0, False),
+    ("xstart.sense", 0.839, 0, False),
     ("AVDD", 0, 0, True),
     ("pg", 0.814, -1.77e-3, True),
     ("ibp", 1.87, 3.30e-3, True),
     ("xamp.s1", 0.637, 2.31e-3, True),
     ("xamp.s2", 0.637, 2.31e-3, True),
     ("xbias.sd", 0.635, 2.30e-3, True),
+    ("xstart.copy", 0.638, 2.28e-3, True),
     # VBG plus the follower's gate-source drop, whatever the supply
     ("xbias.vg", 2.188, -0.79e-3, False),
 )
