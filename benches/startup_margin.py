@@ -34,6 +34,10 @@ HELD_OFF = 1e-9
 MULTIPLIERS = [2.0 ** step for step in range(0, 7)]
 BISECTIONS = 5
 STATE_FIGURES = ("x_v", "vbg_v", "vref_v", "pulldown_na", "pullup_ua")
+# At ss, 3.6 V and -20 C an operating point with X near its release found a singular matrix
+# on floating decoder and resistor nodes and failed; 1 pA/V from every node to ground, as in
+# the ramp decks, carries it through and moves VREF by 0.02 mV.
+OPTIONS = (".option rshunt=1e12",)
 STRESS_LINE = re.compile(r"^stress\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
@@ -161,7 +165,8 @@ def main(arguments):
             cases.append(("code63", 63, result.offset))
         margins = {}
         for label, code, offset in cases:
-            log = simulate(setup, f"margin_{label}", code, setup.supply, control(), temperature, offset=offset)
+            log = simulate(setup, f"margin_{label}", code, setup.supply, control(), temperature, offset=offset,
+                           options=OPTIONS)
             for name, value in read_state(log).items():
                 figures[f"{name}_{label}"] = value
             value, bound = margin(log)

@@ -76,7 +76,7 @@ def write_spiceinit(directory):
 
 
 def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False,
-               offset=OFFSET_ZERO_CODE):
+               offset=OFFSET_ZERO_CODE, options=()):
     # The header carries the corner's .temp and vdd. A later .temp wins in ngspice
     # (.options temp does not), and the supply and trim levels are written as numbers
     # rather than {vdd}, so the tester's 27 C and 3.3 V hold at every corner.
@@ -94,6 +94,7 @@ def write_deck(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=
            ".option klu"] if klu else ["* no KLU: it breaks .noise"]),
         "* VREF is judged to 0.1 mV, so Newton must settle well below the default 1e-3.",
         ".option reltol=1e-5",
+        *options,
         f".include {FIXTURE}",
         "",
         "* start guess of the operating point; a sweep sets its temperature with alterparam and reset",
@@ -120,8 +121,8 @@ def check_temperatures(log, expected):
 
 
 def simulate(setup, name, code, supply, control, temperature=TESTER_TEMP, klu=True, supply_ac=False,
-             offset=OFFSET_ZERO_CODE):
-    deck = write_deck(setup, name, code, supply, control, temperature, klu, supply_ac, offset)
+             offset=OFFSET_ZERO_CODE, options=()):
+    deck = write_deck(setup, name, code, supply, control, temperature, klu, supply_ac, offset, options)
     return run_ngspice(deck, setup.directory)
 
 
