@@ -41,6 +41,10 @@ def ramp_end(deck_text):
     return spice_time(words[-2])
 
 
+# largest change of VREF between two points with the same printed time
+REPEAT_TOLERANCE = 1e-6
+
+
 def read_curve(text):
     """(time, VREF) from wrdata's two columns."""
     times, values = [], []
@@ -56,8 +60,14 @@ def read_curve(text):
             raise RingingReadError(f"unreadable line {line!r}") from None
         if not (math.isfinite(time) and math.isfinite(value)):
             raise RingingReadError(f"not finite: {line!r}")
-        if times and time <= times[-1]:
-            raise RingingReadError(f"time does not rise at {line!r}")
+        if times and time < times[-1]:
+            raise RingingReadError(f"time falls at {line!r}")
+        # When Newton cuts the step to femtoseconds and recovers, successive points share
+        # their printed time; VREF then moves by far under a microvolt, and one is kept.
+        if times and time == times[-1]:
+            if abs(value - values[-1]) > REPEAT_TOLERANCE:
+                raise RingingReadError(f"time does not rise at {line!r}, and VREF moves")
+            continue
         times.append(time)
         values.append(value)
     if len(times) < 2:

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import startup_ringing  # noqa: E402
@@ -62,7 +63,17 @@ def test_garbled_deck_fails(deck):
         startup_ringing.ramp_end(deck)
 
 
+def test_points_that_share_their_printed_time_are_kept_once():
+    # from a ramp at ss, 3.0 V and -20 C whose step fell to femtoseconds near 3.15 us
+    text = (CASES / "startup_curve_repeated_times.txt").read_text()
+    times, values = startup_ringing.read_curve(text)
+    assert len(times) == len(set(times))
+    # four points at 3.1513844549 us, then one at ...4550 us
+    assert times[3:5] == [3.1513844549e-06, 3.1513844550e-06]
+
+
 @pytest.mark.parametrize("text", ["", "1e-6 1.2\n", "1e-6 1.2\n2e-6 nan\n", "1e-6 1.2\n1e-6 1.3\n",
+                                  "2e-6 1.2\n1e-6 1.2\n",
                                   "1e-6 1.2 5\n2e-6 1.2 5\n", "1e-6 1.2\n2e-6 x\n"])
 def test_garbled_curve_fails(text):
     with pytest.raises(RingingReadError):
