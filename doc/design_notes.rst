@@ -869,3 +869,34 @@ them in Q2 against 32 in Q1, by an estimated 0.3 nA a unit, of the order of the 
 ngspice, both decks settled with ``rshunt = 1e12`` and ``abstol = 1e-11`` (15.0 and 21.6 µs),
 and the nominal one ended at the same error as with the shunt alone (0.609 mV). Both ramp
 decks now set those two options.
+
+Timestep at the fuse-load step
+------------------------------
+
+The fuse-load bench (``benches/trim_step.py``) steps every TRIM and OFFSET bit at once with
+10 ns edges. Its first run at the slow corner stopped in the case 63 to 0, 5.2 ns into the
+edge::
+
+   doAnalyses: TRAN:  Timestep too small; time = 6.00052e-05, timestep = 2.5e-20: trouble with
+   xbench.xdut.xcore.x47:npn13g2_nx_vbic-instance q.xbench.xdut.xcore.x47.qnpn13g2
+   tran simulation(s) aborted
+
+x47 is one of Q2's 256 units in the extracted core. The bits stood at 1.45 V, where the
+decoder's input inverters switch, and PT, E2 and VBG had not yet moved by 0.1 mV. A linear edge
+adds no truncation error, so the steps had grown from the edge's start: 0.34, 0.67, 1.35, 1.39
+and 1.43 ns. Newton failed on the next step, across the switching, and so did every retry at an
+eighth of the step: ngspice holds each VBIC branch current's Newton update, the junction
+charge's current included, to reltol·|I| + abstol, and that charge's conductance C/dt grows
+with every cut, so the check gets harder as the step shrinks. Neither 100 iterations a
+timepoint (``itl4``) nor the sparse solver in place of KLU moved the stop. abstol moved it by
+chance alone: the edge ran with 2e-11 and 1e-10 A and stopped with 5e-11 A, 4.7 ns into it.
+
+The bench deck now sets ``trtol = 1`` (ngspice's default is 7). The steps through the linear
+part of the edge are then at most 0.77 ns, and 0.34 ns or less where the bits cross the
+threshold. Scratch decks of the same case at the slow corner, stepped at 40 times from 20.0 to
+21.4 µs, stopped once without the option (another Q2 unit, 4.7 ns into the edge) and never
+with it. At tt the settled VREF of every case moved by less than 1 nV and the settling by
+0.4 ns or less, with the bench run with and without the option; each run takes up to a
+quarter longer. The bench then ran through at tt, slow and fast, at slow_cold_high and
+fast_cold_high (``signoff sim benches/crossings.toml trim_step --corner CORNER --samples 0``)
+and over 3 seeds at slow.
