@@ -90,7 +90,7 @@ records: setup netlist layout own_extract
 # nominal ramp and its rows, so startup is not in CROSSING_BENCHES.
 # Every run goes on after a miss; the printed rows and figures land in build/crossings/CORNER.txt.
 CROSSINGS := slow_cold_high fast_hot_low slow_best_passives fast_worst_passives slow_hot_low fast_cold_high
-CROSSING_BENCHES := vref trim drift offset_ladder noise psrr loop startup_slow stuck_high
+CROSSING_BENCHES := vref trim drift offset_ladder noise psrr loop startup_slow stuck_high trim_step
 CROSSING_SEEDS := 10
 JOBS ?= 2
 # bias_ratio probes device currents by schematic name, so it runs on the schematics
