@@ -981,3 +981,43 @@ femtoseconds near 3.15 µs and recovered, and wrdata printed six points with the
 its 11 digits. The turn counter refused the curve ("time does not rise") though the run had
 settled (24.2 µs). The reader now keeps one of the points that share their printed time when
 VREF moves under 1 µV between them, and still fails on a time that falls.
+
+Fuse-load settling
+------------------
+
+The fuse-load bench's full-scale steps settle to 0.3 mV in 7.3, 8.0 and 8.5 µs at tt, slow
+and fast (code 0 to the trimmed code; scratch copies of the bench's decks), over the own row's
+5 µs, while one code settles in 0.2 µs and 31 to 32 with TRIM[5] late in 0.7 µs. At the step
+R_PTAT changes at once while VBG lags, Q3's V_BE collapses for some 100 ns, and I_C3 with
+it. The gate node IBP of MB1 and MB2 (3072 µm² of gate, about 8 pF, over RD's 102 kΩ, a
+pole near 170 kHz) rises 30 mV and rings back with a period near 6 µs; VREF follows it, −6.5 to
++4.6 mV between 1 and 5 µs after the step. Three attempts, each in the same scratch decks with
+ideal elements first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Full-scale step, tt (slow, fast)
+     - 10 µs ramp
+   * - 1: 1 MΩ between MD's node and the MB gates, so that I_b does not follow the dip
+     - 2.5 µs (500 kΩ: 6.8 µs)
+     - with the start-up's copy on the filtered node, VREF rose to 1.7 to 3.3 V and settled
+       in 24 to 77 µs; with the copy on MD's node, I_b came up through the resistor and the
+       ramp took 78 to 118 µs, and at ss, 3.0 V, 85 °C had not settled by the run's end
+   * - 2: a capacitor across RD, so that MD's own g_m holds IBP above 40 kHz
+     - 10 pF 5.9 µs, 20 pF 6.3 µs, 40 pF 4.4 µs (2.1, 4.6)
+     - 40 pF: 23 to 33 µs at tt, slow, fast and ss, 3.6 V, −20 °C, against 17 to 20
+   * - 3: a capacitor from IBP to AVDD, so that the dip moves IBP less
+     - 10 pF 6.7 µs, 30 pF 2.4 µs (fast 2.3)
+     - 20 and 30 pF: 64 and 80 µs at slow; with 30 pF the power-up step at slow let VREF fall
+       by up to 0.12 V, and it took 25 µs
+
+A capacitor at E (20 and 50 pF) made the step slower (7.5 and 16.8 µs). Only the second
+attempt met the row at every corner without losing the start-up, and its 40 pF is about
+27000 µm² of MIM, more than the whole of C_comp; a MOS capacitor cannot stand in, since only
+0.62 V lies across RD. Halving RD and RS would double IBP's pole, but g_m·RS would fall from about 6 to 3 and
+MB's noise power rise about three times, by estimate (not simulated), against row
+noise_margin's 9 nV/√Hz of room at fast. The row stays in ``signoff/pending``
+with the built circuit's figures; a step of one code, which the trim procedure makes, settles
+well within it.
