@@ -6,7 +6,7 @@ DATASHEET_BENCHES := drift ladder noise psrr loop startup startup_slow model noi
 # the sign-off run whose figures fill the tables
 DATASHEET_RUN ?= build/signoff/lizard_vref
 
-.PHONY: datasheet datasheet_tables first_release_drift
+.PHONY: datasheet datasheet_plot datasheet_tables first_release_drift
 
 # The first release, before the curvature correction, for the drift plot's comparison:
 # its drift bench at the three corners, run once in a worktree of that commit. The
@@ -39,6 +39,12 @@ datasheet: setup netlist model layout own_extract build/budget/budget.csv $(FIRS
 	    --out build/model_records
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --plots build/datasheet/runs --budget build/budget/budget.csv \
 	    --records build/model_records --first-release build/datasheet/first_release
+
+# some plots alone, from plot runs of their benches: make datasheet_plot PLOTS=startup BENCHES="startup startup_slow"
+datasheet_plot: setup netlist model layout own_extract
+	rm -rf build/datasheet/plot_runs
+	signoff sim benches/plots.toml $(BENCHES) --samples 0 -j $(JOBS) --out build/datasheet/plot_runs
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --plots build/datasheet/plot_runs --only $(PLOTS)
 
 # the tables alone, from the last sign-off run
 datasheet_tables:

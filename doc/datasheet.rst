@@ -138,7 +138,7 @@ and supply, the ladder's ``trim_monotonic`` included.
 
 .. generated electrical: written by scripts/datasheet.py; do not edit
 
-From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figure with nominal devices; Min and Max span every corner and seed that the row holds.
+From ``signoff run signoff/lizard_vref.toml`` (verdict OPEN). Typ is the tt figure with nominal devices; Min and Max span every corner and seed that the row holds.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - sigma of the untrimmed VREF at mid-code over 40 seeds, typical corner, 27 C (3 sigma at most 25 mV)
      - tt, sigma of 40 samples
      -
-     - σ = 5.312, 3σ = 15.94
+     - σ = 5.31, 3σ = 15.93
      -
      - mV
      - ≤ 8.333
@@ -191,9 +191,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds``
      - VREF - 1.200 V after the trim procedure, every one of 40 seeds, typical corner, 27 C, 3.3 V
      - tt, 40 seeds
-     - -0.7627
+     - -0.7767
      -
-     - 0.7738
+     - 0.7847
      - mV
      - -1 to 1
      - met
@@ -237,7 +237,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - tt, slow, fast
      - 67.55
      - 69.15
-     - 69.17
+     - 69.16
      - dB
      - ≥ 40
      - met
@@ -246,9 +246,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``loop_phase_margin``
      - phase margin of the regulation loop with the reference buffer's gate load
      - tt, slow, fast
-     - 62.07
-     - 65.67
-     - 68.22
+     - 62.04
+     - 65.63
+     - 68.17
      - deg
      - ≥ 45
      - met
@@ -257,9 +257,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_fast``
      - from the start of a 10 us AVDD ramp until VREF stays within 1% of 1.200 V
      - tt, slow, fast
-     - 13.73
-     - 14.15
-     - 20.79
+     - 16.54
+     - 20.02
+     - 20.02
      - us
      - ≤ 100
      - met
@@ -279,9 +279,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_fast_ramp``
      - largest collector-emitter voltage of any npn13G2 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8692
-     - 0.9073
-     - 0.9434
+     - 0.9011
+     - 0.9686
+     - 0.9686
      - V
      - ≤ 1.5
      - met
@@ -302,7 +302,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - settled AVDD current, taken from the transient
      - tt
      -
-     - 102.2
+     - 103.8
      -
      - uA
      - ≤ 200
@@ -323,9 +323,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1k``
      - model's AVDD to VREF rejection at 1 kHz less the transistors'
      - tt, slow, fast
-     - -0.73
-     - -0.73
-     - -0.244
+     - -0.735
+     - -0.735
+     - -0.247
      - dB
      - -2 to 2
      - met
@@ -334,8 +334,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_10k``
      - model's AVDD to VREF rejection at 10 kHz less the transistors'
      - tt, slow, fast
-     - -0.415
-     - -0.415
+     - -0.418
+     - -0.418
      - 0.004
      - dB
      - -2 to 2
@@ -345,9 +345,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_psrr_1m``
      - model's AVDD to VREF rejection at 1 MHz less the transistors'
      - tt, slow, fast
-     - -0.002
-     - 0.757
-     - 0.757
+     - 0.027
+     - 0.752
+     - 0.752
      - dB
      - -2 to 2
      - met
@@ -357,8 +357,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - model's output noise density at 100 Hz over the transistors', less one
      - tt, slow, fast
      - -0.7
-     - -0.55
-     - -0.37
+     - -0.54
+     - -0.36
      - \%
      - -10 to 10
      - met
@@ -367,9 +367,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``model_noise_1k``
      - model's output noise density at 1 kHz over the transistors', less one
      - tt, slow, fast
-     - 0.06
-     - 0.28
-     - 0.57
+     - 0.07
+     - 0.29
+     - 0.58
      - \%
      - -10 to 10
      - met
@@ -411,9 +411,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_shift_low``
      - VREF - (1.200 V + 8 mV) after the trim for a package shift of -8 mV, every one of 10 seeds
      - tt, 10 seeds
-     - -0.7053
+     - -0.7403
      -
-     - 0.3788
+     - 0.3734
      - mV
      - -1 to 1
      - met
@@ -422,9 +422,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_shift_high``
      - VREF - (1.200 V - 7 mV) after the trim for a package shift of +7 mV, every one of 10 seeds
      - tt, 10 seeds
-     - -0.7292
+     - -0.7403
      -
-     - 0.6268
+     - 0.6255
      - mV
      - -1 to 1
      - met
@@ -478,19 +478,30 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
      - settled AVDD current, taken from the transient, at most 110 uA
      - tt
      -
-     - 102.2
+     - 103.8
      -
      - uA
      - ≤ 110
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup
      - extracted vref_amp and vref_core, other blocks schematic
+   * - ``startup_margin``
+     - times the start-up's pull-up could grow before the sensor's node X leaves its low state, the lower of TRIM code 0 (OFFSET 0) and the trimmed codes, every one of 10 seeds
+     - tt, 10 seeds; slow, 10 seeds; fast, 10 seeds
+     - 4.689
+     -
+     - 7.2
+     -
+     - ≥ 2.5
+     - met
+     - ``signoff run signoff/lizard_vref.toml``, bench startup_margin
+     - extracted vref_amp and vref_core, other blocks schematic
    * - ``vce_replica_fast_ramp``
      - largest collector-emitter voltage of the bias replica Q3 during and after the 10 us ramp
      - tt, slow, fast
-     - 0.8692
-     - 0.9073
-     - 0.9434
+     - 0.9011
+     - 0.9686
+     - 0.9686
      - V
      - ≤ 1.5
      - met
@@ -510,8 +521,8 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_ringing``
      - turns of VREF by more than 20 mV after the 10 us ramp ends, at the trimmed code
      - tt, slow, fast
-     - 1
-     - 1
+     - 2
+     - 3
      - 3
      -
      - ≤ 10
@@ -532,9 +543,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``trimmed_seeds_corners``
      - VREF - 1.200 V after the trim procedure, every one of 10 seeds, slow and fast corners
      - slow, 10 seeds; fast, 10 seeds
-     - -0.7709
+     - -0.7835
      -
-     - 0.6925
+     - 0.7744
      - mV
      - -1 to 1
      - met
@@ -543,9 +554,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_seeds_corners``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds, every corner
      - tt, 10 seeds; slow, 10 seeds; fast, 10 seeds
-     - 10.87
+     - 14.95
      -
-     - 25
+     - 26.42
      - us
      - ≤ 50
      - met
@@ -554,9 +565,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_trimmed_seeds``
      - settling of the 10 us ramp to 1% of 1.200 V at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 18.34
+     - 18.08
      -
-     - 25
+     - 24.29
      - us
      - ≤ 100
      - met
@@ -565,7 +576,7 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``startup_trimmed_ringing``
      - turns of VREF by more than 20 mV after the 10 us ramp ends at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 2
+     - 3
      -
      - 3
      -
@@ -576,9 +587,9 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``vce_trimmed_seeds``
      - largest Vce of any npn13G2 in the 10 us ramp at the seed's trimmed code, every one of 10 seeds
      - slow, 10 seeds
-     - 0.9366
+     - 0.9561
      -
-     - 0.9547
+     - 0.9694
      - V
      - ≤ 1.5
      - met
@@ -587,13 +598,24 @@ From ``signoff run signoff/lizard_vref.toml`` (verdict PASS). Typ is the tt figu
    * - ``supply_current_corners``
      - settled AVDD current, taken from the transient, slow and fast corners
      - slow, fast
-     - 83.39
+     - 84.59
      -
-     - 127.4
+     - 129.4
      - uA
      - ≤ 200
      - met
      - ``signoff run signoff/lizard_vref.toml``, bench startup
+     - extracted vref_amp and vref_core, other blocks schematic
+   * - ``trim_step_settling``
+     - settling of VREF to 0.3 mV of its final value after every TRIM and OFFSET bit steps at once with 10 ns edges: code 0 to the trimmed codes, 63 to 0, 31 to 32 aligned and with TRIM[5] 20 ns late; the worst case
+     - tt, slow, fast
+     - 7.308
+     - 7.308
+     - 8.472
+     - us
+     - ≤ 5
+     - open, in signoff/pending
+     - ``signoff run signoff/lizard_vref.toml``, bench trim_step
      - extracted vref_amp and vref_core, other blocks schematic
 
 .. end of generated electrical
@@ -654,9 +676,12 @@ peak to peak (the records below).
 
    VREF on a 10 µs and a 1 ms AVDD ramp at the corner's trimmed code (benches startup and
    startup_slow, which trim first). AVDD is drawn as the source's ramp in each run's deck.
-   In these plot runs (``make datasheet``), on the fast ramp VREF rises above 1.200 V by 67, 69 and 30 mV (tt, slow, fast) when the
-   main loop takes over from the start-up block, and is back within 1 % in at most 1.2 µs;
-   during start-up the buffer's inputs see VREF above its final value.
+   This plot was redrawn from plot runs of these two benches alone after the start-up's third
+   cut (``make datasheet_plot PLOTS=startup BENCHES="startup startup_slow"``); the other
+   curves come from the last full ``make datasheet``, before it. On the fast ramp VREF rises
+   above 1.200 V by at most 96, 90 and 111 mV (tt, slow, fast) while the start-up block and then
+   the main loop bring it up, and is back within 1 % in at most 1.3 µs; during start-up the
+   buffer's inputs see VREF above its final value.
 
 Trim procedure
 --------------
@@ -691,6 +716,31 @@ each corner's own supply.
 The package shift has a temperature coefficient of its own, about +0.044 mV/°C (σ 0.012 mV/°C,
 "Voltage Shift in Plastic-Packaged Bandgap References", section V), some 37 ppm/°C of 1.2 V.
 It belongs to the package, is not compensated, and adds to the die's drift in the table above.
+
+Power-up and fuse load
+----------------------
+
+The fuses that hold TRIM[5:0] and OFFSET[3:0] lie outside the macro and are read after AVDD
+is up, so the macro powers up at code 0 on both and steps to its codes when they are read.
+At code 0 VREF sits 32 to 84 mV under its trimmed value over the seeds at tt, slow and fast
+(bench startup_margin in the sign-off run).
+
+The start-up senses the core's current, which TRIM and OFFSET do not move: a copy of the bias
+replica's current sinks from node X against a weak pull-up, and while the sink is the weaker,
+MSP pulls PG down. Row ``startup_margin`` gives how many times stronger the pull-up could be
+before X leaves its low state, the lower of code 0 and the trimmed codes, on 10 seeds: 5.22
+to 6.04, 4.69 to 5.43 and 6.29 to 7.20 at tt, slow and fast in the sign-off run, against a
+limit of 2.5 that keeps a win by two for a part whose sensor is four sigmas weak. Over the
+crossings of ``benches/crossings.toml`` it is CROSS_RANGE (``make crossings``, 10 seeds each).
+
+When the fuses are read, every bit steps at once. Bench trim_step ramps AVDD at code 0, then
+steps TRIM and OFFSET to the trimmed codes with 10 ns edges through 1 kΩ, and also 63 to 0, and
+31 to 32 aligned and with TRIM[5] 20 ns late, which passes through code 0. In the sign-off run
+the full-scale step from code 0 settles to 0.3 mV of its final value in 7.31, 8.03 and 8.47 µs
+at tt, slow and fast, over the own row's 5 µs, which stays in ``signoff/pending`` (design
+notes, "Fuse-load settling"); a step of one code settles in 0.16 to 0.20 µs, and 0.67 to
+0.90 µs with TRIM[5] late. The start-up does not take over on a downward step: after every
+step X stays under 0.020 V and MSP carries under 1 pA.
 
 Error budget
 ------------
@@ -1227,51 +1277,51 @@ and noise benches run. The parameters that the sign-off run fitted:
    * - ``second_hz``
      - loop's second pole
      - kHz
-     - 1636.2
-     - 37.9
-     - 2140.2
+     - 1625.6
+     - 37.7
+     - 2129.4
    * - ``rise_hz``
      - supply gain's rise extended to 0 dB
      - MHz
-     - 27.39
-     - 24.23
-     - 27.64
+     - 27.37
+     - 24.22
+     - 27.61
    * - ``loop_hz``
      - closed loop's poles
      - kHz
-     - 3192.4
-     - 159.7
-     - 3645.9
+     - 3190.5
+     - 158.2
+     - 3644.6
    * - ``loop_q``
      - their quality factor
      -
-     - 1.375
-     - 1.262
-     - 1.503
+     - 1.364
+     - 1.241
+     - 1.492
    * - ``upper_hz``
      - upper poles
      - MHz
-     - 8.190
-     - 2.527
-     - 10.239
+     - 9.093
+     - 2.532
+     - 10.684
    * - ``upper_q``
      - their quality factor
      -
-     - 0.300
-     - 1.162
-     - 0.560
+     - 0.263
+     - 1.161
+     - 0.512
    * - ``upper_zero_hz``
      - upper zeros
      - MHz
-     - 7.753
-     - 0.706
-     - 10.459
+     - 8.643
+     - 0.702
+     - 10.963
    * - ``upper_zero_q``
      - their quality factor
      -
-     - 0.228
-     - 0.798
-     - 0.409
+     - 0.198
+     - 0.788
+     - 0.371
    * - ``noise_white``
      - white noise
      - nV/√Hz
@@ -1313,23 +1363,23 @@ and noise benches run. The parameters that the sign-off run fitted:
      - dB
      - -0.73
      - -0.62
-     - -0.24
+     - -0.25
    * - ``psrr_10k_difference_db``
      - rejection at 10 kHz, model less transistors
      - dB
-     - -0.41
+     - -0.42
      - +0.00
-     - -0.38
+     - -0.39
    * - ``psrr_1m_difference_db``
      - rejection at 1 MHz, model less transistors
      - dB
-     - +0.76
+     - +0.75
      - +0.35
-     - -0.00
+     - +0.03
    * - ``noise_100_difference_pct``
      - noise at 100 Hz, model over transistors less one
      - %
-     - -0.6
+     - -0.5
      - -0.4
      - -0.7
    * - ``noise_1k_difference_pct``

@@ -904,9 +904,11 @@ Start-up margin before the third cut
 ------------------------------------
 
 The sensor that sensed VBG against MSS's threshold (0.5/2 µm) was run in the settled macro
-before its redesign (``benches/startup_margin.py`` with code 63, ``signoff sim`` at tt, slow,
-fast and every crossing of ``benches/crossings.toml``, 10 seeds each, at commit 9fa4d95's
-circuit). The margin is how many times stronger the pull-up on X could be before X leaves its
+before its redesign (``benches/startup_margin.py --code63``, ``signoff sim`` at tt, slow,
+fast and every crossing of ``benches/crossings.toml``, 10 seeds each, on commit 9fa4d95's
+circuit). At ``slow_cold_high`` the first run lost seed 3 to a singular matrix at code 0; the
+figures there come from a second run with the bench's 1 pA/V shunt (see "Stress points near
+the release"). The margin is how many times stronger the pull-up on X could be before X leaves its
 low state, with MSP held off; X and MSP's current are those of the settled macro. In every run
 X sat low and MSP drew under 0.03 nA, so no part stuck with PG held, but the margin fell with
 the code, as VBG does, and was smallest at code 0, the power-up state while the fuses are
@@ -922,7 +924,69 @@ unread:
      - X at code 0, most
      - Pull-up
      - Seed that trims highest: code, margin at code 0
-   MARGIN_BEFORE_ROWS
+   * - tt
+     - 1.82
+     - 2.26
+     - 2.62
+     - 105 mV
+     - 1.14 to 1.15 µA
+     - seed 2: code 39, 1.85
+   * - slow
+     - 1.85
+     - 2.24
+     - 2.68
+     - 87 mV
+     - 0.98 to 0.99 µA
+     - seed 2: code 34, 1.90
+   * - fast
+     - 1.88
+     - 2.37
+     - 2.69
+     - 119 mV
+     - 1.25 to 1.27 µA
+     - seed 2: code 42, 1.90
+   * - ``slow_cold_high``
+     - 1.22
+     - 1.48
+     - 1.77
+     - 168 mV
+     - 1.48 to 1.50 µA
+     - seed 2: code 34, 1.25
+   * - ``fast_hot_low``
+     - 2.79
+     - 3.52
+     - 4.00
+     - 74 mV
+     - 0.84 to 0.85 µA
+     - seed 2: code 42, 2.82
+   * - ``slow_best_passives``
+     - 1.77
+     - 2.25
+     - 2.58
+     - 90 mV
+     - 0.98 to 0.99 µA
+     - seed 2: code 42, 1.81
+   * - ``fast_worst_passives``
+     - 1.97
+     - 2.36
+     - 2.79
+     - 114 mV
+     - 1.25 to 1.27 µA
+     - seed 2: code 34, 1.99
+   * - ``slow_hot_low``
+     - 2.13
+     - 2.64
+     - 3.23
+     - 88 mV
+     - 0.72 to 0.73 µA
+     - seed 2: code 34, 2.15
+   * - ``fast_cold_high``
+     - 1.82
+     - 2.21
+     - 2.47
+     - 108 mV
+     - 1.70 to 1.72 µA
+     - seed 2: code 42, 1.86
 
 At ss, 3.6 V and −20 °C the pull-up is strong (1.49 µA) and the margin 1.22 at code 0: a
 pull-up 22 % stronger, or MSS that much weaker (its threshold spreads about 7 mV σ), and

@@ -939,7 +939,7 @@ PLOTS = {
 WHOLE_FIGURE = ("loop", "startup", "model")
 
 
-def write_plots(runs, folder, budget=None, first_release=None, records=None):
+def write_plots(runs, folder, budget=None, first_release=None, records=None, only=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -949,6 +949,8 @@ def write_plots(runs, folder, budget=None, first_release=None, records=None):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name, draw in PLOTS.items():
+        if only and name not in only:
+            continue
         figure = plt.figure(figsize=SIZE, dpi=DPI)
         if name in WHOLE_FIGURE:
             draw(runs, figure)
@@ -999,14 +1001,19 @@ def main():
     parser.add_argument("--budget", metavar="CSV", help="also draw the error budget from this CSV")
     parser.add_argument("--records", metavar="FOLDER", help="also write the model's records from make model_records")
     parser.add_argument("--first-release", metavar="RUNS", help="the first release's drift runs, drawn beside the drift plot's")
+    parser.add_argument("--only", metavar="NAMES", help="with --plots, draw only these plots, with commas between")
     parser.add_argument("--check", action="store_true", help="fail if the datasheet's tables are stale")
     arguments = parser.parse_args()
+    only = arguments.only.split(",") if arguments.only else None
+    if only and not set(only) <= set(PLOTS):
+        print(f"datasheet: --only names no plot of {', '.join(PLOTS)}: {arguments.only}", file=sys.stderr)
+        return 2
 
     # the plots need no sign-off run, so they come first
     if arguments.plots and not arguments.check:
         try:
             for path in write_plots(arguments.plots, arguments.png, arguments.budget, arguments.first_release,
-                                    arguments.records):
+                                    arguments.records, only):
                 print(f"datasheet: {path} ({path.stat().st_size // 1024} kB)")
         except (ResultsError, OSError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
