@@ -731,7 +731,8 @@ MSP pulls PG down. Row ``startup_margin`` gives how many times stronger the pull
 before X leaves its low state, the lower of code 0 and the trimmed codes, on 10 seeds: 5.22
 to 6.04, 4.69 to 5.43 and 6.29 to 7.20 at tt, slow and fast in the sign-off run, against a
 limit of 2.5 that keeps a win by two for a part whose sensor is four sigmas weak. Over the
-crossings of ``benches/crossings.toml`` it is CROSS_RANGE (``make crossings``, 10 seeds each).
+crossings of ``benches/crossings.toml`` it is 3.10 to 10.65, at every code from 0 to 63
+(``make crossings``, 10 seeds each).
 
 When the fuses are read, every bit steps at once. Bench trim_step ramps AVDD at code 0, then
 steps TRIM and OFFSET to the trimmed codes with 10 ns edges through 1 kΩ, and also 63 to 0, and
@@ -739,8 +740,8 @@ steps TRIM and OFFSET to the trimmed codes with 10 ns edges through 1 kΩ, and a
 the full-scale step from code 0 settles to 0.3 mV of its final value in 7.31, 8.03 and 8.47 µs
 at tt, slow and fast, over the own row's 5 µs, which stays in ``signoff/pending`` (design
 notes, "Fuse-load settling"); a step of one code settles in 0.16 to 0.20 µs, and 0.67 to
-0.90 µs with TRIM[5] late. The start-up does not take over on a downward step: after every
-step X stays under 0.020 V and MSP carries under 1 pA.
+0.90 µs with TRIM[5] late. The start-up does not take over on a downward step: after every step X stays under 0.020 V
+and MSP carries under 1 pA (0.030 V at the crossings, ``make crossings``).
 
 Error budget
 ------------

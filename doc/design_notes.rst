@@ -1085,3 +1085,17 @@ MB's noise power rise about three times, by estimate (not simulated), against ro
 noise_margin's 9 nV/√Hz of room at fast. The row stays in ``signoff/pending``
 with the built circuit's figures; a step of one code, which the trim procedure makes, settles
 well within it.
+
+Start-up, third cut, at the crossings
+-------------------------------------
+
+``make crossings`` on the third cut ran every seed at every crossing. The sensor's margin
+(bench startup_margin_codes, codes 0, trimmed and 63, 10 seeds) is 3.10 to 10.65, least at
+``slow_cold_high`` (3.29 at ``fast_cold_high``), and the same at every code to 0.01; the seed
+that trims highest (seed 2, code 34 or 42) has 3.17 there. The 10 µs ramp settles in 13.5 to
+29.3 µs on every seed, with 2 or 3 turns and Vce at most 1.09 V, and the stuck-high release
+leaves Q2 at 1.330 V or less (bench stuck_high). The fuse-load bench gives 6.81 to 8.18 µs for
+the full-scale step (row trim_step_settling, pending), 0.14 to 0.24 µs for one code and 0.53
+to 1.18 µs with TRIM[5] 20 ns late, with X at most 0.030 V after any step. The rows that miss
+at the crossings are those the crossings judge outside their corners (vref_mid_tt, 1194.0 to
+1208.6 mV, and supply_current_budget, 128.5 µA at ``fast_hot_low``) and trim_step_settling.
