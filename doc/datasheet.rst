@@ -28,7 +28,7 @@ Block diagram
 
     AVDD ─┬────────────────────┬──────────────────────────┬──────────────────────┐
           │                    │                          │                      │
-     vref_bias             vref_amp                   vref_out               vref_startup
+     vref_bias             vref_amp                   vref_out               vref_startup: IBP copy
      Q3 replica ─ IBP ──►  MB1, MB2 (RS 21 kΩ)        MPD diode ── PG ──► MP ── VREF ──┐
      VG follower           F1, F2 folding nodes       MN + RSN ◄── EAO        │         │
      VCP = E (RC)          MC1, MC2 (gate VCP)        PG pulled low by ───────┘       R_top
@@ -59,11 +59,13 @@ Pins
    * - TRIM[5:0]
      - input
      - static CMOS levels referred to AVDD and AVSS, held by fuses outside the macro; code 32
-       is nominal and VREF rises with the code
+       is nominal and VREF rises with the code; code 0 until the fuses are read (see
+       "Power-up and fuse load")
    * - OFFSET[3:0]
      - input
      - static CMOS levels, held by fuses outside the macro; code 8 is 0 mV, and each code
-       moves VREF by 1 mV at a fixed TRIM code, from −8 mV (code 0) to +7 mV (code 15)
+       moves VREF by 1 mV at a fixed TRIM code, from −8 mV (code 0) to +7 mV (code 15); code 0
+       until the fuses are read
    * - VREF
      - output
      - 1.200 V after trim, into the gates of the ADC reference buffer, no DC load
