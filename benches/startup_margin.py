@@ -20,7 +20,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.model import corner_temperature
-from tools.bench_deck import BenchSetup, simulate, trim_on_tester
+from benches.startup_ramp import read_figure
+from tools.bench_deck import BenchSetup, report, simulate, trim_on_tester
 from tools.trim_procedure import SimulationError, TrimError
 
 START = "xbench.xdut.xstart"
@@ -92,16 +93,7 @@ def control():
 
 def read_state(log):
     """{name: value} of the settled state; each figure printed exactly once."""
-    state = {}
-    for name in STATE_FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise SimulationError(f"{name} appears {len(found)} times in the simulator output")
-        value = float(found[0])
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} is {found[0]}")
-        state[name] = value
-    return state
+    return {name: read_figure(log, name) for name in STATE_FIGURES}
 
 
 def margin(log):
@@ -176,14 +168,8 @@ def main(arguments):
         # power-up and trimmed codes: the row's figure
         figures["margin_min"] = min(margins["code0"], margins["trimmed"])
     except (SimulationError, TrimError, OSError, ValueError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"start-up margin bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return report(figures, "start-up margin bench", error)
+    return report(figures, "start-up margin bench")
 
 
 if __name__ == "__main__":

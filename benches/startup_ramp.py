@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.startup_ringing import CURVE_NAME, RingingReadError, ramp_end, read_curve, turns
-from tools.bench_deck import FIXTURE, ROOT, TOP_LEVEL, BenchSetup, trim_on_tester
+from tools.bench_deck import FIXTURE, ROOT, TOP_LEVEL, BenchSetup, report, trim_on_tester
 from tools.trim_procedure import SimulationError, TrimError, run_ngspice
 
 VCE_FIGURES = ("vce_max_v", "vce_q1_max", "vce_q2_max", "vce_q3_max")
@@ -103,14 +103,8 @@ def main(arguments):
             figures["reversals"] = turns(times, values, ramp_end(deck.read_text()))
         ramp_figures(log, names)
     except (SimulationError, TrimError, RingingReadError, OSError) as error:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"start-up bench {deck.name} failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return report(figures, f"start-up bench {deck.name}", error)
+    return report(figures, f"start-up bench {deck.name}")
 
 
 if __name__ == "__main__":

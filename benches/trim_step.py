@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.startup_ramp import ramp_deck, read_figure
 from benches.startup_ringing import RingingReadError, read_curve, spice_time
-from tools.bench_deck import ROOT, BenchSetup, trim_on_tester
+from tools.bench_deck import ROOT, BenchSetup, report, trim_on_tester
 from tools.trim_procedure import SimulationError, TrimError, run_ngspice
 
 DECK_NAME = "trim_step.sp"
@@ -238,14 +238,8 @@ def main(arguments):
         figures.update(worst(figures, ("settle_us", "x_max_v", "msp_max_ua")))
     except (SimulationError, TrimError, StepError, OSError) as error:
         # what the earlier cases gave, then the failure
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        print(f"trim-step bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return report(figures, "trim-step bench", error)
+    return report(figures, "trim-step bench")
 
 
 if __name__ == "__main__":

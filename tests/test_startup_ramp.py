@@ -105,3 +105,15 @@ def test_garbled_ramp_deck_fails(tmp_path, change):
 def test_unknown_deck_is_refused(capsys):
     assert startup_ramp.main(["benches/vref.sp"]) == 2
     assert startup_ramp.main([]) == 2
+
+
+def test_report_prints_every_figure_then_the_failure(capsys):
+    from tools.bench_deck import report
+
+    assert report({"settle_us": 20.0172, "iavdd_ua": 103.751}, "start-up bench") == 0
+    out = capsys.readouterr()
+    assert out.out == "settle_us = 20.0172\niavdd_ua = 103.751\n" and out.err == ""
+    assert report({"trim_code": 32}, "start-up bench", SimulationError("no settle_us")) == 1
+    out = capsys.readouterr()
+    assert out.out == "trim_code = 32\n"
+    assert out.err == "start-up bench failed: no settle_us\n"

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,6 +67,19 @@ class BenchSetup:
     def describe(self):
         seed = f"seed {self.seed}" if self.seed else "no mismatch"
         return f"corner {self.corner or 'unnamed'}, {seed}, supply {self.supply:g} V"
+
+
+def report(figures, bench, error=None):
+    """Print each figure as "name = value" for signoff, then the failure, if any, on stderr.
+
+    Returns the bench's exit status: a failed bench still prints what it measured first.
+    """
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if error is None:
+        return 0
+    print(f"{bench} failed: {error}", file=sys.stderr)
+    return 1
 
 
 def write_spiceinit(directory):
