@@ -17,7 +17,8 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=AVSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=X}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=AVDD}
 T {Weak pull-up, always on: the reference that the sink must beat. 1.15 uA at tt,
-0.73 to 1.71 uA over the corners and crossings, most at ff, 3.6 V, -20 C} 60 -130 0 0 0.2 0.2 {}
+0.73 to 1.71 uA over the corners and crossings, most at ff, 3.6 V, -20 C
+(startup_margin bench, no mismatch)} 60 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -330 0 0 {name=RSC[3:0] w=0.6e-6 l=240e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -360 0 0 {name=l5 lab=AVDD,COPY[3:1]}
 C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=COPY[3:1],COPY}
