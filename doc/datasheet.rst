@@ -725,7 +725,11 @@ Power-up and fuse load
 The fuses that hold TRIM[5:0] and OFFSET[3:0] lie outside the macro and are read after AVDD
 is up, so the macro powers up at code 0 on both and steps to its codes when they are read.
 At code 0 VREF sits 32 to 84 mV under its trimmed value over the seeds at tt, slow and fast
-(bench startup_margin in the sign-off run).
+(bench startup_margin in the sign-off run): VREF enters its 1 % band only once the fuses are
+read. Row ``startup_fast`` holds the trimmed codes on TRIM and OFFSET from the start of
+the ramp, and the full-scale step from code 0 settles to 0.3 mV in at most 8.47 µs (bench
+trim_step, below), so the 100 µs start-up needs the fuses read within about 90 µs of the
+start of the ramp.
 
 The start-up senses the core's current, which TRIM and OFFSET do not move: a copy of the bias
 replica's current sinks from node X against a weak pull-up, and while the sink is the weaker,

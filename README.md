@@ -59,7 +59,10 @@ to its codes when they are read.
 
 Until the fuses are read, TRIM and OFFSET sit at code 0, and VREF 32 to 84 mV under its trimmed
 value over the seeds at tt, slow and fast (sign-off run, bench startup_margin); the start-up
-holds at that code as at any other.
+holds at that code as at any other. VREF enters its 1 % band only once they are read: row
+startup_fast holds the trimmed codes from the start of the ramp, and the full-scale step from
+code 0 settles to 0.3 mV in at most 8.47 µs (sign-off run, bench trim_step), so the 100 µs
+start-up needs the fuses read within about 90 µs of the start of the ramp.
 
 ## Results
 
