@@ -728,8 +728,8 @@ At code 0 VREF sits 32 to 84 mV under its trimmed value over the seeds at tt, sl
 (bench startup_margin in the sign-off run): VREF enters its 1 % band only once the fuses are
 read. Row ``startup_fast`` holds the trimmed codes on TRIM and OFFSET from the start of
 the ramp, and the full-scale step from code 0 settles to 0.3 mV in at most 8.47 µs (bench
-trim_step, below), so the 100 µs start-up needs the fuses read within about 90 µs of the
-start of the ramp.
+trim_step in the sign-off run, below), so the 100 µs start-up needs the fuses read within
+about 90 µs of the start of the ramp.
 
 The start-up senses the core's current, which TRIM and OFFSET do not move: a copy of the bias
 replica's current sinks from node X against a weak pull-up, and while the sink is the weaker,
